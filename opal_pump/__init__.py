@@ -1,0 +1,1 @@
+"""opal-pump production trim, behavioural model and bench measurements."""

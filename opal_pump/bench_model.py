@@ -1,0 +1,272 @@
+"""Model bench: block runs give the model's parameters, then a short trimmed run of the whole macro at 20 mA."""
+
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from . import measure, model
+from .dc_bench import ROOT, DcBench, bits, corner
+from .ngspice import SimulationError, run_batch
+from .raw import read_raw
+from .trim import ILED_TARGET
+
+# short whole-macro timeline: VDD ramp, enable, 0 mA until settled, then 20 mA
+T_EN = 12e-6
+T_LED_ON = 100e-6
+T_END = 150e-6
+WINDOW = (130e-6, 150e-6)
+VLED = 4.0
+ILED_TOLERANCE = 0.05
+VOUT_SETTLED = 2.5e-3
+
+VI_RAMP = (6e-6, 104e-6)
+FIT_SPAN = 0.05
+DUTY_GUESS = 0.45
+DUTY_SETTLED = 0.02
+
+
+def run_deck(where, name, params=None):
+    """Run benches/NAME.sp on the corner's models and cells; return what it echoes."""
+    lines = (ROOT / "benches" / f"{name}.sp").read_text().splitlines()
+    head = [lines[0], f".include {where['header']}", f".include {where['netlist']}"]
+    if params:
+        head.append(".param " + " ".join(f"{key}={value:.9g}" for key, value in params.items()))
+    deck = where["dir"] / f"{name}.sp"
+    deck.write_text("\n".join(head + lines[1:]) + "\n")
+    log = run_batch(deck, where["dir"] / f"{name}.log")
+    return {key: float(value) for key, value in re.findall(r"(?m)^(\w+) = (\S+)$", log)}
+
+
+def echoed(found, *names):
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise SimulationError(f"the deck printed no {', '.join(missing)}")
+    values = [found[name] for name in names]
+    if not all(np.isfinite(values)):
+        raise SimulationError(f"the deck printed a value that is not finite: {dict(zip(names, values))}")
+    return values
+
+
+def control_logic(where):
+    """The sequencer's RTL for d_cosim, compiled in the run folder, and its wrapper unless the netlist has one."""
+    done = subprocess.run(["iverilog", "-g2012", "-o", "opal_ctrl.vvp", str(ROOT / "rtl" / "opal_ctrl.sv")],
+                          cwd=where["dir"], capture_output=True, text=True)
+    if done.returncode != 0:
+        raise SimulationError(f"iverilog failed: {done.stderr.strip()}")
+    if ".subckt opal_ctrl " in Path(where["netlist"]).read_text().lower():
+        return []
+    return [f".include {ROOT / 'rtl' / 'opal_ctrl_cosim.spice'}"]
+
+
+def macro_deck(where, codes):
+    params = {"t_en": T_EN, "t_led_on": T_LED_ON, "t_led_off": T_END + 10e-6, "vled": VLED}
+    params |= {f"ref{index}": bit for index, bit in enumerate(bits(codes["ref_code"]))}
+    params |= {f"led{index}": bit for index, bit in enumerate(bits(codes["led_code"]))}
+    return "\n".join([
+        "opal-pump whole macro at 20 mA for the model",
+        f".include {where['header']}",
+        f".include {where['netlist']}",
+        *control_logic(where),
+        f".include {ROOT / 'spice' / 'opal_pump.spice'}",
+        ".param " + " ".join(f"{key}={value}" for key, value in params.items()),
+        f".include {ROOT / 'benches' / 'top.spice'}",
+        ".options method=gear reltol=1e-3 abstol=1e-10 vntol=1e-5 itl4=50",
+        ".control",
+        "set num_threads=1",
+        "set filetype=binary",
+        "save v(vout) v(vref) v(ready) v(led_on) v(xdut.vea) i(vled_drop)",
+        f"tran 10n {T_END} 0 20n",
+        f"write {where['dir'] / 'model_top.raw'}",
+        ".endc",
+        ".end"])
+
+
+def macro_figures(vectors):
+    """Mean VOUT, LED current, VEA and VREF over the 20 mA window, its two halves, and the ripple."""
+    time = vectors["time"]
+    middle = sum(WINDOW) / 2
+    out = {}
+    for name, vector in (("vout", "v(vout)"), ("vea", "v(xdut.vea)"), ("vref", "v(vref)"), ("iled", "i(vled_drop)")):
+        out[name] = measure.average(time, vectors[vector], *WINDOW)
+    out["vout_first"] = measure.average(time, vectors["v(vout)"], WINDOW[0], middle)
+    out["vout_second"] = measure.average(time, vectors["v(vout)"], middle, WINDOW[1])
+    out["ready"] = measure.value_at(time, vectors["v(ready)"], T_LED_ON)
+    mask = (time >= WINDOW[0]) & (time <= WINDOW[1])
+    out["ripple"] = float(np.ptp(vectors["v(vout)"][mask]))
+    return out
+
+
+def check_macro(out, vccd):
+    """The window is a comparison only when the macro is in RUN, at 20 mA and settled."""
+    if out["ready"] < 0.5 * vccd:
+        raise measure.MeasureError("READY is low when the LED pulse starts")
+    if abs(out["iled"] - ILED_TARGET) > ILED_TOLERANCE * ILED_TARGET:
+        raise measure.MeasureError(f"the LED current is {out['iled'] * 1e3:.3f} mA, not 20 mA")
+    drift = out["vout_second"] - out["vout_first"]
+    if abs(drift) > VOUT_SETTLED:
+        raise measure.MeasureError(f"VOUT moves {drift * 1e3:.1f} mV between the halves of the window")
+
+
+def transistor_run(where, codes):
+    deck = where["dir"] / "model_top.sp"
+    deck.write_text(macro_deck(where, codes))
+    run_batch(deck, where["dir"] / "model_top.log", minutes=60)
+    raw = where["dir"] / "model_top.raw"
+    out = macro_figures(read_raw(raw))
+    raw.unlink()
+    print(f"* whole macro over the window: VOUT {out['vout']:.4f} V ({out['vout_first']:.4f} then "
+          f"{out['vout_second']:.4f} V), LED {out['iled'] * 1e3:.2f} mA, VEA {out['vea']:.3f} V")
+    check_macro(out, where["vccd"])
+    return out
+
+
+def loop_block(bench, codes, where):
+    """VREF, divider and error amplifier at the corner, from the DC trim bench on its bench VOUT."""
+    bench.conditions(where["temp"], where["vdd"])
+    reading = bench.read(codes["ref_code"], codes["led_code"])
+    session = bench.session
+    vout, vfb = session.value("v(vout)"), session.value("v(xerror.vfb)")
+    out = {"vref": reading["vref"], "divider": vout / vfb,
+           "i_divider": -session.value("vout_bench#branch") - reading["iled"]}
+
+    session.command("dc vout_bench 4.0 5.0 5m")
+    out["vea_max"] = max(session.vector("v(vea)"))
+
+    # Fine sweep through the settling point, VEA falling as VOUT rises. The first point of a
+    # sweep can keep the previous solution, so it is dropped.
+    session.command("dc vout_bench 4.70 4.80 0.1m")
+    vea = np.array(session.vector("v(vea)"))[1:]
+    error = np.array(session.vector("v(xerror.vfb)"))[1:] - np.array(session.vector("v(vref)"))[1:]
+    out["vfb_curve"] = (vea[::-1], error[::-1])
+    if np.any(np.diff(out["vfb_curve"][0]) <= 0):
+        raise SimulationError("VEA does not fall steadily as VOUT rises")
+    return out
+
+
+def at_vea(curve, vea):
+    """Error amplifier input VFB - VREF at a given VEA."""
+    points, values = curve
+    if not points[0] <= vea <= points[-1]:
+        raise SimulationError(f"VEA {vea:.3f} V lies outside the swept {points[0]:.3f} to {points[-1]:.3f} V")
+    return float(np.interp(vea, points, values))
+
+
+def phase1_block(where):
+    r_phase1, m3_gate = echoed(run_deck(where, "model_phase1"), "r_phase1", "m3_gate_v")
+    if m3_gate > 0.5:
+        raise SimulationError(f"M3 is not on in phase 1 (gate at {m3_gate:.2f} V)")
+    return r_phase1
+
+
+def drive_block(where, vea_max):
+    """MT and V-I converter held in phase 2: MT current and ICTRL against VEA, MT's resistance fully on."""
+    found = run_deck(where, "model_vi", {"vea_top": vea_max})
+    (r_phase2,) = echoed(found, "r_phase2")
+    vectors = read_raw(where["dir"] / "model_vi.raw")
+    ramp = (vectors["time"] >= VI_RAMP[0]) & (vectors["time"] <= VI_RAMP[1])
+    vea = vectors["v(vea)"][ramp]
+    i_mt = vectors["i(vout_hold)"][ramp]
+    i_ctrl = -vectors["i(vfly)"][ramp] - i_mt
+    if np.any(np.diff(i_mt) <= 0):
+        raise SimulationError("the MT current does not rise steadily with VEA")
+    return vea, i_mt, i_ctrl, r_phase2
+
+
+def duty_block(where, vea, i_mt, i_out):
+    """Mean pump current into a held VOUT at a fixed VEA, over MT's phase-2 current there."""
+    vea_run = float(np.interp(i_out / DUTY_GUESS, i_mt, vea))
+    found = run_deck(where, "model_duty", {"vea_run": vea_run})
+    mean, early = echoed(found, "i_out", "i_out_early")
+    if abs(mean - early) > DUTY_SETTLED * abs(mean):
+        raise SimulationError(f"the clocked pump had not settled: {early:.4g} A, then {mean:.4g} A")
+    return mean / float(np.interp(vea_run, vea, i_mt))
+
+
+def noise_block(where, codes):
+    params = {f"ref{index}": bit for index, bit in enumerate(bits(codes["ref_code"]))}
+    noise, lowest = echoed(run_deck(where, "model_noise", params), "vref_noise", "spectrum_min")
+    if lowest < 0 or noise <= 0:
+        raise SimulationError(f"the .noise run gave a negative or zero density ({lowest:.3g}, total {noise:.3g})")
+    return noise
+
+
+def drive_line(vea, i_mt, i_ctrl, i_mt_load):
+    """V-I converter and MT linearised where the load puts them: VEA there, gm_VI, N and
+    the VEA at which the tangent reaches zero current."""
+    if not i_mt[0] < i_mt_load < i_mt[-1]:
+        raise SimulationError(f"an MT current of {i_mt_load * 1e3:.1f} mA lies outside the ramp")
+    vea_load = float(np.interp(i_mt_load, i_mt, vea))
+    near = np.abs(vea - vea_load) <= FIT_SPAN
+    if np.count_nonzero(near) < 5:
+        raise SimulationError("too few ramp points near the load's VEA")
+    slope_mt = float(np.polyfit(vea[near], i_mt[near], 1)[0])
+    slope_ctrl = float(np.polyfit(vea[near], i_ctrl[near], 1)[0])
+    if slope_mt <= 0 or slope_ctrl <= 0:
+        raise SimulationError("the V-I converter does not raise the current with VEA")
+    return vea_load, slope_ctrl, slope_mt / slope_ctrl, vea_load - i_mt_load / slope_mt
+
+
+def amplifier_line(curve, vea_zero, vea_load):
+    """Error amplifier offset at vea_zero and its DC gain over the span to vea_load."""
+    offset = at_vea(curve, vea_zero)
+    return offset, (vea_load - vea_zero) / (offset - at_vea(curve, vea_load))
+
+
+def parameters(where, bench, codes):
+    loop = loop_block(bench, codes, where)
+    vea, i_mt, i_ctrl, r_phase2 = drive_block(where, loop["vea_max"])
+    i_out = ILED_TARGET + loop["i_divider"]
+    duty = duty_block(where, vea, i_mt, i_out)
+    vea_load, gm_vi, ratio, vea_zero = drive_line(vea, i_mt, i_ctrl, i_out / duty)
+    offset, gain = amplifier_line(loop["vfb_curve"], vea_zero, vea_load)
+
+    readings = codes["ref_readings"]
+    steps = [abs(readings[code + 1] - readings[code]) for code in readings if code + 1 in readings]
+    if not steps:
+        raise SimulationError("the trim read no neighbouring TRIM_REF codes")
+    return model.Parameters(
+        vdd=where["vdd"], vref=loop["vref"], vref_step=max(steps), divider=loop["divider"],
+        i_divider=loop["i_divider"], offset=offset, gain=gain, vea_max=loop["vea_max"],
+        gm_vi=gm_vi, vea_zero=vea_zero, ratio=ratio, duty=duty,
+        r_phase1=phase1_block(where), r_phase2=r_phase2, vref_noise=noise_block(where, codes))
+
+
+def main():
+    where = corner()
+    bench = DcBench(where)
+    codes = bench.trim()
+    print(f"ref_code = {codes['ref_code']}")
+    print(f"led_code = {codes['led_code']}")
+
+    values = parameters(where, bench, codes)
+    for name, value in vars(values).items():
+        print(f"param_{name} = {value:.6g}")
+    predicted = model.mean_vout(values, ILED_TARGET)
+    print(f"vout_model_v = {predicted.vout:.6g}")
+    print(f"vea_model_v = {predicted.vea:.6g}")
+    print(f"headroom_model_v = {predicted.headroom:.6g}")
+    print(f"saturated_model = {int(predicted.saturated)}")
+    print(f"r_out_model_ohm = {model.pump_impedance(values):.6g}")
+    print(f"ripple_model_mv = {model.ripple_pp(values, ILED_TARGET) * 1e3:.6g}")
+    print(f"trim_residue_model_mv = {model.trim_residue(values) * 1e3:.6g}")
+    print(f"noise_model_uv = {model.noise_at_vout(values) * 1e6:.6g}")
+    print("* noise_model_uv is VREF's .noise through the divider, an estimate: ngspice has no periodic "
+          "noise analysis and its devices are silent in transient")
+
+    measured = transistor_run(where, codes)
+    print(f"vout_macro_v = {measured['vout']:.6g}")
+    print(f"vea_macro_v = {measured['vea']:.6g}")
+    print(f"vref_macro_v = {measured['vref']:.6g}")
+    print(f"iled_macro_ma = {measured['iled'] * 1e3:.6g}")
+    print(f"ripple_macro_mv = {measured['ripple'] * 1e3:.6g}")
+    print(f"vout_gap_mv = {abs(predicted.vout - measured['vout']) * 1e3:.6g}")
+
+if __name__ == "__main__":
+    try:
+        main()
+    except Exception as error:
+        print(f"model bench failed: {error}", file=sys.stderr)
+        raise

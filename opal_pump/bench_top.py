@@ -1,0 +1,165 @@
+"""Whole-macro bench: production trim at 27 C, then the transient from the VDD ramp through
+enable, 0 mA, a 20 mA LED pulse and back, with the loop's .ac margin for comparison."""
+
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from . import measure
+from .dc_bench import ROOT, DcBench, bits, corner
+from .flatten import mosfets, read_subcircuits
+from .ngspice import SimulationError, run_batch
+from .raw import read_raw
+from .trim import ILED_TARGET
+
+T_EN = 12e-6
+T_LED_ON = 140e-6
+T_LED_OFF = 200e-6
+T_END = 260e-6
+SETTLED = 20e-6
+VOUT_LOW, VOUT_HIGH = 4.6075, 4.8925
+VLED = 4.0
+PUMP_PERIOD = 1e-6
+
+TOP_PORTS = ["vdd", "0", "vccd", "clk", "en", "led_on", "trim_ref0", "trim_ref1", "trim_ref2", "trim_ref3",
+             "trim_led0", "trim_led1", "trim_led2", "trim_led3", "ready", "cfp", "cfn", "vout", "led", "vref"]
+STATES = ["xdut.bias_en", "xdut.pump_en", "xdut.pre", "xdut.soft_start", "ready"]
+
+
+def analog_devices(where):
+    """MOSFETs of the simulated cells, read from the netlist that the run included."""
+    subcircuits = read_subcircuits([where["netlist"], ROOT / "spice" / "opal_pump.spice"])
+    # the logic runs on VCCD alone, so its cells are left out of the stress figures
+    subcircuits["opal_pump"] = (subcircuits["opal_pump"][0],
+                                [words for words in subcircuits["opal_pump"][1] if words[-1].lower() != "opal_ctrl"])
+    return list(mosfets(subcircuits, "opal_pump", "xdut", TOP_PORTS))
+
+
+def top_deck(where, codes):
+    ref, led = bits(codes["ref_code"]), bits(codes["led_code"])
+    params = {"t_en": T_EN, "t_led_on": T_LED_ON, "t_led_off": T_LED_OFF, "vled": VLED}
+    params |= {f"ref{index}": bit for index, bit in enumerate(ref)} | {f"led{index}": bit for index, bit in enumerate(led)}
+    nets = sorted({net for device in analog_devices(where) for net in device[2:]} - {"0"})
+    saves = " ".join(f"v({net})" for net in nets)
+    saves += " " + " ".join(f"v({name})" for name in STATES)
+    return "\n".join([
+        "opal-pump whole-macro transient",
+        f".include {where['header']}",
+        f".include {where['netlist']}",
+        f".include {ROOT / 'rtl' / 'opal_ctrl_cosim.spice'}",
+        f".include {ROOT / 'spice' / 'opal_pump.spice'}",
+        ".param " + " ".join(f"{key}={value}" for key, value in params.items()),
+        f".include {ROOT / 'benches' / 'top.spice'}",
+        ".options method=gear reltol=1e-3 abstol=1e-10 vntol=1e-5 itl4=50",
+        ".control",
+        "set num_threads=1",
+        "set filetype=binary",
+        f"save v(vout) v(vdd) v(led) v(ready) v(en) v(led_on) i(vdd_source) i(vled_drop) {saves}",
+        f"tran 10n {T_END} 0 20n",
+        f"write {where['dir'] / 'top.raw'}",
+        ".endc",
+        ".end"])
+
+
+def figures(vectors, devices):
+    time = vectors["time"]
+    vout, iled = vectors["v(vout)"], vectors["i(vled_drop)"]
+    idd = -vectors["i(vdd_source)"]
+    vdd = vectors["v(vdd)"]
+    t_cmd = measure.crossing(time, vectors["v(led_on)"], 0.5 * vectors["v(led_on)"].max(), True, T_LED_ON - 1e-6)
+    t_en = measure.crossing(time, vectors["v(en)"], 0.5 * vectors["v(en)"].max(), True, T_EN - 1e-6)
+    zero = (T_LED_ON - SETTLED, T_LED_ON)
+    loaded = (T_LED_OFF - SETTLED, T_LED_OFF)
+    after = (T_END - SETTLED, T_END)
+
+    out = {}
+    iled_mean = measure.average(time, iled, *loaded)
+    out["iled_err_pct"] = abs(iled_mean - ILED_TARGET) / ILED_TARGET * 100
+    out["iled_ma"] = iled_mean * 1e3
+    out["vout_min_v"] = min(measure.window_extreme(time, vout, *window, False) for window in (zero, loaded))
+    out["vout_max_v"] = max(measure.window_extreme(time, vout, *window, True) for window in (zero, loaded))
+    out["vout_0ma_v"] = measure.average(time, vout, *zero)
+    out["vout_20ma_v"] = measure.average(time, vout, *loaded)
+    out["iled_rise_us"] = measure.rise_time(time, iled, t_cmd, *loaded) * 1e6
+    out["iled_settle_err_pct"] = measure.settle_error_pct(time, iled, t_cmd + 2e-6, *loaded)
+    out["droop_mv"] = (out["vout_0ma_v"] - measure.window_extreme(time, vout, t_cmd, t_cmd + 20e-6, False)) * 1e3
+    out["t_recover_us"] = measure.time_inside(time, vout, t_cmd, VOUT_LOW, VOUT_HIGH, T_LED_OFF) * 1e6
+    out["t_inband_us"] = measure.time_inside(time, vout, t_en, VOUT_LOW, VOUT_HIGH, T_LED_ON) * 1e6
+    out["iq_ma"] = measure.average(time, idd, *zero) * 1e3
+    out["eff_pct"] = (measure.average(time, vout * iled, *loaded) / measure.average(time, vdd * idd, *loaded)) * 100
+
+    # margins read from the ringing, pump ripple averaged out
+    smooth_time, smooth = measure.moving_average(time, vout, PUMP_PERIOD)
+    out["pm_ring_20ma_deg"] = measure.phase_margin_from_damping(measure.damping_from_overshoot(
+        measure.step_overshoot(smooth_time, smooth, t_cmd, T_LED_OFF - 1e-6, loaded[0], loaded[1] - 1e-6)))
+    out["pm_ring_0ma_deg"] = measure.phase_margin_from_damping(measure.damping_from_overshoot(
+        measure.step_overshoot(smooth_time, smooth, T_LED_OFF, T_END - 1e-6, after[0], after[1] - 1e-6)))
+
+    nets = {name[2:-1]: value for name, value in vectors.items() if name.startswith("v(")}
+    nets["0"] = np.zeros_like(time)
+    worst = measure.stress(nets, devices)
+    out["vgs_max_v"], out["vds_max_v"], out["body_fwd_max_v"] = worst["vgs"][0], worst["vds"][0], worst["body"][0]
+    return out, worst
+
+
+def loop_margins(where):
+    """Run the loop deck on the same cells and read its two margins."""
+    deck = (ROOT / "benches" / "loop.sp").read_text().splitlines()
+    text = "\n".join([deck[0], f".include {where['header']}", f".include {where['netlist']}",
+                      *[line for line in deck[1:] if not line.lower().startswith(".include")]])
+    path = where["dir"] / "loop_in_top.sp"
+    path.write_text(text)
+    log = run_batch(path, where["dir"] / "loop_in_top.log")
+    found = dict(re.findall(r"(?m)^(pm_0ma_deg|pm_20ma_deg)\s*=\s*(\S+)", log))
+    if set(found) != {"pm_0ma_deg", "pm_20ma_deg"}:
+        raise SimulationError("the loop deck printed no margin")
+    return float(found["pm_0ma_deg"]), float(found["pm_20ma_deg"])
+
+
+def save_plot_data(vectors, path):
+    """A small copy of the main waveforms on a 20 ns grid, for the datasheet plot."""
+    time = vectors["time"]
+    grid = np.arange(time[0], time[-1], 20e-9)
+    names = ["v(vout)", "i(vled_drop)", "v(cfp)", "v(vdd)", "v(en)", "v(led_on)"] + [f"v({name})" for name in STATES]
+    np.savez_compressed(path, time=grid, **{name: np.interp(grid, time, vectors[name]) for name in names})
+
+
+def compile_logic(folder):
+    """The sequencer's RTL for d_cosim, built beside the deck that loads it."""
+    done = subprocess.run(["iverilog", "-g2012", "-o", str(folder / "opal_ctrl.vvp"), str(ROOT / "rtl" / "opal_ctrl.sv")],
+                          capture_output=True, text=True)
+    if done.returncode != 0:
+        raise SimulationError(f"iverilog: {done.stderr.strip()}")
+
+
+def main():
+    where = corner()
+    codes = DcBench(where).trim()
+    print(f"ref_code = {codes['ref_code']}")
+    print(f"led_code = {codes['led_code']}")
+    compile_logic(where["dir"])
+    deck = where["dir"] / "top.sp"
+    deck.write_text(top_deck(where, codes))
+    run_batch(deck, where["dir"] / "top.log", minutes=90)
+    vectors = read_raw(where["dir"] / "top.raw")
+    save_plot_data(vectors, where["dir"] / "top_plot.npz")
+    out, worst = figures(vectors, analog_devices(where))
+    pm_0ma, pm_20ma = loop_margins(where)
+    out["pm_ac_0ma_deg"], out["pm_ac_20ma_deg"] = pm_0ma, pm_20ma
+    out["pm_gap_deg"] = max(abs(pm_0ma - out["pm_ring_0ma_deg"]), abs(pm_20ma - out["pm_ring_20ma_deg"]))
+    for name, value in out.items():
+        print(f"{name} = {value:.6g}")
+    for kind, (value, device) in worst.items():
+        print(f"* worst {kind}: {value:.3f} V at {device}")
+    (where["dir"] / "top.raw").unlink()
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except Exception as error:
+        print(f"top bench failed: {error}", file=sys.stderr)
+        raise

@@ -1,0 +1,39 @@
+"""Trim bench: production trim at 27 C and 3.3 V, then the LED current at the corner over
+VOUT 4.6075 / 4.8925 V and LED 3.1 / 4.0 V, the untrimmed current and the droop bottom."""
+
+import sys
+
+from .dc_bench import DcBench, corner
+from .trim import ILED_TARGET, MID_CODE
+
+
+def main():
+    where = corner()
+    bench = DcBench(where)
+    codes = bench.trim()
+    print(f"ref_code = {codes['ref_code']}")
+    print(f"led_code = {codes['led_code']}")
+    print(f"vref_trimmed_v = {codes['vref']:.6f}")
+    print(f"iled_trim_ma = {codes['iled'] * 1e3:.5f}")
+
+    bench.conditions(where["temp"], where["vdd"])
+    untrimmed = bench.read(MID_CODE, MID_CODE)["iled"]
+    print(f"iled_untrimmed_ma = {untrimmed * 1e3:.5f}")
+
+    worst = 0.0
+    for vout in (4.6075, 4.8925):
+        for vled in (3.1, 4.0):
+            iled = bench.read(codes["ref_code"], codes["led_code"], vout, vled)["iled"]
+            print(f"iled_{vout * 1e4:.0f}_{vled * 10:.0f}_ma = {iled * 1e3:.5f}")
+            worst = max(worst, abs(iled - ILED_TARGET) / ILED_TARGET * 100)
+    print(f"iled_err_pct = {worst:.4f}")
+    droop = bench.read(codes["ref_code"], codes["led_code"], 4.4575, 4.0)["iled"]
+    print(f"iled_droop_bottom_ma = {droop * 1e3:.5f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except Exception as error:
+        print(f"trim bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

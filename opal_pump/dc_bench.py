@@ -1,0 +1,69 @@
+"""The DC trim bench as one ngspice session: trim at 27 C and 3.3 V, then read the part at
+the corner. Used by the trim bench and ahead of every whole-macro run."""
+
+import os
+from pathlib import Path
+
+from .ngspice import Session
+from .trim import ILED_TARGET, MID_CODE, TRIM_TEMP, TRIM_VDD, trim
+from .design import TRIM_DESIGN
+
+ROOT = Path(__file__).resolve().parent.parent
+
+
+def corner():
+    """The corner that signoff hands to a command bench."""
+    try:
+        return {"name": os.environ["SIGNOFF_CORNER"], "vdd": float(os.environ["SIGNOFF_VDD"]),
+                "temp": float(os.environ["SIGNOFF_TEMP"]), "header": os.environ["SIGNOFF_HEADER"],
+                "netlist": os.environ["SIGNOFF_NETLIST"], "dir": Path(os.environ["SIGNOFF_DIR"]),
+                "vccd": float(os.environ.get("SIGNOFF_VCCD", "1.8"))}
+    except KeyError as missing:
+        raise SystemExit(f"{missing} is not set: run this bench through signoff") from None
+
+
+def led_offset(vled):
+    """Source voltage of the LED bench model for a forward drop of vled at 20 mA and 27 C."""
+    return vled - 0.7295 - 20e-3 * 5
+
+
+def bits(code):
+    return [(code >> bit) & 1 for bit in range(4)]
+
+
+class DcBench:
+    def __init__(self, where, log_name="trim_dc.log"):
+        deck = "\n".join([
+            "opal-pump DC trim bench",
+            f".include {where['header']}",
+            f".include {where['netlist']}",
+            f".include {ROOT / 'benches' / 'trim_dc.spice'}",
+            ".end"])
+        self.where = where
+        self.session = Session(deck, log=where["dir"] / log_name)
+        self.session.command(f"alter vlogic dc={where['vccd']}")
+        self.vdd = TRIM_VDD
+
+    def conditions(self, temp, vdd):
+        self.vdd = vdd
+        self.session.command(f"option temp={temp}")
+        for source in ("vsupply", "ven"):
+            self.session.command(f"alter {source} dc={vdd}")
+
+    def set_codes(self, ref_code, led_code):
+        for prefix, code in (("vr", ref_code), ("vl", led_code)):
+            for index, bit in enumerate(bits(code)):
+                self.session.command(f"alter {prefix}{index} dc={self.vdd * bit}")
+                self.session.command(f"alter {prefix}{index}b dc={self.vdd * (1 - bit)}")
+
+    def read(self, ref_code, led_code, vout=4.75, vled=3.5):
+        self.set_codes(ref_code, led_code)
+        self.session.command(f"alter vout_bench dc={vout}")
+        self.session.command(f"alter vled_drop dc={led_offset(vled)}")
+        self.session.op()
+        return {"vref": self.session.value("vref_meter"), "iled": self.session.value("vled_drop#branch")}
+
+    def trim(self):
+        self.conditions(TRIM_TEMP, TRIM_VDD)
+        return trim(lambda code: self.read(code, MID_CODE)["vref"],
+                    lambda ref, led: self.read(ref, led)["iled"], TRIM_DESIGN)

@@ -1,0 +1,109 @@
+"""ngspice as a shared library, so a trim search keeps one circuit and its mismatch."""
+
+import ctypes
+import os
+import re
+import subprocess
+from pathlib import Path
+
+ERROR = re.compile(r"(?im)^(?:stderr )?(error[: ].*|.*simulation interrupted.*|.*singular matrix.*|.*timestep too small.*)$")
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+class _VectorInfo(ctypes.Structure):
+    _fields_ = [("name", ctypes.c_char_p), ("type", ctypes.c_int), ("flags", ctypes.c_short),
+                ("realdata", ctypes.POINTER(ctypes.c_double)), ("compdata", ctypes.c_void_p),
+                ("length", ctypes.c_int)]
+
+
+_OUTPUT = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_char_p, ctypes.c_int, ctypes.c_void_p)
+_STATUS = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_char_p, ctypes.c_int, ctypes.c_void_p)
+_EXIT = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_int, ctypes.c_bool, ctypes.c_bool, ctypes.c_int, ctypes.c_void_p)
+_DATA = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_void_p, ctypes.c_int, ctypes.c_int, ctypes.c_void_p)
+_INIT = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_void_p, ctypes.c_int, ctypes.c_void_p)
+_RUNNING = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_bool, ctypes.c_int, ctypes.c_void_p)
+
+
+class Session:
+    """One loaded circuit. Commands run in the foreground; output is kept for the log."""
+
+    _library = None
+
+    def __init__(self, deck, log=None):
+        if Session._library is None:
+            name = os.environ.get("NGSPICE_LIBRARY", "libngspice.so.0")
+            Session._library = ctypes.CDLL(name)
+        self.lib = Session._library
+        self.lines = []
+        self.log = Path(log) if log else None
+        self._callbacks = (_OUTPUT(self._on_output), _STATUS(lambda *a: 0), _EXIT(self._on_exit))
+        self.lib.ngSpice_Init(self._callbacks[0], self._callbacks[1], self._callbacks[2], None, None, None, None)
+        self.lib.ngGet_Vec_Info.restype = ctypes.POINTER(_VectorInfo)
+        self.command("set num_threads=1")
+        self.command("destroy all")
+        self.command("remcirc")
+        lines = [line for line in deck.splitlines() if line.strip()]
+        array = (ctypes.c_char_p * (len(lines) + 1))(*[line.encode() for line in lines], None)
+        if self.lib.ngSpice_Circ(array) != 0:
+            raise SimulationError("ngspice did not take the circuit")
+        self._raise_on_error(0)
+
+    def _on_output(self, text, ident, user):
+        line = text.decode(errors="replace")
+        self.lines.append(line)
+        return 0
+
+    def _on_exit(self, status, unload, quit_, ident, user):
+        self.lines.append(f"ngspice exit {status}")
+        return 0
+
+    def _raise_on_error(self, start):
+        text = "\n".join(self.lines[start:])
+        if self.log:
+            self.log.write_text("\n".join(self.lines))
+        found = ERROR.search(text)
+        if found and "warning" not in found[0].lower():
+            raise SimulationError(found[0].strip())
+
+    def command(self, text):
+        start = len(self.lines)
+        self.lib.ngSpice_Command(text.encode())
+        self._raise_on_error(start)
+
+    def vector(self, name):
+        info = self.lib.ngGet_Vec_Info(name.encode())
+        if not info or not info.contents.realdata or info.contents.length < 1:
+            raise SimulationError(f"no vector {name}")
+        return [info.contents.realdata[index] for index in range(info.contents.length)]
+
+    def value(self, name):
+        return self.vector(name)[-1]
+
+    def op(self):
+        start = len(self.lines)
+        self.lib.ngSpice_Command(b"op")
+        self._raise_on_error(start)
+        # gmin stepping that fails and then gives way to true gmin stepping still converges;
+        # only ngspice's transient fallback leaves a node unsettled
+        if any("transient op" in line.lower() for line in self.lines[start:]):
+            raise SimulationError("the operating point converged only by ngspice's transient fallback")
+        if not any("no. of data rows" in line.lower() for line in self.lines[start:]):
+            raise SimulationError("the operating point gave no data")
+
+
+def run_batch(deck_path, log_path, minutes=30):
+    """Run one deck in batch mode and return its output; a failed run raises."""
+    try:
+        done = subprocess.run(["ngspice", "-b", str(deck_path)], capture_output=True, text=True,
+                              timeout=minutes * 60, cwd=Path(deck_path).parent)
+    except subprocess.TimeoutExpired as error:
+        raise SimulationError(f"{deck_path} ran over {minutes} minutes") from error
+    text = done.stdout + done.stderr
+    Path(log_path).write_text(text)
+    found = ERROR.search(text)
+    if done.returncode != 0 or found:
+        raise SimulationError(found[0] if found else f"ngspice exited {done.returncode}")
+    return text

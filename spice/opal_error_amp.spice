@@ -1,0 +1,41 @@
+.subckt opal_error_amp VDD VSS EN ENB IB VREF VOUT VEA VPRE VPG
+
+* bias
+XMN1 IB IB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMN2 PB IB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMP1 PB PB VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XMP2 TAIL PB VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
+
+* input pair, 140 um2 a device for offset, VFB on the inverting side
+* 2.5 uA tail and L = 5 give about 18 uA/V and 18 Mohm, so RZ can be large and CZ small
+XMP3 DA VREF TAIL VDD sky130_fd_pr__pfet_g5v0d10v5 w=28 l=5 ad=8.12 as=8.12 pd=56.58 ps=56.58
+XMP4 VEA VFB TAIL VDD sky130_fd_pr__pfet_g5v0d10v5 w=28 l=5 ad=8.12 as=8.12 pd=56.58 ps=56.58
+XMN3 DA DA VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=20 l=10 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XMN4 VEA DA VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=20 l=10 ad=5.8 as=5.8 pd=40.58 ps=40.58
+
+* type II network
+* RZ 1.2 Mohm, mid-band gain gm x RZ of about 22
+XRZ VEA NZ VSS sky130_fd_pr__res_high_po w=1 l=3693
+* CZ 53 pF, zero at 2.5 kHz
+* The zero sits well below a quarter of the 20 mA crossover because the V-I gain at 0 mA is
+* about 9 times lower, and the 0 mA crossover must still land above the zero.
+XCZ NZ VSS sky130_fd_pr__cap_mim_m3_1 w=182 l=182
+* CP 0.3 pF, with the gate-drive input the upper pole near 200 kHz
+XCP VEA VSS sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+
+* enable
+XMP5 PB EN VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMN5 VEA ENB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* VOUT divider, 200 uA at 4.75 V, always connected
+* segments of equal width and similar length so heads and bodies track
+XRD1 VOUT D1 VSS sky130_fd_pr__res_high_po w=2 l=16.686
+XRD2 D1 D2 VSS sky130_fd_pr__res_high_po w=2 l=16.686
+XRD3 D2 D3 VSS sky130_fd_pr__res_high_po w=2 l=16.686
+XRD4 D3 VPRE VSS sky130_fd_pr__res_high_po w=2 l=16.686
+XRD5 VPRE D5 VSS sky130_fd_pr__res_high_po w=2 l=16.582
+XRD6 D5 VPG VSS sky130_fd_pr__res_high_po w=2 l=16.582
+XRD7 VPG VFB VSS sky130_fd_pr__res_high_po w=4 l=1.051
+XRD8 VFB D8 VSS sky130_fd_pr__res_high_po w=2 l=17.554
+XRD9 D8 VSS VSS sky130_fd_pr__res_high_po w=2 l=17.554
+.ends opal_error_amp
