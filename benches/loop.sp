@@ -10,10 +10,6 @@ opal-pump regulation loop margin, MT held in phase 2, 0 and 20 mA
 * gheld/gsw is 1/D (2) only where MT reaches its current early in phase 2. At 0 mA the few uA
 * of ICTRL slew MT's gate for most of the phase, so the switched loop runs at a higher ICTRL.
 
-.param nmt = 200
-.param cout_nom = 470n
-.param esr_nom = 20m
-
 * Supply
 VDD vdd_s 0 {vdd}
 RDD vdd_s vdd 0.05
@@ -87,8 +83,8 @@ RHOLD xps.cfpp xps.la 100
 
 * Output: capacitor and load, scaled while held
 * RGAC adds divider conductance without DC current.
-COUT vout cout_esr {cout_nom}
-RCOUT cout_esr 0 {esr_nom}
+COUT vout cout_esr 470n
+RCOUT cout_esr 0 20m
 ILOAD vout 0 0
 VGAC gac 0 4.75
 RGAC vout gac 1e12
@@ -121,167 +117,384 @@ let idiv_ua = idiv*1e6
 echo "vref_v = $&vref_v"
 echo "divider_ua = $&idiv_ua"
 
-foreach load 0 20
+* 0 mA
+let itarget = $idiv_s
+set itarget_s = "$&itarget"
 
-  if $load = 20
-    alter vledff dc=$vdd_on
-    alter vledffb dc=0
-  end
-  let itarget = $idiv_s + $load*1e-3
-  set itarget_s = "$&itarget"
+* held MT current against VEA with VOUT held, for a first guess at D = 0.5
+alter rclkh 1k
+alter rclkhb 1k
+alter rclks 1e12
+alter rclksb 1e12
+alter rfly 0.05
+alter rhold 100
+alter iload dc=0
+alter rgac 1e12
+alter reaf 1k
+alter roh 0.1
+dc veaf 0.4 1.5 2m
+let ihalf = 2*$itarget_s
+meas dc vea_first when i(vmt)=$&ihalf rise=1
+let vea_start = vea_first
+set va_s = "$&vea_start"
 
-  * held MT current against VEA, VOUT held, for a first guess at D = 0.5
-  alter rclkh 1k
-  alter rclkhb 1k
-  alter rclks 1e12
-  alter rclksb 1e12
-  alter rfly 0.05
-  alter rhold 100
-  alter iload dc=0
-  alter rgac 1e12
-  alter reaf 1k
-  alter roh 0.1
-  dc veaf 0.4 1.5 2m
-  let ihalf = 2*$itarget_s
-  meas dc vea_first when i(vmt)=$&ihalf rise=1
-  set vea_first_s = "$&vea_first"
-
-  * switched pump, secant search for the VEA that delivers the load on average
-  alter rclkh 1e12
-  alter rclkhb 1e12
-  alter rclks 1k
-  alter rclksb 1k
-  alter rfly 1e12
-  alter rhold 1e12
-  let va = $vea_first_s
-  let vb = va + 0.03
-  alter veaf dc=$&va
-  tran 2n 12u 0 2n
-  meas tran isw avg i(vmt) from=8u to=12u
-  let ia = isw
-  let step = 0
-  while step < 5
-    alter veaf dc=$&vb
-    tran 2n 12u 0 2n
-    meas tran isw avg i(vmt) from=8u to=12u
-    let ib = isw
-    let slope = (ib - ia)/(vb - va)
-    let va = vb
-    let ia = ib
-    let vb = vb + ($itarget_s - ib)/slope
-    let vb = (vb > 0.4)*vb + (vb <= 0.4)*0.4
-    let vb = (vb < 1.5)*vb + (vb >= 1.5)*1.5
-    let step = step + 1
-  end
-  let vea_sw = vb
-  set vea_sw_s = "$&vea_sw"
-
-  * average-current slope there, 10 mV either side
-  let vlo = vea_sw - 0.01
-  let vhi = vea_sw + 0.01
-  alter veaf dc=$&vlo
-  tran 2n 12u 0 2n
-  meas tran isw avg i(vmt) from=8u to=12u
-  let ilo = isw
-  alter veaf dc=$&vhi
-  tran 2n 12u 0 2n
-  meas tran isw avg i(vmt) from=8u to=12u
-  let ihi = isw
-  let gsw = (ihi - ilo)/0.02
-  let isw_mid = (ihi + ilo)/2
-  set gsw_s = "$&gsw"
-  set isw_s = "$&isw_mid"
-
-  * held current and slope at the same VEA
-  alter rclkh 1k
-  alter rclkhb 1k
-  alter rclks 1e12
-  alter rclksb 1e12
-  alter rfly 0.05
-  alter rhold 100
-  alter veaf dc=$&vlo
-  op
-  let ihl = i(vmt)
-  set ihl_s = "$&ihl"
-  alter veaf dc=$&vhi
-  op
-  let ihh = i(vmt)
-  let iheld = ($ihl_s + ihh)/2
-  let gheld = (ihh - $ihl_s)/0.02
-  let ratio = gheld/$gsw_s
-  set iheld_s = "$&iheld"
-  set ratio_s = "$&ratio"
-
-  * held loop: bench load for the same VEA, output scaled by gheld/gsw
-  alter reaf 1e12
-  alter roh 1e12
-  let ibench = iheld - $idiv_s
-  let cscaled = 470n*ratio
-  let esr_scaled = 20m/ratio
-  let rgac_val = $rdiv_s/(ratio - 1)
-  let rgac_val = (ratio > 1.01)*rgac_val + (ratio <= 1.01)*1e12
-  alter iload dc=$&ibench
-  alter cout capacitance=$&cscaled
-  alter rcout resistance=$&esr_scaled
-  alter rgac resistance=$&rgac_val
-  op
-  let vout_loop = v(vout)
-  let vea_loop = v(vea)
-  let imt_loop = i(vmt)
-  set vout_loop_s = "$&vout_loop"
-  set vea_loop_s = "$&vea_loop"
-  alter vinj acmag=1
-  alter iinj acmag=0
-  ac dec 40 1 100meg
-  set acv = "$curplot"
-  alter vinj acmag=0
-  alter iinj acmag=1
-  ac dec 40 1 100meg
-  let tv = -{$acv}.v(vout)/{$acv}.v(vsense)
-  let iload_side = -vinj#branch
-  let ti = -iload_side/(iload_side + 1)
-  let loopg = (tv*ti - 1)/(tv + ti + 2)
-  let gdb = db(loopg)
-  let gph = 180/pi*cph(loopg)
-  let aea = mag({$acv}.v(vea)/{$acv}.v(xea.vfb))
-  meas ac fc when gdb=0 fall=1
-  meas ac phc find gph when gdb=0 fall=1
-  meas ac aea_fc find aea when gdb=0 fall=1
-  let pm = 180 + phc
-  let fc_khz = fc/1e3
-  let ea_ratio = aea[0]/aea_fc
-  set pm_s = "$&pm"
-  set fc_s = "$&fc_khz"
-  set ea_ratio_s = "$&ea_ratio"
-
-  * gate-drive pole, VEA to MT current with VOUT held by a huge capacitor
-  alter vinj acmag=1
-  alter iinj acmag=0
-  alter cout capacitance=1
-  ac dec 40 1k 1g
-  let hdrv = i(vmt)/v(vea)
-  let drvph = 180/pi*(cph(hdrv) - cph(hdrv)[0])
-  meas ac fdrv when drvph=-45 fall=1
-  let fdrv_khz = fdrv/1e3
-
-  * report
-  let ictrl_ua = $iheld_s/200*1e6
-  let isw_ma = $isw_s*1e3
-  let gsw_ma = $gsw_s*1e3
-  let gheld_ma = gheld*1e3
-  echo "vea_sw_${load}ma_v = $vea_sw_s"
-  echo "isw_${load}ma_ma = $&isw_ma"
-  echo "ictrl_${load}ma_ua = $&ictrl_ua"
-  echo "gsw_${load}ma_ma_per_v = $&gsw_ma"
-  echo "gheld_${load}ma_ma_per_v = $&gheld_ma"
-  echo "scale_${load}ma = $ratio_s"
-  echo "vout_${load}ma_v = $vout_loop_s"
-  echo "vea_${load}ma_v = $vea_loop_s"
-  echo "drive_pole_${load}ma_khz = $&fdrv_khz"
-  echo "ea_dc_over_fc_${load}ma = $ea_ratio_s"
-  echo "fc_${load}ma_khz = $fc_s"
-  echo "pm_${load}ma_deg = $pm_s"
+* switched pump: step VEA up until the average current passes the load
+alter rclkh 1e12
+alter rclkhb 1e12
+alter rclks 1k
+alter rclksb 1k
+alter rfly 1e12
+alter rhold 1e12
+alter veaf dc=$va_s
+tran 4n 8u 0 4n
+meas tran isw avg i(vmt) from=5u to=8u
+set ia_s = "$&isw"
+set vb_s = "$va_s"
+set ib_s = "$ia_s"
+let passed = isw ge $itarget_s
+set passed_s = "$&passed"
+set step_s = "0"
+while $passed_s = 0
+  let vb = $vb_s + 0.04
+  set va_s = "$vb_s"
+  set ia_s = "$ib_s"
+  set vb_s = "$&vb"
+  alter veaf dc=$vb_s
+  tran 4n 8u 0 4n
+  meas tran isw avg i(vmt) from=5u to=8u
+  set ib_s = "$&isw"
+  let passed = isw ge $itarget_s
+  let step = $step_s + 1
+  let passed = passed + (step ge 20)
+  set passed_s = "$&passed"
+  set step_s = "$&step"
 end
+
+* then secant on ln(I) inside the bracket, midpoint when it strays, until within 1 %
+set round_s = "0"
+set done_s = "0"
+while $done_s = 0
+  let va = $va_s
+  let vb = $vb_s
+  let ia = $ia_s
+  let ib = $ib_s
+  let ia = (ia gt 1e-7)*ia + (ia le 1e-7)*1e-7
+  let vc = va + (ln($itarget_s) - ln(ia))*(vb - va)/(ln(ib) - ln(ia))
+  let inside = (vc gt va + 0.1*(vb - va))*(vc lt vb - 0.1*(vb - va))
+  let vc = inside*vc + (1 - inside)*(va + vb)/2
+  set vc_s = "$&vc"
+  alter veaf dc=$vc_s
+  tran 4n 8u 0 4n
+  meas tran isw avg i(vmt) from=5u to=8u
+  let low = isw lt $itarget_s
+  if low = 1
+    set va_s = "$vc_s"
+    set ia_s = "$&isw"
+  else
+    set vb_s = "$vc_s"
+    set ib_s = "$&isw"
+  end
+  let round = $round_s + 1
+  let done = (abs(isw - $itarget_s) lt 0.01*$itarget_s) + (round ge 6)
+  set round_s = "$&round"
+  set done_s = "$&done"
+end
+set vea_sw_s = "$vc_s"
+
+* average-current slope there, 10 mV either side
+let vlo = $vea_sw_s - 0.01
+let vhi = $vea_sw_s + 0.01
+set vlo_s = "$&vlo"
+set vhi_s = "$&vhi"
+alter veaf dc=$vlo_s
+tran 4n 8u 0 4n
+meas tran isw avg i(vmt) from=5u to=8u
+set ilo_s = "$&isw"
+alter veaf dc=$vhi_s
+tran 4n 8u 0 4n
+meas tran isw avg i(vmt) from=5u to=8u
+let gsw = (isw - $ilo_s)/0.02
+let isw_mid = (isw + $ilo_s)/2
+set gsw_s = "$&gsw"
+set isw_s = "$&isw_mid"
+
+* held current and slope at the same VEA
+alter rclkh 1k
+alter rclkhb 1k
+alter rclks 1e12
+alter rclksb 1e12
+alter rfly 0.05
+alter rhold 100
+alter veaf dc=$vlo_s
+op
+let ihl = i(vmt)
+set ihl_s = "$&ihl"
+alter veaf dc=$vhi_s
+op
+let iheld = ($ihl_s + i(vmt))/2
+let gheld = (i(vmt) - $ihl_s)/0.02
+let ratio = gheld/$gsw_s
+set iheld_s = "$&iheld"
+set gheld_s = "$&gheld"
+set ratio_s = "$&ratio"
+
+* held loop: bench load for the same VEA, output scaled by gheld/gsw
+alter reaf 1e12
+alter roh 1e12
+let ibench = iheld - $idiv_s
+let cscaled = 470e-9*ratio
+let esr_scaled = 0.02/ratio
+let rgac_val = $rdiv_s/(ratio - 1)
+let rgac_val = (ratio gt 1.01)*rgac_val + (ratio le 1.01)*1e12
+alter iload dc=$&ibench
+alter cout capacitance=$&cscaled
+alter rcout resistance=$&esr_scaled
+alter rgac resistance=$&rgac_val
+op
+let vout_loop = v(vout)
+let vea_loop = v(vea)
+set vout_loop_s = "$&vout_loop"
+set vea_loop_s = "$&vea_loop"
+alter vinj acmag=1
+alter iinj acmag=0
+ac dec 40 1 100meg
+set acv = "$curplot"
+alter vinj acmag=0
+alter iinj acmag=1
+ac dec 40 1 100meg
+let tv = -{$acv}.v(vout)/{$acv}.v(vsense)
+let iload_side = -vinj#branch
+let ti = -iload_side/(iload_side + 1)
+let loopg = (tv*ti - 1)/(tv + ti + 2)
+let gdb = db(loopg)
+let gph = 180/pi*cph(loopg)
+let aea = mag({$acv}.v(vea)/{$acv}.v(xea.vfb))
+meas ac fc when gdb=0 fall=1
+meas ac phc find gph when gdb=0 fall=1
+meas ac aea_fc find aea when gdb=0 fall=1
+let pm = 180 + phc
+let fc_khz = fc/1e3
+let ea_ratio = aea[0]/aea_fc
+set pm_s = "$&pm"
+set fc_s = "$&fc_khz"
+set ea_ratio_s = "$&ea_ratio"
+
+* gate-drive pole, VEA to MT current with VOUT held by a huge capacitor
+alter vinj acmag=1
+alter iinj acmag=0
+alter cout capacitance=1
+ac dec 40 1k 1g
+let hdrv = i(vmt)/v(vea)
+let drvph = 180/pi*(cph(hdrv) - cph(hdrv)[0])
+meas ac fdrv when drvph=-45 fall=1
+let fdrv_khz = fdrv/1e3
+let ictrl_ua = $iheld_s/200*1e6
+let isw_ma = $isw_s*1e3
+let gsw_ma = $gsw_s*1e3
+let gheld_ma = $gheld_s*1e3
+echo "vea_sw_0ma_v = $vea_sw_s"
+echo "isw_0ma_ma = $&isw_ma"
+echo "ictrl_0ma_ua = $&ictrl_ua"
+echo "gsw_0ma_ma_per_v = $&gsw_ma"
+echo "gheld_0ma_ma_per_v = $&gheld_ma"
+echo "scale_0ma = $ratio_s"
+echo "vout_0ma_v = $vout_loop_s"
+echo "vea_0ma_v = $vea_loop_s"
+echo "drive_pole_0ma_khz = $&fdrv_khz"
+echo "ea_dc_over_fc_0ma = $ea_ratio_s"
+echo "fc_0ma_khz = $fc_s"
+echo "pm_0ma_deg = $pm_s"
+
+
+* 20 mA, feed-forward on as in RUN
+alter vledff dc=$vdd_on
+alter vledffb dc=0
+let itarget = $idiv_s + 0.02
+set itarget_s = "$&itarget"
+
+* held MT current against VEA with VOUT held, for a first guess at D = 0.5
+alter rclkh 1k
+alter rclkhb 1k
+alter rclks 1e12
+alter rclksb 1e12
+alter rfly 0.05
+alter rhold 100
+alter iload dc=0
+alter rgac 1e12
+alter reaf 1k
+alter roh 0.1
+dc veaf 0.4 1.5 2m
+let ihalf = 2*$itarget_s
+meas dc vea_first when i(vmt)=$&ihalf rise=1
+let vea_start = vea_first
+set va_s = "$&vea_start"
+
+* switched pump: step VEA up until the average current passes the load
+alter rclkh 1e12
+alter rclkhb 1e12
+alter rclks 1k
+alter rclksb 1k
+alter rfly 1e12
+alter rhold 1e12
+alter veaf dc=$va_s
+tran 4n 8u 0 4n
+meas tran isw avg i(vmt) from=5u to=8u
+set ia_s = "$&isw"
+set vb_s = "$va_s"
+set ib_s = "$ia_s"
+let passed = isw ge $itarget_s
+set passed_s = "$&passed"
+set step_s = "0"
+while $passed_s = 0
+  let vb = $vb_s + 0.04
+  set va_s = "$vb_s"
+  set ia_s = "$ib_s"
+  set vb_s = "$&vb"
+  alter veaf dc=$vb_s
+  tran 4n 8u 0 4n
+  meas tran isw avg i(vmt) from=5u to=8u
+  set ib_s = "$&isw"
+  let passed = isw ge $itarget_s
+  let step = $step_s + 1
+  let passed = passed + (step ge 20)
+  set passed_s = "$&passed"
+  set step_s = "$&step"
+end
+
+* then secant on ln(I) inside the bracket, midpoint when it strays, until within 1 %
+set round_s = "0"
+set done_s = "0"
+while $done_s = 0
+  let va = $va_s
+  let vb = $vb_s
+  let ia = $ia_s
+  let ib = $ib_s
+  let ia = (ia gt 1e-7)*ia + (ia le 1e-7)*1e-7
+  let vc = va + (ln($itarget_s) - ln(ia))*(vb - va)/(ln(ib) - ln(ia))
+  let inside = (vc gt va + 0.1*(vb - va))*(vc lt vb - 0.1*(vb - va))
+  let vc = inside*vc + (1 - inside)*(va + vb)/2
+  set vc_s = "$&vc"
+  alter veaf dc=$vc_s
+  tran 4n 8u 0 4n
+  meas tran isw avg i(vmt) from=5u to=8u
+  let low = isw lt $itarget_s
+  if low = 1
+    set va_s = "$vc_s"
+    set ia_s = "$&isw"
+  else
+    set vb_s = "$vc_s"
+    set ib_s = "$&isw"
+  end
+  let round = $round_s + 1
+  let done = (abs(isw - $itarget_s) lt 0.01*$itarget_s) + (round ge 6)
+  set round_s = "$&round"
+  set done_s = "$&done"
+end
+set vea_sw_s = "$vc_s"
+
+* average-current slope there, 10 mV either side
+let vlo = $vea_sw_s - 0.01
+let vhi = $vea_sw_s + 0.01
+set vlo_s = "$&vlo"
+set vhi_s = "$&vhi"
+alter veaf dc=$vlo_s
+tran 4n 8u 0 4n
+meas tran isw avg i(vmt) from=5u to=8u
+set ilo_s = "$&isw"
+alter veaf dc=$vhi_s
+tran 4n 8u 0 4n
+meas tran isw avg i(vmt) from=5u to=8u
+let gsw = (isw - $ilo_s)/0.02
+let isw_mid = (isw + $ilo_s)/2
+set gsw_s = "$&gsw"
+set isw_s = "$&isw_mid"
+
+* held current and slope at the same VEA
+alter rclkh 1k
+alter rclkhb 1k
+alter rclks 1e12
+alter rclksb 1e12
+alter rfly 0.05
+alter rhold 100
+alter veaf dc=$vlo_s
+op
+let ihl = i(vmt)
+set ihl_s = "$&ihl"
+alter veaf dc=$vhi_s
+op
+let iheld = ($ihl_s + i(vmt))/2
+let gheld = (i(vmt) - $ihl_s)/0.02
+let ratio = gheld/$gsw_s
+set iheld_s = "$&iheld"
+set gheld_s = "$&gheld"
+set ratio_s = "$&ratio"
+
+* held loop: bench load for the same VEA, output scaled by gheld/gsw
+alter reaf 1e12
+alter roh 1e12
+let ibench = iheld - $idiv_s
+let cscaled = 470e-9*ratio
+let esr_scaled = 0.02/ratio
+let rgac_val = $rdiv_s/(ratio - 1)
+let rgac_val = (ratio gt 1.01)*rgac_val + (ratio le 1.01)*1e12
+alter iload dc=$&ibench
+alter cout capacitance=$&cscaled
+alter rcout resistance=$&esr_scaled
+alter rgac resistance=$&rgac_val
+op
+let vout_loop = v(vout)
+let vea_loop = v(vea)
+set vout_loop_s = "$&vout_loop"
+set vea_loop_s = "$&vea_loop"
+alter vinj acmag=1
+alter iinj acmag=0
+ac dec 40 1 100meg
+set acv = "$curplot"
+alter vinj acmag=0
+alter iinj acmag=1
+ac dec 40 1 100meg
+let tv = -{$acv}.v(vout)/{$acv}.v(vsense)
+let iload_side = -vinj#branch
+let ti = -iload_side/(iload_side + 1)
+let loopg = (tv*ti - 1)/(tv + ti + 2)
+let gdb = db(loopg)
+let gph = 180/pi*cph(loopg)
+let aea = mag({$acv}.v(vea)/{$acv}.v(xea.vfb))
+meas ac fc when gdb=0 fall=1
+meas ac phc find gph when gdb=0 fall=1
+meas ac aea_fc find aea when gdb=0 fall=1
+let pm = 180 + phc
+let fc_khz = fc/1e3
+let ea_ratio = aea[0]/aea_fc
+set pm_s = "$&pm"
+set fc_s = "$&fc_khz"
+set ea_ratio_s = "$&ea_ratio"
+
+* gate-drive pole, VEA to MT current with VOUT held by a huge capacitor
+alter vinj acmag=1
+alter iinj acmag=0
+alter cout capacitance=1
+ac dec 40 1k 1g
+let hdrv = i(vmt)/v(vea)
+let drvph = 180/pi*(cph(hdrv) - cph(hdrv)[0])
+meas ac fdrv when drvph=-45 fall=1
+let fdrv_khz = fdrv/1e3
+let ictrl_ua = $iheld_s/200*1e6
+let isw_ma = $isw_s*1e3
+let gsw_ma = $gsw_s*1e3
+let gheld_ma = $gheld_s*1e3
+echo "vea_sw_20ma_v = $vea_sw_s"
+echo "isw_20ma_ma = $&isw_ma"
+echo "ictrl_20ma_ua = $&ictrl_ua"
+echo "gsw_20ma_ma_per_v = $&gsw_ma"
+echo "gheld_20ma_ma_per_v = $&gheld_ma"
+echo "scale_20ma = $ratio_s"
+echo "vout_20ma_v = $vout_loop_s"
+echo "vea_20ma_v = $vea_loop_s"
+echo "drive_pole_20ma_khz = $&fdrv_khz"
+echo "ea_dc_over_fc_20ma = $ea_ratio_s"
+echo "fc_20ma_khz = $fc_s"
+echo "pm_20ma_deg = $pm_s"
 .endc
 
 .end

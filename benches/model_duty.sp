@@ -18,9 +18,10 @@ vsoft soft_s 0 0
 rsoft soft_s soft 1k
 vsoftb softb_s 0 {vdd}
 rsoftb softb_s softb 1k
-vledff ledff_s 0 0
+* LED feed-forward on, as at 20 mA
+vledff ledff_s 0 {vdd}
 rledff ledff_s ledff 1k
-vledffb ledffb_s 0 {vdd}
+vledffb ledffb_s 0 0
 rledffb ledffb_s ledffb 1k
 
 * pump clock as the level shifter gives it, 1 MHz 50 %, phase 2 while CLKP is high

@@ -22,9 +22,10 @@ vsoft soft_s 0 0
 rsoft soft_s soft 1k
 vsoftb softb_s 0 {vdd}
 rsoftb softb_s softb 1k
-vledff ledff_s 0 0
+* LED feed-forward on, as at 20 mA
+vledff ledff_s 0 {vdd}
 rledff ledff_s ledff 1k
-vledffb ledffb_s 0 {vdd}
+vledffb ledffb_s 0 0
 rledffb ledffb_s ledffb 1k
 
 * bias and reference
@@ -35,7 +36,7 @@ rref vref_s vref 1k
 * VEA ramped slowly through the range, then the fully-on point: VEA at the top of the
 * error amplifier's swing with VOUT 0.1 V below the open-circuit phase-2 level. A DC sweep
 * here lets gmin stepping flip the flying latch, so the ramp is a transient.
-vea_source vea_s 0 pwl(0 0.6 5u 0.6 105u 2.2 110u {vea_top} 130u {vea_top})
+vea_source vea_s 0 pwl(0 0.2 5u 0.2 105u 2.2 110u {vea_top} 130u {vea_top})
 rea vea_s vea 100k
 
 * flying capacitor as a source with its ESR, VOUT held

@@ -25,13 +25,17 @@ Bpg 0 pgl I = 1u*(v(vout) > 4.6075)*(v(pokl) > 0.5)*max(1 - v(pgl), 0)
 Cpg pgl 0 1p
 Rpg pgl 0 1e12
 Vck ck 0 PULSE(0 1 0 5n 5n 495n 1u)
+* the pump clock starts on a rising edge after precharge, as the sequencer does
+Brun 0 runl I = 100u*(v(pokl) > 0.5)*(v(ck) < 0.5)*max(1 - v(runl), 0)
+Crun runl 0 1p
+Rrun runl 0 1e12
 
 * Control pins, each through 1 kohm into 2 pF
 Ben en_s 0 V = v(vdd_s)*v(en_u)
 Benb enb_s 0 V = v(vdd_s)*(1 - v(en_u))
 Bpre pre_s 0 V = (1-{hold})*v(vdd_s)*v(en_u)*(time > {t_pre})*(v(pokl) < 0.5)
 Bpreb preb_s 0 V = v(vdd_s) - v(pre_s)
-Bclkp clkp_s 0 V = v(vdd_s)*({hold} + (1-{hold})*v(en_u)*(v(pokl) > 0.5)*v(ck))
+Bclkp clkp_s 0 V = v(vdd_s)*({hold} + (1-{hold})*v(en_u)*(v(runl) > 0.5)*v(ck))
 Bclkpb clkpb_s 0 V = v(vdd_s) - v(clkp_s)
 Bsoft soft_s 0 V = (1-{hold})*v(vdd_s)*v(en_u)*(v(pokl) > 0.5)*(v(pgl) < 0.5)
 Bsoftb softb_s 0 V = v(vdd_s) - v(soft_s)
@@ -94,7 +98,7 @@ Routh vouth_l vout {0.01 + (1-hold)*1e12}
 Xps vdd 0 en enb clkp clkpb pre preb cfp cfn vout mtg vwell ph2 ph2b opal_pump_stage
 Xgd vdd 0 en enb ib vref vea soft softb ledff ledffb pre preb cfp vout mtg vwell ph2 ph2b opal_gate_drive
 
-.ic v(cfp)=0 v(cfn)=0 v(vout)=0 v(pokl)=0 v(pgl)=0
+.ic v(cfp)=0 v(cfn)=0 v(vout)=0 v(pokl)=0 v(pgl)=0 v(runl)=0
 
 .control
 set num_threads=1
@@ -105,7 +109,7 @@ op
 echo "hold_mtg_v = $&v(mtg)"
 echo "hold_vwell_v = $&v(vwell)"
 echo "hold_fl_v = $&v(xps.fl)"
-dc Veadc 0.6 2.4 0.05
+dc Veadc 0.3 2.4 0.05
 let imt = @r.xps.rmout[i]
 let k = 0
 while k < length(imt)
@@ -157,7 +161,7 @@ save v(xps.d1b) v(xps.d1c) v(xps.d2a) v(xps.d2b) v(xps.d2c) v(xps.d2d) v(xps.f1)
 save v(xps.f1b) v(xps.f1c) v(xps.f2) v(xps.f2a) v(xps.f2b) v(xps.fl) v(xps.hb) v(xps.hba)
 save v(xps.hbb) v(xps.ka) v(xps.kb) v(xps.kc) v(xps.kcg) v(xps.kgn) v(xps.la) v(xps.lai)
 save v(xps.lb) v(xps.m1g) v(xps.m2g) v(xps.m3d) v(xps.mtd) v(xps.p1) v(xps.p1n1) v(xps.p1n2)
-save v(xps.p2) v(xps.p2n1) v(xps.p2n2) v(xps.pa) v(xps.pf) v(xps.s3) v(xps.s3b) v(xps.vddp)
+save v(xps.p2) v(xps.p2n1) v(xps.p2n2) v(xps.pf) v(xps.pf2) v(xps.s3) v(xps.s3b) v(xps.vddp)
 save v(xps.vssp) v(xps.w3) v(xps.wpb)
 tran 5n 260u 0 5n
 
@@ -444,18 +448,14 @@ let vg_xps_xkc1 = mx(vecmax(abs(v(vdd)-v(xps.kc))), vecmax(abs(v(vdd)-v(xps.lb))
 let vd_xps_xkc1 = vecmax(abs(v(xps.lb)-v(xps.kc)))
 let vg_xps_xkc2 = mx(vecmax(abs(v(xps.kcg)-0)), vecmax(abs(v(xps.kcg)-v(xps.kc))))
 let vd_xps_xkc2 = vecmax(abs(v(xps.kc)-0))
-let vg_xps_xkgp1 = mx(vecmax(abs(v(xps.s3)-v(vdd))), vecmax(abs(v(xps.s3)-v(xps.kgn))))
+let vg_xps_xkgp1 = mx(vecmax(abs(v(xps.f1c)-v(vdd))), vecmax(abs(v(xps.f1c)-v(xps.kgn))))
 let vd_xps_xkgp1 = vecmax(abs(v(xps.kgn)-v(vdd)))
-let vg_xps_xkgp2 = mx(vecmax(abs(v(xps.f1c)-v(xps.kgn))), vecmax(abs(v(xps.f1c)-v(xps.kcg))))
+let vg_xps_xkgp2 = mx(vecmax(abs(v(xps.s3)-v(xps.kgn))), vecmax(abs(v(xps.s3)-v(xps.kcg))))
 let vd_xps_xkgp2 = vecmax(abs(v(xps.kcg)-v(xps.kgn)))
 let vg_xps_xkgn1 = mx(vecmax(abs(v(xps.s3)-0)), vecmax(abs(v(xps.s3)-v(xps.kcg))))
 let vd_xps_xkgn1 = vecmax(abs(v(xps.kcg)-0))
 let vg_xps_xkgn2 = mx(vecmax(abs(v(xps.f1c)-0)), vecmax(abs(v(xps.f1c)-v(xps.kcg))))
 let vd_xps_xkgn2 = vecmax(abs(v(xps.kcg)-0))
-let vg_xps_xpa1 = mx(vecmax(abs(v(vdd)-v(xps.pa))), vecmax(abs(v(vdd)-v(xps.la))))
-let vd_xps_xpa1 = vecmax(abs(v(xps.la)-v(xps.pa)))
-let vg_xps_xpa2 = mx(vecmax(abs(v(pre)-0)), vecmax(abs(v(pre)-v(xps.pa))))
-let vd_xps_xpa2 = vecmax(abs(v(xps.pa)-0))
 let vg_xps_xi3ap = mx(vecmax(abs(v(xps.la)-v(xps.cfpp))), vecmax(abs(v(xps.la)-v(xps.lai))))
 let vd_xps_xi3ap = vecmax(abs(v(xps.lai)-v(xps.cfpp)))
 let vg_xps_xi3an = mx(vecmax(abs(v(xps.la)-v(xps.cfnp))), vecmax(abs(v(xps.la)-v(xps.lai))))
@@ -466,8 +466,10 @@ let vg_xps_xi3bn = mx(vecmax(abs(v(xps.lai)-v(xps.cfnp))), vecmax(abs(v(xps.lai)
 let vd_xps_xi3bn = vecmax(abs(v(xps.fl)-v(xps.cfnp)))
 let vg_xps_xpf1 = mx(vecmax(abs(v(vdd)-v(xps.pf))), vecmax(abs(v(vdd)-v(xps.fl))))
 let vd_xps_xpf1 = vecmax(abs(v(xps.fl)-v(xps.pf)))
-let vg_xps_xpf2 = mx(vecmax(abs(v(pre)-0)), vecmax(abs(v(pre)-v(xps.pf))))
-let vd_xps_xpf2 = vecmax(abs(v(xps.pf)-0))
+let vg_xps_xpf2 = mx(vecmax(abs(v(pre)-v(xps.pf2))), vecmax(abs(v(pre)-v(xps.pf))))
+let vd_xps_xpf2 = vecmax(abs(v(xps.pf)-v(xps.pf2)))
+let vg_xps_xpf3 = mx(vecmax(abs(v(xps.s3)-0)), vecmax(abs(v(xps.s3)-v(xps.pf2))))
+let vd_xps_xpf3 = vecmax(abs(v(xps.pf2)-0))
 let vg_xps_xap1 = mx(vecmax(abs(v(clkpb)-v(vdd))), vecmax(abs(v(clkpb)-v(xps.an1))))
 let vd_xps_xap1 = vecmax(abs(v(xps.an1)-v(vdd)))
 let vg_xps_xap2 = mx(vecmax(abs(v(pre)-v(xps.an1))), vecmax(abs(v(pre)-v(xps.a))))
@@ -718,23 +720,23 @@ foreach dev xps_xm1
 + xps_xm2 xps_xm3 xps_xmt xps_xms1 xps_xms2 xps_xhbap xps_xhban xps_xhbbp
 + xps_xhbbn xps_xhbp xps_xhbn xps_xpb xps_xla1 xps_xla2 xps_xlb1 xps_xlb2
 + xps_xka1 xps_xka2 xps_xkb1 xps_xkb2 xps_xkc1 xps_xkc2 xps_xkgp1 xps_xkgp2
-+ xps_xkgn1 xps_xkgn2 xps_xpa1 xps_xpa2 xps_xi3ap xps_xi3an xps_xi3bp xps_xi3bn
-+ xps_xpf1 xps_xpf2 xps_xap1 xps_xap2 xps_xan1 xps_xan2 xps_xbp1 xps_xbp2
-+ xps_xbn1 xps_xbn2 xps_xp1p1 xps_xp1p2 xps_xp1p3 xps_xp1n1 xps_xp1n2 xps_xp1n3
-+ xps_xp2p1 xps_xp2p2 xps_xp2p3 xps_xp2n1 xps_xp2n2 xps_xp2n3 xps_xd1ap xps_xd1an
-+ xps_xd1bp xps_xd1bn xps_xd1cp xps_xd1cn xps_xd1dp xps_xd1dn xps_xd2ap xps_xd2an
-+ xps_xd2bp xps_xd2bn xps_xd2cp xps_xd2cn xps_xd2dp xps_xd2dn xps_xd2ep xps_xd2en
-+ xps_xf2ap xps_xf2an xps_xf2bp xps_xf2bn xps_xf2cp xps_xf2cn xps_xs3ap xps_xs3an
-+ xps_xs3bp xps_xs3bn xps_xf1ap xps_xf1an xps_xf1bp xps_xf1bn xps_xf1cp xps_xf1cn
-+ xps_xf1dp xps_xf1dn xps_xphap xps_xphan xps_xphbp xps_xphbn xgd_xb0 xgd_xb1
-+ xgd_xb2 xgd_xss xgd_xssw xgd_xvi xgd_xvs1 xgd_xvs2 xgd_xft xgd_xfpa
-+ xgd_xfpb xgd_xfna xgd_xfnb xgd_xff xgd_xfs1 xgd_xfs2 xgd_xpe1 xgd_xpe2
-+ xgd_xcas xgd_xmr xgd_xpu xgd_xmh xgd_xnhu xgd_xnhd xgd_xnhc xgd_xnhs
-+ xgd_xnhi xgd_xmw2 xgd_xl1p1 xgd_xl1p2 xgd_xl1n1 xgd_xl1n2 xgd_xl2p1 xgd_xl2p2
-+ xgd_xl2n1 xgd_xl2n2 xgd_xl3p xgd_xl3n xgd_xl4p1 xgd_xl4p2 xgd_xl4p3 xgd_xl4n1
-+ xgd_xl4n2 xgd_xl4n3 xgd_xl5p xgd_xl5n xgd_xl6p1 xgd_xl6p2 xgd_xl6n1 xgd_xl6n2
-+ xgd_xl7p xgd_xl7n xgd_xl8p1 xgd_xl8p2 xgd_xl8n1 xgd_xl8n2 xgd_xl9p1 xgd_xl9p2
-+ xgd_xl9n1 xgd_xl9n2 xgd_xl10p xgd_xl10n
++ xps_xkgn1 xps_xkgn2 xps_xi3ap xps_xi3an xps_xi3bp xps_xi3bn xps_xpf1 xps_xpf2
++ xps_xpf3 xps_xap1 xps_xap2 xps_xan1 xps_xan2 xps_xbp1 xps_xbp2 xps_xbn1
++ xps_xbn2 xps_xp1p1 xps_xp1p2 xps_xp1p3 xps_xp1n1 xps_xp1n2 xps_xp1n3 xps_xp2p1
++ xps_xp2p2 xps_xp2p3 xps_xp2n1 xps_xp2n2 xps_xp2n3 xps_xd1ap xps_xd1an xps_xd1bp
++ xps_xd1bn xps_xd1cp xps_xd1cn xps_xd1dp xps_xd1dn xps_xd2ap xps_xd2an xps_xd2bp
++ xps_xd2bn xps_xd2cp xps_xd2cn xps_xd2dp xps_xd2dn xps_xd2ep xps_xd2en xps_xf2ap
++ xps_xf2an xps_xf2bp xps_xf2bn xps_xf2cp xps_xf2cn xps_xs3ap xps_xs3an xps_xs3bp
++ xps_xs3bn xps_xf1ap xps_xf1an xps_xf1bp xps_xf1bn xps_xf1cp xps_xf1cn xps_xf1dp
++ xps_xf1dn xps_xphap xps_xphan xps_xphbp xps_xphbn xgd_xb0 xgd_xb1 xgd_xb2
++ xgd_xss xgd_xssw xgd_xvi xgd_xvs1 xgd_xvs2 xgd_xft xgd_xfpa xgd_xfpb
++ xgd_xfna xgd_xfnb xgd_xff xgd_xfs1 xgd_xfs2 xgd_xpe1 xgd_xpe2 xgd_xcas
++ xgd_xmr xgd_xpu xgd_xmh xgd_xnhu xgd_xnhd xgd_xnhc xgd_xnhs xgd_xnhi
++ xgd_xmw2 xgd_xl1p1 xgd_xl1p2 xgd_xl1n1 xgd_xl1n2 xgd_xl2p1 xgd_xl2p2 xgd_xl2n1
++ xgd_xl2n2 xgd_xl3p xgd_xl3n xgd_xl4p1 xgd_xl4p2 xgd_xl4p3 xgd_xl4n1 xgd_xl4n2
++ xgd_xl4n3 xgd_xl5p xgd_xl5n xgd_xl6p1 xgd_xl6p2 xgd_xl6n1 xgd_xl6n2 xgd_xl7p
++ xgd_xl7n xgd_xl8p1 xgd_xl8p2 xgd_xl8n1 xgd_xl8n2 xgd_xl9p1 xgd_xl9p2 xgd_xl9n1
++ xgd_xl9n2 xgd_xl10p xgd_xl10n
   if vg_$dev > w
     let w = vg_$dev
     set wd = $dev
@@ -748,23 +750,23 @@ foreach dev xps_xm1
 + xps_xm2 xps_xm3 xps_xmt xps_xms1 xps_xms2 xps_xhbap xps_xhban xps_xhbbp
 + xps_xhbbn xps_xhbp xps_xhbn xps_xpb xps_xla1 xps_xla2 xps_xlb1 xps_xlb2
 + xps_xka1 xps_xka2 xps_xkb1 xps_xkb2 xps_xkc1 xps_xkc2 xps_xkgp1 xps_xkgp2
-+ xps_xkgn1 xps_xkgn2 xps_xpa1 xps_xpa2 xps_xi3ap xps_xi3an xps_xi3bp xps_xi3bn
-+ xps_xpf1 xps_xpf2 xps_xap1 xps_xap2 xps_xan1 xps_xan2 xps_xbp1 xps_xbp2
-+ xps_xbn1 xps_xbn2 xps_xp1p1 xps_xp1p2 xps_xp1p3 xps_xp1n1 xps_xp1n2 xps_xp1n3
-+ xps_xp2p1 xps_xp2p2 xps_xp2p3 xps_xp2n1 xps_xp2n2 xps_xp2n3 xps_xd1ap xps_xd1an
-+ xps_xd1bp xps_xd1bn xps_xd1cp xps_xd1cn xps_xd1dp xps_xd1dn xps_xd2ap xps_xd2an
-+ xps_xd2bp xps_xd2bn xps_xd2cp xps_xd2cn xps_xd2dp xps_xd2dn xps_xd2ep xps_xd2en
-+ xps_xf2ap xps_xf2an xps_xf2bp xps_xf2bn xps_xf2cp xps_xf2cn xps_xs3ap xps_xs3an
-+ xps_xs3bp xps_xs3bn xps_xf1ap xps_xf1an xps_xf1bp xps_xf1bn xps_xf1cp xps_xf1cn
-+ xps_xf1dp xps_xf1dn xps_xphap xps_xphan xps_xphbp xps_xphbn xgd_xb0 xgd_xb1
-+ xgd_xb2 xgd_xss xgd_xssw xgd_xvi xgd_xvs1 xgd_xvs2 xgd_xft xgd_xfpa
-+ xgd_xfpb xgd_xfna xgd_xfnb xgd_xff xgd_xfs1 xgd_xfs2 xgd_xpe1 xgd_xpe2
-+ xgd_xcas xgd_xmr xgd_xpu xgd_xmh xgd_xnhu xgd_xnhd xgd_xnhc xgd_xnhs
-+ xgd_xnhi xgd_xmw2 xgd_xl1p1 xgd_xl1p2 xgd_xl1n1 xgd_xl1n2 xgd_xl2p1 xgd_xl2p2
-+ xgd_xl2n1 xgd_xl2n2 xgd_xl3p xgd_xl3n xgd_xl4p1 xgd_xl4p2 xgd_xl4p3 xgd_xl4n1
-+ xgd_xl4n2 xgd_xl4n3 xgd_xl5p xgd_xl5n xgd_xl6p1 xgd_xl6p2 xgd_xl6n1 xgd_xl6n2
-+ xgd_xl7p xgd_xl7n xgd_xl8p1 xgd_xl8p2 xgd_xl8n1 xgd_xl8n2 xgd_xl9p1 xgd_xl9p2
-+ xgd_xl9n1 xgd_xl9n2 xgd_xl10p xgd_xl10n
++ xps_xkgn1 xps_xkgn2 xps_xi3ap xps_xi3an xps_xi3bp xps_xi3bn xps_xpf1 xps_xpf2
++ xps_xpf3 xps_xap1 xps_xap2 xps_xan1 xps_xan2 xps_xbp1 xps_xbp2 xps_xbn1
++ xps_xbn2 xps_xp1p1 xps_xp1p2 xps_xp1p3 xps_xp1n1 xps_xp1n2 xps_xp1n3 xps_xp2p1
++ xps_xp2p2 xps_xp2p3 xps_xp2n1 xps_xp2n2 xps_xp2n3 xps_xd1ap xps_xd1an xps_xd1bp
++ xps_xd1bn xps_xd1cp xps_xd1cn xps_xd1dp xps_xd1dn xps_xd2ap xps_xd2an xps_xd2bp
++ xps_xd2bn xps_xd2cp xps_xd2cn xps_xd2dp xps_xd2dn xps_xd2ep xps_xd2en xps_xf2ap
++ xps_xf2an xps_xf2bp xps_xf2bn xps_xf2cp xps_xf2cn xps_xs3ap xps_xs3an xps_xs3bp
++ xps_xs3bn xps_xf1ap xps_xf1an xps_xf1bp xps_xf1bn xps_xf1cp xps_xf1cn xps_xf1dp
++ xps_xf1dn xps_xphap xps_xphan xps_xphbp xps_xphbn xgd_xb0 xgd_xb1 xgd_xb2
++ xgd_xss xgd_xssw xgd_xvi xgd_xvs1 xgd_xvs2 xgd_xft xgd_xfpa xgd_xfpb
++ xgd_xfna xgd_xfnb xgd_xff xgd_xfs1 xgd_xfs2 xgd_xpe1 xgd_xpe2 xgd_xcas
++ xgd_xmr xgd_xpu xgd_xmh xgd_xnhu xgd_xnhd xgd_xnhc xgd_xnhs xgd_xnhi
++ xgd_xmw2 xgd_xl1p1 xgd_xl1p2 xgd_xl1n1 xgd_xl1n2 xgd_xl2p1 xgd_xl2p2 xgd_xl2n1
++ xgd_xl2n2 xgd_xl3p xgd_xl3n xgd_xl4p1 xgd_xl4p2 xgd_xl4p3 xgd_xl4n1 xgd_xl4n2
++ xgd_xl4n3 xgd_xl5p xgd_xl5n xgd_xl6p1 xgd_xl6p2 xgd_xl6n1 xgd_xl6n2 xgd_xl7p
++ xgd_xl7n xgd_xl8p1 xgd_xl8p2 xgd_xl8n1 xgd_xl8n2 xgd_xl9p1 xgd_xl9p2 xgd_xl9n1
++ xgd_xl9n2 xgd_xl10p xgd_xl10n
   if vd_$dev > w
     let w = vd_$dev
     set wd = $dev

@@ -111,7 +111,7 @@ echo "iled_dev_pct = $&iled_dev_pct"
 echo "iled_droop_pct = $&iled_droop_pct"
 
 * compliance at the code nearest 20 mA, LED 4.0 V, droop bottom against 4.6075 V
-let code_fit = 8 - floor(ln($iled_c8/0.02)/ln(1.027) + 0.5)
+let code_fit = 8 - floor(ln($iled_c8/0.02)/ln(1.035) + 0.5)
 if code_fit > 15
   let code_fit = 15
 end

@@ -24,6 +24,7 @@ VOUT_SETTLED = 2.5e-3
 
 VI_RAMP = (6e-6, 104e-6)
 FIT_SPAN = 0.05
+VEA_FLOOR = 0.25
 DUTY_GUESS = 0.45
 DUTY_SETTLED = 0.02
 
@@ -117,9 +118,6 @@ def transistor_run(where, codes):
     raw = where["dir"] / "model_top.raw"
     out = macro_figures(read_raw(raw))
     raw.unlink()
-    print(f"* whole macro over the window: VOUT {out['vout']:.4f} V ({out['vout_first']:.4f} then "
-          f"{out['vout_second']:.4f} V), LED {out['iled'] * 1e3:.2f} mA, VEA {out['vea']:.3f} V")
-    check_macro(out, where["vccd"])
     return out
 
 
@@ -136,11 +134,12 @@ def loop_block(bench, codes, where):
     out["vea_max"] = max(session.vector("v(vea)"))
 
     # Fine sweep through the settling point, VEA falling as VOUT rises. The first point of a
-    # sweep can keep the previous solution, so it is dropped.
+    # sweep can keep the previous solution, and the flat ends near the rails are no use.
     session.command("dc vout_bench 4.70 4.80 0.1m")
     vea = np.array(session.vector("v(vea)"))[1:]
     error = np.array(session.vector("v(xerror.vfb)"))[1:] - np.array(session.vector("v(vref)"))[1:]
-    out["vfb_curve"] = (vea[::-1], error[::-1])
+    inside = (vea > VEA_FLOOR) & (vea < out["vea_max"] - VEA_FLOOR)
+    out["vfb_curve"] = (vea[inside][::-1], error[inside][::-1])
     if np.any(np.diff(out["vfb_curve"][0]) <= 0):
         raise SimulationError("VEA does not fall steadily as VOUT rises")
     return out
@@ -165,7 +164,9 @@ def drive_block(where, vea_max):
     """MT and V-I converter held in phase 2: MT current and ICTRL against VEA, MT's resistance fully on."""
     found = run_deck(where, "model_vi", {"vea_top": vea_max})
     (r_phase2,) = echoed(found, "r_phase2")
-    vectors = read_raw(where["dir"] / "model_vi.raw")
+    raw = where["dir"] / "model_vi.raw"
+    vectors = read_raw(raw)
+    raw.unlink()
     ramp = (vectors["time"] >= VI_RAMP[0]) & (vectors["time"] <= VI_RAMP[1])
     vea = vectors["v(vea)"][ramp]
     i_mt = vectors["i(vout_hold)"][ramp]
@@ -257,6 +258,10 @@ def main():
           "noise analysis and its devices are silent in transient")
 
     measured = transistor_run(where, codes)
+    print(f"* whole macro over the window: VOUT {measured['vout']:.4f} V ({measured['vout_first']:.4f} then "
+          f"{measured['vout_second']:.4f} V), LED {measured['iled'] * 1e3:.2f} mA, VEA {measured['vea']:.3f} V; "
+          f"model at that LED current {model.mean_vout(values, measured['iled']).vout:.4f} V")
+    check_macro(measured, where["vccd"])
     print(f"vout_macro_v = {measured['vout']:.6g}")
     print(f"vea_macro_v = {measured['vea']:.6g}")
     print(f"vref_macro_v = {measured['vref']:.6g}")

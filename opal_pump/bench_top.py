@@ -71,8 +71,9 @@ def figures(vectors, devices):
     vdd = vectors["v(vdd)"]
     t_cmd = measure.crossing(time, vectors["v(led_on)"], 0.5 * vectors["v(led_on)"].max(), True, T_LED_ON - 1e-6)
     t_en = measure.crossing(time, vectors["v(en)"], 0.5 * vectors["v(en)"].max(), True, T_EN - 1e-6)
-    zero = (T_LED_ON - SETTLED, T_LED_ON)
-    loaded = (T_LED_OFF - SETTLED, T_LED_OFF)
+    # settled windows end 1 us ahead of the next command
+    zero = (T_LED_ON - SETTLED, T_LED_ON - 1e-6)
+    loaded = (T_LED_OFF - SETTLED, T_LED_OFF - 1e-6)
     after = (T_END - SETTLED, T_END)
 
     out = {}

@@ -19,7 +19,7 @@ class Parameters:
     gain: float         # error amplifier DC gain over the VEA span of the load, V/V
     vea_max: float      # top of the error amplifier swing, V
     gm_vi: float        # V-I converter, ICTRL per volt of VEA, A/V
-    vea_zero: float     # VEA at which ICTRL extrapolates to zero, V
+    vea_zero: float     # VEA at which ICTRL extrapolates to zero, LED feed-forward on, V
     ratio: float        # MT to replica current ratio N
     duty: float         # share of the period that MT conducts, D
     r_phase1: float     # M3, M1, metal and ESR, ohm

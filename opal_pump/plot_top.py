@@ -14,7 +14,12 @@ STATES = [("xdut.bias_en", "BIAS"), ("xdut.pump_en", "PUMP"), ("xdut.pre", "PREC
 
 def plot(data, title, output):
     time = data["time"] * 1e6
-    figure, (top, middle, bottom) = plt.subplots(3, 1, sharex=True, figsize=(8, 7), height_ratios=[3, 2, 2])
+    figure = plt.figure(figsize=(8, 9))
+    grid = figure.add_gridspec(4, 1, height_ratios=[3, 2, 2, 2])
+    top = figure.add_subplot(grid[0])
+    middle = figure.add_subplot(grid[1], sharex=top)
+    bottom = figure.add_subplot(grid[2], sharex=top)
+    zoom = figure.add_subplot(grid[3])
     top.plot(time, data["v(vout)"], lw=0.6, label="VOUT")
     top.plot(time, data["v(vdd)"], lw=0.8, label="VDD")
     top.axhspan(4.6075, 4.8925, color="tab:green", alpha=0.15, label="4.75 V +/- 3 %")
@@ -30,6 +35,14 @@ def plot(data, title, output):
         bottom.text(time[-1] * 1.005, index * 1.3 + 0.3, label, fontsize=7)
     bottom.set_yticks([])
     bottom.set_xlabel("time (us)")
+
+    # pump switching at 1 MHz, five periods in RUN
+    window = (time >= 100) & (time <= 105)
+    zoom.plot(time[window], data["v(cfp)"][window], lw=0.8, label="CFP")
+    zoom.plot(time[window], data["v(vout)"][window], lw=0.8, label="VOUT")
+    zoom.set_ylabel("V")
+    zoom.set_xlabel("time (us)")
+    zoom.legend(loc="lower right", fontsize=8)
     figure.tight_layout()
     figure.savefig(output, dpi=110)
 

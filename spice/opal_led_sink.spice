@@ -63,23 +63,23 @@ rmb nrb VSS sky130_fd_pr__res_generic_m4 w=20 l=120
 
 * RSET string
 * returns to the bottom of RS, so the VSS wiring drop stays out of the set voltage
-* geometric taps of 2.7 % from 8.08 kohm (code 0) to 12.05 kohm (code 15)
-xr0 tap0 nrb VSS sky130_fd_pr__res_high_po w=1 l=23.71
-xr1 tap1 tap0 VSS sky130_fd_pr__res_high_po w=5.73 l=2.567
-xr2 tap2 tap1 VSS sky130_fd_pr__res_high_po w=5.73 l=2.671
-xr3 tap3 tap2 VSS sky130_fd_pr__res_high_po w=5.73 l=2.777
-xr4 tap4 tap3 VSS sky130_fd_pr__res_high_po w=5.73 l=2.887
-xr5 tap5 tap4 VSS sky130_fd_pr__res_high_po w=5.73 l=3.000
-xr6 tap6 tap5 VSS sky130_fd_pr__res_high_po w=5.73 l=3.115
-xr7 tap7 tap6 VSS sky130_fd_pr__res_high_po w=5.73 l=3.234
-xr8 tap8 tap7 VSS sky130_fd_pr__res_high_po w=5.73 l=3.356
-xr9 tap9 tap8 VSS sky130_fd_pr__res_high_po w=5.73 l=3.482
-xr10 tap10 tap9 VSS sky130_fd_pr__res_high_po w=5.73 l=3.610
-xr11 tap11 tap10 VSS sky130_fd_pr__res_high_po w=5.73 l=3.743
-xr12 tap12 tap11 VSS sky130_fd_pr__res_high_po w=5.73 l=3.878
-xr13 tap13 tap12 VSS sky130_fd_pr__res_high_po w=5.73 l=4.018
-xr14 tap14 tap13 VSS sky130_fd_pr__res_high_po w=5.73 l=4.161
-xr15 IPTAT tap14 VSS sky130_fd_pr__res_high_po w=5.73 l=4.308
+* geometric taps of 3.5 % from 7.59 kohm (code 0) to 12.72 kohm (code 15), wide enough for the process spread of RS against res_high_po
+xr0 tap0 nrb VSS sky130_fd_pr__res_high_po w=1 l=22.22
+xr1 tap1 tap0 VSS sky130_fd_pr__res_high_po w=5.73 l=3.408
+xr2 tap2 tap1 VSS sky130_fd_pr__res_high_po w=5.73 l=3.572
+xr3 tap3 tap2 VSS sky130_fd_pr__res_high_po w=5.73 l=3.742
+xr4 tap4 tap3 VSS sky130_fd_pr__res_high_po w=5.73 l=3.918
+xr5 tap5 tap4 VSS sky130_fd_pr__res_high_po w=5.73 l=4.100
+xr6 tap6 tap5 VSS sky130_fd_pr__res_high_po w=5.73 l=4.288
+xr7 tap7 tap6 VSS sky130_fd_pr__res_high_po w=5.73 l=4.483
+xr8 tap8 tap7 VSS sky130_fd_pr__res_high_po w=5.73 l=4.684
+xr9 tap9 tap8 VSS sky130_fd_pr__res_high_po w=5.73 l=4.893
+xr10 tap10 tap9 VSS sky130_fd_pr__res_high_po w=5.73 l=5.109
+xr11 tap11 tap10 VSS sky130_fd_pr__res_high_po w=5.73 l=5.333
+xr12 tap12 tap11 VSS sky130_fd_pr__res_high_po w=5.73 l=5.564
+xr13 tap13 tap12 VSS sky130_fd_pr__res_high_po w=5.73 l=5.804
+xr14 tap14 tap13 VSS sky130_fd_pr__res_high_po w=5.73 l=6.052
+xr15 IPTAT tap14 VSS sky130_fd_pr__res_high_po w=5.73 l=6.309
 
 * tap selector
 * binary tree into the amplifier gate, so no switch carries string current

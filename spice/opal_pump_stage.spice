@@ -56,8 +56,8 @@ XHBAN hba PRE VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=
 XHBBP hbb hba VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=24 l=0.5 ad=7 as=7 pd=48.6 ps=48.6
 XHBBN hbb hba VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=12 l=0.5 ad=3.5 as=3.5 pd=24.6 ps=24.6
 XHBP hb hbb VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=240 l=0.5 nf=6 ad=35 as=35 pd=243 ps=243
-* about 60 uA, so HB falls over some 10 us of precharge
-XHBN hb hbb VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=4 ad=0.15 as=0.15 pd=1.58 ps=1.58
+* about 150 uA, so HB falls over a few us of precharge
+XHBN hb hbb VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * Well pre-bias, cut off by its own gate while VOUT is above VDD
 XRWELL VDD wpb VSS sky130_fd_pr__res_high_po w=1 l=270
@@ -72,7 +72,7 @@ XLB2 lb la cfnp VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.
 
 * Latch set, cascoded to VSS because the latch rides up to 2 VDD
 * KA pulls LA down through phase 1, when CFN is at VSS anyway. The strong LB set KC acts only
-* between M1 off and M2 on, while CFN is still low; KB keeps a weak level through phase 2.
+* between M1 off and M2 on, while CFN is still low. KB keeps a weak level through phase 2.
 XKA1 la VDD ka VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XKA2 ka s3 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XKB1 lb VDD kb VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -80,8 +80,8 @@ XKB2 kb s3b VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=4 ad=0.15 as=0.15 pd=1.
 XKC1 lb VDD kc VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XKC2 kc kcg VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * kcg = NOR(s3, f1c), high from M1 off until f1 falls
-XKGP1 kgn s3 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XKGP2 kcg f1c kgn VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XKGP1 kgn f1c VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XKGP2 kcg s3 kgn VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XKGN1 kcg s3 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XKGN2 kcg f1c VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
@@ -89,13 +89,7 @@ XKGN2 kcg f1c VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=
 CKA ka VSS 5f
 CKB kb VSS 5f
 CKC kc VSS 5f
-CPA pa VSS 5f
 CPF pf VSS 5f
-
-* Precharge set, stronger than the latch pull-up
-* A latch left to wake up from mismatch can come up with M3 off, which stalls CFP near 2 V.
-XPA1 la VDD pa VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XPA2 pa PRE VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * M3 gate driver across the flying capacitor
 XI3AP lai la cfpp cfpp sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 ad=2.32 as=2.32 pd=16.6 ps=16.6
@@ -104,8 +98,10 @@ XI3BP fl lai cfpp cfpp sky130_fd_pr__pfet_g5v0d10v5 w=200 l=0.5 nf=4 ad=29 as=29
 XI3BN fl lai cfnp VSS sky130_fd_pr__nfet_g5v0d10v5 w=100 l=0.5 nf=2 ad=14.5 as=14.5 pd=101 ps=101
 
 * Holds M3 on during precharge while the flying capacitor is still empty
+* It lets go together with KA, so it never fights the phase-2 set when precharge ends.
 XPF1 fl VDD pf VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 ad=2.9 as=2.9 pd=20.6 ps=20.6
-XPF2 pf PRE VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 ad=2.9 as=2.9 pd=20.6 ps=20.6
+XPF2 pf PRE pf2 VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 ad=2.9 as=2.9 pd=20.6 ps=20.6
+XPF3 pf2 s3 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 ad=2.9 as=2.9 pd=20.6 ps=20.6
 
 * Phase requests
 * a = NOR(CLKPB, PRE)

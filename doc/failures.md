@@ -57,6 +57,16 @@ Figures are from the schematic at the typical corner unless a corner is named.
 - **Loop-gain injection sign.** A wrong sign on the return current in the sink loop bench moved the phase margin by
   about 5 degrees. It was found by checking the method against an analytic loop.
 
+- **TRIM_LED range too narrow.** With 2.7 % steps (1.49:1) the production trim picked code 0 for one fast_hot seed,
+  which counts as a failure of the range, because met1's sheet resistance moves against res_high_po's by about
+  +/-18 % over the corners. Fix: 3.5 % steps (1.67:1), so every corner and seed lands between codes 1 and 14.
+
+## Whole macro
+
+- **Two nets of one name.** The top cell named the level-shifted LED_ON signal `led`, which SPICE takes as the same
+  net as the LED cathode port `LED`, so the sink's enable sat on the cathode and the LED current ran at 24.8 mA with
+  the sink amplifier railed. Fix: the internal net is `led_enable`.
+
 ## Control logic
 
 - **Hold race at transistor level.** The synthesised netlist, with no clock tree, miscounted at transistor level
