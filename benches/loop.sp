@@ -134,9 +134,10 @@ alter reaf 1k
 alter roh 0.1
 dc veaf 0.4 1.5 2m
 let ihalf = 2*$itarget_s
-meas dc vea_first when i(vmt)=$&ihalf rise=1
-let vea_start = vea_first
-set va_s = "$&vea_start"
+let above = i(vmt) ge ihalf
+let vea_first = vecmin(v(veaf) + 10*(1 - above))
+let vea_first = (vea_first lt 1.5)*vea_first + (vea_first ge 1.5)*1.5
+set va_s = "$&vea_first"
 
 * switched pump: step VEA up until the average current passes the load
 alter rclkh 1e12
@@ -152,6 +153,25 @@ set ia_s = "$&isw"
 set vb_s = "$va_s"
 set ib_s = "$ia_s"
 let passed = isw ge $itarget_s
+set passed_s = "$&passed"
+set step_s = "0"
+while $passed_s = 1
+  let va = $va_s - 0.04
+  set vb_s = "$va_s"
+  set ib_s = "$ia_s"
+  set va_s = "$&va"
+  alter veaf dc=$va_s
+  tran 4n 8u 0 4n
+  meas tran isw avg i(vmt) from=5u to=8u
+  set ia_s = "$&isw"
+  let passed = isw ge $itarget_s
+  let step = $step_s + 1
+  let passed = passed*(step lt 20)
+  set passed_s = "$&passed"
+  set step_s = "$&step"
+end
+let ran = $step_s gt 0
+let passed = $passed_s + ran
 set passed_s = "$&passed"
 set step_s = "0"
 while $passed_s = 0
@@ -325,9 +345,10 @@ alter reaf 1k
 alter roh 0.1
 dc veaf 0.4 1.5 2m
 let ihalf = 2*$itarget_s
-meas dc vea_first when i(vmt)=$&ihalf rise=1
-let vea_start = vea_first
-set va_s = "$&vea_start"
+let above = i(vmt) ge ihalf
+let vea_first = vecmin(v(veaf) + 10*(1 - above))
+let vea_first = (vea_first lt 1.5)*vea_first + (vea_first ge 1.5)*1.5
+set va_s = "$&vea_first"
 
 * switched pump: step VEA up until the average current passes the load
 alter rclkh 1e12
@@ -343,6 +364,25 @@ set ia_s = "$&isw"
 set vb_s = "$va_s"
 set ib_s = "$ia_s"
 let passed = isw ge $itarget_s
+set passed_s = "$&passed"
+set step_s = "0"
+while $passed_s = 1
+  let va = $va_s - 0.04
+  set vb_s = "$va_s"
+  set ib_s = "$ia_s"
+  set va_s = "$&va"
+  alter veaf dc=$va_s
+  tran 4n 8u 0 4n
+  meas tran isw avg i(vmt) from=5u to=8u
+  set ia_s = "$&isw"
+  let passed = isw ge $itarget_s
+  let step = $step_s + 1
+  let passed = passed*(step lt 20)
+  set passed_s = "$&passed"
+  set step_s = "$&step"
+end
+let ran = $step_s gt 0
+let passed = $passed_s + ran
 set passed_s = "$&passed"
 set step_s = "0"
 while $passed_s = 0

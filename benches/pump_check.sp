@@ -10,20 +10,25 @@ opal-pump power stage and gate drive check
 .param t_pre = 12u
 .param t_step = 85u
 .param t_off = 100u
+.param t_re = 150u
 .param t_end = 260u
 
 * Supply, 10 us ramp from 0
 Vdd vdd_s 0 PWL(0 {vdd*hold} 10u {vdd})
 Rdd vdd_s vdd 0.05
 
-* Sequencer stand-in: PRE until VOUT first reaches 2.4 V, SOFT until it first reaches 4.6075 V
-Ven en_u 0 PWL(0 {hold} {t_en} {hold} {t_en+5n} 1 {t_off} 1 {t_off+5n} {hold})
+* Sequencer stand-in: PRE until VOUT first reaches 2.4 V, SOFT until it first reaches 4.6075 V.
+* EN rises again at t_re with VOUT still above 2.4 V, so PRE is skipped and SOFT runs until PG.
+Ven en_u 0 PWL(0 {hold} {t_en} {hold} {t_en+5n} 1 {t_off} 1 {t_off+5n} {hold} {t_re} {hold} {t_re+5n} 1)
 Bpok 0 pokl I = 1u*(v(vout) > 2.4)*(time > {t_pre})*max(1 - v(pokl), 0)
 Cpok pokl 0 1p
 Rpok pokl 0 1e12
 Bpg 0 pgl I = 1u*(v(vout) > 4.6075)*(v(pokl) > 0.5)*max(1 - v(pgl), 0)
 Cpg pgl 0 1p
 Rpg pgl 0 1e12
+Bpg2 0 pg2l I = 1u*(v(vout) > 4.6075)*(time > {t_re})*max(1 - v(pg2l), 0)
+Cpg2 pg2l 0 1p
+Rpg2 pg2l 0 1e12
 Vck ck 0 PULSE(0 1 0 5n 5n 495n 1u)
 * the pump clock starts on a rising edge after precharge, as the sequencer does
 Brun 0 runl I = 100u*(v(pokl) > 0.5)*(v(ck) < 0.5)*max(1 - v(runl), 0)
@@ -37,9 +42,9 @@ Bpre pre_s 0 V = (1-{hold})*v(vdd_s)*v(en_u)*(time > {t_pre})*(v(pokl) < 0.5)
 Bpreb preb_s 0 V = v(vdd_s) - v(pre_s)
 Bclkp clkp_s 0 V = v(vdd_s)*({hold} + (1-{hold})*v(en_u)*(v(runl) > 0.5)*v(ck))
 Bclkpb clkpb_s 0 V = v(vdd_s) - v(clkp_s)
-Bsoft soft_s 0 V = (1-{hold})*v(vdd_s)*v(en_u)*(v(pokl) > 0.5)*(v(pgl) < 0.5)
+Bsoft soft_s 0 V = (1-{hold})*v(vdd_s)*v(en_u)*(v(pokl) > 0.5)*((v(pgl) < 0.5) + (time > {t_re})*(v(pg2l) < 0.5))
 Bsoftb softb_s 0 V = v(vdd_s) - v(soft_s)
-Bledff ledff_s 0 V = (1-{hold})*v(vdd_s)*v(en_u)*(time > {t_step})
+Bledff ledff_s 0 V = (1-{hold})*v(vdd_s)*v(en_u)*(time > {t_step})*(time < {t_off})
 Bledffb ledffb_s 0 V = v(vdd_s) - v(ledff_s)
 Ren en_s en 1k
 Renb enb_s enb 1k
@@ -98,7 +103,7 @@ Routh vouth_l vout {0.01 + (1-hold)*1e12}
 Xps vdd 0 en enb clkp clkpb pre preb cfp cfn vout mtg vwell ph2 ph2b opal_pump_stage
 Xgd vdd 0 en enb ib vref vea soft softb ledff ledffb pre preb cfp vout mtg vwell ph2 ph2b opal_gate_drive
 
-.ic v(cfp)=0 v(cfn)=0 v(vout)=0 v(pokl)=0 v(pgl)=0 v(runl)=0
+.ic v(cfp)=0 v(cfn)=0 v(vout)=0 v(pokl)=0 v(pgl)=0 v(pg2l)=0 v(runl)=0
 
 .control
 set num_threads=1
@@ -109,6 +114,10 @@ op
 echo "hold_mtg_v = $&v(mtg)"
 echo "hold_vwell_v = $&v(vwell)"
 echo "hold_fl_v = $&v(xps.fl)"
+echo "hold_cfp_v = $&v(cfp)"
+let hold_vwell_cfp = v(vwell) - v(cfp)
+echo "hold_vwell_minus_cfp_v = $&hold_vwell_cfp"
+echo "hold_nh_v = $&v(xgd.nh)"
 dc Veadc 0.3 2.4 0.05
 let imt = @r.xps.rmout[i]
 let k = 0
@@ -148,19 +157,21 @@ echo "ph_unity_deg = $&ph_unity_deg"
 alterparam hold = 0
 reset
 save none
-save v(vout) v(cfp) v(cfn) v(mtg) v(vwell) v(vdd) v(vea) v(pokl) v(pgl) v(en) v(pre) v(soft)
+save v(vout) v(cfp) v(cfn) v(mtg) v(vwell) v(vdd) v(vea) v(pokl) v(pgl) v(pg2l) v(en) v(pre) v(soft)
 save @r.xps.rmout[i] @r.xps.rm3[i] @rcout_esr[i] i(vdd)
 save v(cfp) v(clkp) v(clkpb) v(en) v(enb) v(ib) v(ledffb) v(mtg)
 save v(ph2) v(ph2b) v(pre) v(preb) v(softb) v(vdd) v(vea) v(vout)
 save v(vref) v(vwell) v(xgd.fa) v(xgd.ffd) v(xgd.ffen) v(xgd.ffenb) v(xgd.fo) v(xgd.fr)
-save v(xgd.ftail) v(xgd.isum) v(xgd.l1n) v(xgd.l2n) v(xgd.l4n1) v(xgd.l4n2) v(xgd.l6p) v(xgd.l8n)
-save v(xgd.l9n) v(xgd.nh) v(xgd.nhc) v(xgd.nhs) v(xgd.orph) v(xgd.orss) v(xgd.pb) v(xgd.phen)
-save v(xgd.phenb) v(xgd.ss1) v(xgd.ssen) v(xgd.ssenb) v(xgd.vid) v(xgd.vien) v(xgd.vienb) v(xgd.vis)
-save v(xgd.xc) v(xps.a) v(xps.ab) v(xps.an1) v(xps.bn1) v(xps.cfnp) v(xps.cfpp) v(xps.d1a)
-save v(xps.d1b) v(xps.d1c) v(xps.d2a) v(xps.d2b) v(xps.d2c) v(xps.d2d) v(xps.f1) v(xps.f1a)
-save v(xps.f1b) v(xps.f1c) v(xps.f2) v(xps.f2a) v(xps.f2b) v(xps.fl) v(xps.hb) v(xps.hba)
+save v(xgd.ftail) v(xgd.hd) v(xgd.hdb) v(xgd.hdl) v(xgd.isum) v(xgd.l1n) v(xgd.l2n) v(xgd.l4n1)
+save v(xgd.l4n2) v(xgd.l6p) v(xgd.l8n) v(xgd.l9n) v(xgd.nh) v(xgd.nhc) v(xgd.nhs) v(xgd.nlc)
+save v(xgd.nls) v(xgd.npc) v(xgd.nps) v(xgd.orph) v(xgd.orss) v(xgd.pb) v(xgd.phen) v(xgd.phenb)
+save v(xgd.pls) v(xgd.plsb) v(xgd.q1) v(xgd.q2) v(xgd.q2b) v(xgd.q4n) v(xgd.qr) v(xgd.ss1)
+save v(xgd.ssen) v(xgd.ssenb) v(xgd.vid) v(xgd.vien) v(xgd.vienb) v(xgd.vis) v(xgd.xc) v(xps.a)
+save v(xps.ab) v(xps.an0) v(xps.an1) v(xps.bn1) v(xps.cfnp) v(xps.cfpp) v(xps.d1a) v(xps.d1b)
+save v(xps.d1c) v(xps.d2a) v(xps.d2b) v(xps.d2c) v(xps.d2d) v(xps.f1) v(xps.f1a) v(xps.f1b)
+save v(xps.f1c) v(xps.f1r) v(xps.f2) v(xps.f2a) v(xps.f2b) v(xps.fl) v(xps.hb) v(xps.hba)
 save v(xps.hbb) v(xps.ka) v(xps.kb) v(xps.kc) v(xps.kcg) v(xps.kgn) v(xps.la) v(xps.lai)
-save v(xps.lb) v(xps.m1g) v(xps.m2g) v(xps.m3d) v(xps.mtd) v(xps.p1) v(xps.p1n1) v(xps.p1n2)
+save v(xps.lb) v(xps.m1g) v(xps.m2g) v(xps.m3d) v(xps.msg) v(xps.mtd) v(xps.p1) v(xps.p1n2)
 save v(xps.p2) v(xps.p2n1) v(xps.p2n2) v(xps.pf) v(xps.pf2) v(xps.s3) v(xps.s3b) v(xps.vddp)
 save v(xps.vssp) v(xps.w3) v(xps.wpb)
 tran 5n 260u 0 5n
@@ -217,12 +228,10 @@ echo "q_m3_ph1_edge_nc = $&q_m3_ph1_nc"
 * EN low with VOUT charged
 let t_a = 100u
 meas tran t_vout_4v0 when v(vout)=4.0 fall=1 from=$&t_a
-meas tran t_vout_3v3 when v(vout)=3.3 fall=1 from=$&t_a
 meas tran vwell_at_4v0 find v(vwell) at=$&t_vout_4v0
-meas tran vwell_at_3v3 find v(vwell) at=$&t_vout_3v3
-meas tran vout_end_v find v(vout) at=259u
-meas tran vwell_end_v find v(vwell) at=259u
-let off = time ge t_a
+meas tran vout_off_end_v find v(vout) at=149u
+meas tran vwell_off_end_v find v(vwell) at=149u
+let off = (time ge t_a)*(time lt 150u)
 let off_vout_fwd = vecmax(off*(v(vout) - v(vwell)) - (1 - off)*10)
 let off_vdd_fwd = vecmax(off*(v(vdd) - v(vwell)) - (1 - off)*10)
 let off_cfp_fwd = vecmax(off*(v(cfp) - v(vwell)) - (1 - off)*10)
@@ -232,7 +241,15 @@ echo "off_vdd_above_vwell_v = $&off_vdd_fwd"
 echo "off_cfp_above_vwell_v = $&off_cfp_fwd"
 echo "off_vwell_above_vout_max_v = $&off_vwell_excess"
 echo "off_vwell_at_vout_4v0 = $&vwell_at_4v0"
-echo "off_vwell_at_vout_3v3 = $&vwell_at_3v3"
+echo "off_vout_end_v = $&vout_off_end_v"
+echo "off_vwell_end_v = $&vwell_off_end_v"
+
+* Re-enable with VOUT charged
+meas tran t_pg2 when v(pg2l)=0.5 rise=1
+let t_pg2_us = t_pg2*1e6
+echo "t_pg2_us = $&t_pg2_us"
+meas tran vout_re_end_v find v(vout) at=259u
+echo "vout_re_end_v = $&vout_re_end_v"
 
 define mx(a,b) 0.5*(a+b+abs(a-b))
 
@@ -247,6 +264,8 @@ let fwd_xps_xms1 = vecmax(v(vdd)-v(xps.w3))
 echo "fwd_xps_xms1_v = $&fwd_xps_xms1"
 let fwd_xps_xms2 = vecmax(v(cfp)-v(xps.w3))
 echo "fwd_xps_xms2_v = $&fwd_xps_xms2"
+let fwd_xps_xmsb = vecmax(v(xps.msg)-v(vdd))
+echo "fwd_xps_xmsb_v = $&fwd_xps_xmsb"
 let fwd_xps_xhbap = vecmax(v(xps.hba)-v(vdd))
 echo "fwd_xps_xhbap_v = $&fwd_xps_xhbap"
 let fwd_xps_xhbbp = vecmax(v(xps.hbb)-v(vdd))
@@ -267,7 +286,9 @@ let fwd_xps_xi3ap = vecmax(v(xps.lai)-v(xps.cfpp))
 echo "fwd_xps_xi3ap_v = $&fwd_xps_xi3ap"
 let fwd_xps_xi3bp = vecmax(v(xps.fl)-v(xps.cfpp))
 echo "fwd_xps_xi3bp_v = $&fwd_xps_xi3bp"
-let fwd_xps_xap1 = vecmax(v(xps.an1)-v(vdd))
+let fwd_xps_xap0 = vecmax(v(xps.an0)-v(vdd))
+echo "fwd_xps_xap0_v = $&fwd_xps_xap0"
+let fwd_xps_xap1 = mx(vecmax(v(xps.an0)-v(vdd)), vecmax(v(xps.an1)-v(vdd)))
 echo "fwd_xps_xap1_v = $&fwd_xps_xap1"
 let fwd_xps_xap2 = mx(vecmax(v(xps.an1)-v(vdd)), vecmax(v(xps.a)-v(vdd)))
 echo "fwd_xps_xap2_v = $&fwd_xps_xap2"
@@ -275,9 +296,7 @@ let fwd_xps_xbp1 = vecmax(v(xps.ab)-v(vdd))
 echo "fwd_xps_xbp1_v = $&fwd_xps_xbp1"
 let fwd_xps_xbp2 = vecmax(v(xps.ab)-v(vdd))
 echo "fwd_xps_xbp2_v = $&fwd_xps_xbp2"
-let fwd_xps_xp1p1 = vecmax(v(xps.p1n1)-v(vdd))
-echo "fwd_xps_xp1p1_v = $&fwd_xps_xp1p1"
-let fwd_xps_xp1p2 = mx(vecmax(v(xps.p1n1)-v(vdd)), vecmax(v(xps.p1n2)-v(vdd)))
+let fwd_xps_xp1p2 = vecmax(v(xps.p1n2)-v(vdd))
 echo "fwd_xps_xp1p2_v = $&fwd_xps_xp1p2"
 let fwd_xps_xp1p3 = mx(vecmax(v(xps.p1n2)-v(vdd)), vecmax(v(xps.p1)-v(vdd)))
 echo "fwd_xps_xp1p3_v = $&fwd_xps_xp1p3"
@@ -343,8 +362,26 @@ let fwd_xgd_xmh = vecmax(v(cfp)-v(vwell))
 echo "fwd_xgd_xmh_v = $&fwd_xgd_xmh"
 let fwd_xgd_xnhu = vecmax(v(xgd.nh)-v(vwell))
 echo "fwd_xgd_xnhu_v = $&fwd_xgd_xnhu"
+let fwd_xgd_xnhu2 = vecmax(v(xgd.nh)-v(vwell))
+echo "fwd_xgd_xnhu2_v = $&fwd_xgd_xnhu2"
 let fwd_xgd_xnhd = mx(vecmax(v(cfp)-v(vwell)), vecmax(v(xgd.nh)-v(vwell)))
 echo "fwd_xgd_xnhd_v = $&fwd_xgd_xnhd"
+let fwd_xgd_xhd1p = vecmax(v(xgd.hdb)-v(vdd))
+echo "fwd_xgd_xhd1p_v = $&fwd_xgd_xhd1p"
+let fwd_xgd_xhd2p = vecmax(v(xgd.hdl)-v(vdd))
+echo "fwd_xgd_xhd2p_v = $&fwd_xgd_xhd2p"
+let fwd_xgd_xq1p = vecmax(v(xgd.q1)-v(vdd))
+echo "fwd_xgd_xq1p_v = $&fwd_xgd_xq1p"
+let fwd_xgd_xq2p = vecmax(v(xgd.q2)-v(vdd))
+echo "fwd_xgd_xq2p_v = $&fwd_xgd_xq2p"
+let fwd_xgd_xq3p = vecmax(v(xgd.q2b)-v(vdd))
+echo "fwd_xgd_xq3p_v = $&fwd_xgd_xq3p"
+let fwd_xgd_xq4p1 = vecmax(v(xgd.plsb)-v(vdd))
+echo "fwd_xgd_xq4p1_v = $&fwd_xgd_xq4p1"
+let fwd_xgd_xq4p2 = vecmax(v(xgd.plsb)-v(vdd))
+echo "fwd_xgd_xq4p2_v = $&fwd_xgd_xq4p2"
+let fwd_xgd_xq5p = vecmax(v(xgd.pls)-v(vdd))
+echo "fwd_xgd_xq5p_v = $&fwd_xgd_xq5p"
 let fwd_xgd_xmw2 = vecmax(v(vout)-v(vwell))
 echo "fwd_xgd_xmw2_v = $&fwd_xgd_xmw2"
 let fwd_xgd_xl1p1 = vecmax(v(xgd.orph)-v(vdd))
@@ -384,15 +421,17 @@ echo "fwd_xgd_xl10p_v = $&fwd_xgd_xl10p"
 let w = -10
 set wd = none
 foreach dev xps_xm2
-+ xps_xm3 xps_xmt xps_xms1 xps_xms2 xps_xhbap xps_xhbbp xps_xhbp xps_xpb
-+ xps_xla1 xps_xlb1 xps_xkgp1 xps_xkgp2 xps_xi3ap xps_xi3bp xps_xap1 xps_xap2
-+ xps_xbp1 xps_xbp2 xps_xp1p1 xps_xp1p2 xps_xp1p3 xps_xp2p1 xps_xp2p2 xps_xp2p3
-+ xps_xd1ap xps_xd1bp xps_xd1cp xps_xd1dp xps_xd2ap xps_xd2bp xps_xd2cp xps_xd2dp
-+ xps_xd2ep xps_xf2ap xps_xf2bp xps_xf2cp xps_xs3ap xps_xs3bp xps_xf1ap xps_xf1bp
-+ xps_xf1cp xps_xf1dp xps_xphap xps_xphbp xgd_xb2 xgd_xft xgd_xfpa xgd_xfpb
-+ xgd_xmr xgd_xpu xgd_xmh xgd_xnhu xgd_xnhd xgd_xmw2 xgd_xl1p1 xgd_xl1p2
-+ xgd_xl2p1 xgd_xl2p2 xgd_xl3p xgd_xl4p1 xgd_xl4p2 xgd_xl4p3 xgd_xl5p xgd_xl6p1
-+ xgd_xl6p2 xgd_xl7p xgd_xl8p1 xgd_xl8p2 xgd_xl9p1 xgd_xl9p2 xgd_xl10p
++ xps_xm3 xps_xmt xps_xms1 xps_xms2 xps_xmsb xps_xhbap xps_xhbbp xps_xhbp
++ xps_xpb xps_xla1 xps_xlb1 xps_xkgp1 xps_xkgp2 xps_xi3ap xps_xi3bp xps_xap0
++ xps_xap1 xps_xap2 xps_xbp1 xps_xbp2 xps_xp1p2 xps_xp1p3 xps_xp2p1 xps_xp2p2
++ xps_xp2p3 xps_xd1ap xps_xd1bp xps_xd1cp xps_xd1dp xps_xd2ap xps_xd2bp xps_xd2cp
++ xps_xd2dp xps_xd2ep xps_xf2ap xps_xf2bp xps_xf2cp xps_xs3ap xps_xs3bp xps_xf1ap
++ xps_xf1bp xps_xf1cp xps_xf1dp xps_xphap xps_xphbp xgd_xb2 xgd_xft xgd_xfpa
++ xgd_xfpb xgd_xmr xgd_xpu xgd_xmh xgd_xnhu xgd_xnhu2 xgd_xnhd xgd_xhd1p
++ xgd_xhd2p xgd_xq1p xgd_xq2p xgd_xq3p xgd_xq4p1 xgd_xq4p2 xgd_xq5p xgd_xmw2
++ xgd_xl1p1 xgd_xl1p2 xgd_xl2p1 xgd_xl2p2 xgd_xl3p xgd_xl4p1 xgd_xl4p2 xgd_xl4p3
++ xgd_xl5p xgd_xl6p1 xgd_xl6p2 xgd_xl7p xgd_xl8p1 xgd_xl8p2 xgd_xl9p1 xgd_xl9p2
++ xgd_xl10p
   if fwd_$dev > w
     let w = fwd_$dev
     set wd = $dev
@@ -412,8 +451,10 @@ let vg_xps_xmt = mx(vecmax(abs(v(mtg)-v(xps.cfpp))), vecmax(abs(v(mtg)-v(xps.mtd
 let vd_xps_xmt = vecmax(abs(v(xps.mtd)-v(xps.cfpp)))
 let vg_xps_xms1 = mx(vecmax(abs(v(xps.fl)-v(vdd))), vecmax(abs(v(xps.fl)-v(xps.w3))))
 let vd_xps_xms1 = vecmax(abs(v(xps.w3)-v(vdd)))
-let vg_xps_xms2 = mx(vecmax(abs(v(xps.lai)-v(cfp))), vecmax(abs(v(xps.lai)-v(xps.w3))))
+let vg_xps_xms2 = mx(vecmax(abs(v(xps.msg)-v(cfp))), vecmax(abs(v(xps.msg)-v(xps.w3))))
 let vd_xps_xms2 = vecmax(abs(v(xps.w3)-v(cfp)))
+let vg_xps_xmsb = vecmax(abs(v(xps.msg)-v(vdd)))
+let vd_xps_xmsb = vecmax(abs(v(xps.msg)-v(vdd)))
 let vg_xps_xhbap = mx(vecmax(abs(v(pre)-v(vdd))), vecmax(abs(v(pre)-v(xps.hba))))
 let vd_xps_xhbap = vecmax(abs(v(xps.hba)-v(vdd)))
 let vg_xps_xhban = mx(vecmax(abs(v(pre)-0)), vecmax(abs(v(pre)-v(xps.hba))))
@@ -468,12 +509,18 @@ let vg_xps_xpf1 = mx(vecmax(abs(v(vdd)-v(xps.pf))), vecmax(abs(v(vdd)-v(xps.fl))
 let vd_xps_xpf1 = vecmax(abs(v(xps.fl)-v(xps.pf)))
 let vg_xps_xpf2 = mx(vecmax(abs(v(pre)-v(xps.pf2))), vecmax(abs(v(pre)-v(xps.pf))))
 let vd_xps_xpf2 = vecmax(abs(v(xps.pf)-v(xps.pf2)))
+let vg_xps_xpf4 = mx(vecmax(abs(v(enb)-v(xps.pf2))), vecmax(abs(v(enb)-v(xps.pf))))
+let vd_xps_xpf4 = vecmax(abs(v(xps.pf)-v(xps.pf2)))
 let vg_xps_xpf3 = mx(vecmax(abs(v(xps.s3)-0)), vecmax(abs(v(xps.s3)-v(xps.pf2))))
 let vd_xps_xpf3 = vecmax(abs(v(xps.pf2)-0))
-let vg_xps_xap1 = mx(vecmax(abs(v(clkpb)-v(vdd))), vecmax(abs(v(clkpb)-v(xps.an1))))
-let vd_xps_xap1 = vecmax(abs(v(xps.an1)-v(vdd)))
+let vg_xps_xap0 = mx(vecmax(abs(v(enb)-v(vdd))), vecmax(abs(v(enb)-v(xps.an0))))
+let vd_xps_xap0 = vecmax(abs(v(xps.an0)-v(vdd)))
+let vg_xps_xap1 = mx(vecmax(abs(v(clkpb)-v(xps.an0))), vecmax(abs(v(clkpb)-v(xps.an1))))
+let vd_xps_xap1 = vecmax(abs(v(xps.an1)-v(xps.an0)))
 let vg_xps_xap2 = mx(vecmax(abs(v(pre)-v(xps.an1))), vecmax(abs(v(pre)-v(xps.a))))
 let vd_xps_xap2 = vecmax(abs(v(xps.a)-v(xps.an1)))
+let vg_xps_xan0 = mx(vecmax(abs(v(enb)-0)), vecmax(abs(v(enb)-v(xps.a))))
+let vd_xps_xan0 = vecmax(abs(v(xps.a)-0))
 let vg_xps_xan1 = mx(vecmax(abs(v(clkpb)-0)), vecmax(abs(v(clkpb)-v(xps.a))))
 let vd_xps_xan1 = vecmax(abs(v(xps.a)-0))
 let vg_xps_xan2 = mx(vecmax(abs(v(pre)-0)), vecmax(abs(v(pre)-v(xps.a))))
@@ -486,14 +533,10 @@ let vg_xps_xbn1 = mx(vecmax(abs(v(clkp)-v(xps.bn1))), vecmax(abs(v(clkp)-v(xps.a
 let vd_xps_xbn1 = vecmax(abs(v(xps.ab)-v(xps.bn1)))
 let vg_xps_xbn2 = mx(vecmax(abs(v(preb)-0)), vecmax(abs(v(preb)-v(xps.bn1))))
 let vd_xps_xbn2 = vecmax(abs(v(xps.bn1)-0))
-let vg_xps_xp1p1 = mx(vecmax(abs(v(enb)-v(vdd))), vecmax(abs(v(enb)-v(xps.p1n1))))
-let vd_xps_xp1p1 = vecmax(abs(v(xps.p1n1)-v(vdd)))
-let vg_xps_xp1p2 = mx(vecmax(abs(v(xps.a)-v(xps.p1n1))), vecmax(abs(v(xps.a)-v(xps.p1n2))))
-let vd_xps_xp1p2 = vecmax(abs(v(xps.p1n2)-v(xps.p1n1)))
+let vg_xps_xp1p2 = mx(vecmax(abs(v(xps.a)-v(vdd))), vecmax(abs(v(xps.a)-v(xps.p1n2))))
+let vd_xps_xp1p2 = vecmax(abs(v(xps.p1n2)-v(vdd)))
 let vg_xps_xp1p3 = mx(vecmax(abs(v(xps.f2)-v(xps.p1n2))), vecmax(abs(v(xps.f2)-v(xps.p1))))
 let vd_xps_xp1p3 = vecmax(abs(v(xps.p1)-v(xps.p1n2)))
-let vg_xps_xp1n1 = mx(vecmax(abs(v(enb)-0)), vecmax(abs(v(enb)-v(xps.p1))))
-let vd_xps_xp1n1 = vecmax(abs(v(xps.p1)-0))
 let vg_xps_xp1n2 = mx(vecmax(abs(v(xps.a)-0)), vecmax(abs(v(xps.a)-v(xps.p1))))
 let vd_xps_xp1n2 = vecmax(abs(v(xps.p1)-0))
 let vg_xps_xp1n3 = mx(vecmax(abs(v(xps.f2)-0)), vecmax(abs(v(xps.f2)-v(xps.p1))))
@@ -570,9 +613,9 @@ let vg_xps_xf1ap = mx(vecmax(abs(v(xps.s3)-v(vdd))), vecmax(abs(v(xps.s3)-v(xps.
 let vd_xps_xf1ap = vecmax(abs(v(xps.f1a)-v(vdd)))
 let vg_xps_xf1an = mx(vecmax(abs(v(xps.s3)-0)), vecmax(abs(v(xps.s3)-v(xps.f1a))))
 let vd_xps_xf1an = vecmax(abs(v(xps.f1a)-0))
-let vg_xps_xf1bp = mx(vecmax(abs(v(xps.f1a)-v(vdd))), vecmax(abs(v(xps.f1a)-v(xps.f1b))))
+let vg_xps_xf1bp = mx(vecmax(abs(v(xps.f1r)-v(vdd))), vecmax(abs(v(xps.f1r)-v(xps.f1b))))
 let vd_xps_xf1bp = vecmax(abs(v(xps.f1b)-v(vdd)))
-let vg_xps_xf1bn = mx(vecmax(abs(v(xps.f1a)-0)), vecmax(abs(v(xps.f1a)-v(xps.f1b))))
+let vg_xps_xf1bn = mx(vecmax(abs(v(xps.f1r)-0)), vecmax(abs(v(xps.f1r)-v(xps.f1b))))
 let vd_xps_xf1bn = vecmax(abs(v(xps.f1b)-0))
 let vg_xps_xf1cp = mx(vecmax(abs(v(xps.f1b)-v(vdd))), vecmax(abs(v(xps.f1b)-v(xps.f1c))))
 let vd_xps_xf1cp = vecmax(abs(v(xps.f1c)-v(vdd)))
@@ -636,14 +679,62 @@ let vg_xgd_xmh = mx(vecmax(abs(v(xgd.nh)-v(cfp))), vecmax(abs(v(xgd.nh)-v(vwell)
 let vd_xgd_xmh = vecmax(abs(v(vwell)-v(cfp)))
 let vg_xgd_xnhu = mx(vecmax(abs(v(cfp)-v(vwell))), vecmax(abs(v(cfp)-v(xgd.nh))))
 let vd_xgd_xnhu = vecmax(abs(v(xgd.nh)-v(vwell)))
+let vg_xgd_xnhu2 = mx(vecmax(abs(v(vdd)-v(vwell))), vecmax(abs(v(vdd)-v(xgd.nh))))
+let vd_xgd_xnhu2 = vecmax(abs(v(xgd.nh)-v(vwell)))
 let vg_xgd_xnhd = vecmax(abs(v(xgd.nh)-v(cfp)))
 let vd_xgd_xnhd = vecmax(abs(v(xgd.nh)-v(cfp)))
 let vg_xgd_xnhc = mx(vecmax(abs(v(vdd)-v(xgd.nhc))), vecmax(abs(v(vdd)-v(xgd.nh))))
 let vd_xgd_xnhc = vecmax(abs(v(xgd.nh)-v(xgd.nhc)))
-let vg_xgd_xnhs = mx(vecmax(abs(v(xgd.phen)-v(xgd.nhs))), vecmax(abs(v(xgd.phen)-v(xgd.nhc))))
+let vg_xgd_xnhs = mx(vecmax(abs(v(pre)-v(xgd.nhs))), vecmax(abs(v(pre)-v(xgd.nhc))))
 let vd_xgd_xnhs = vecmax(abs(v(xgd.nhc)-v(xgd.nhs)))
 let vg_xgd_xnhi = mx(vecmax(abs(v(ib)-0)), vecmax(abs(v(ib)-v(xgd.nhs))))
 let vd_xgd_xnhi = vecmax(abs(v(xgd.nhs)-0))
+let vg_xgd_xnpc = mx(vecmax(abs(v(vdd)-v(xgd.npc))), vecmax(abs(v(vdd)-v(xgd.nh))))
+let vd_xgd_xnpc = vecmax(abs(v(xgd.nh)-v(xgd.npc)))
+let vg_xgd_xnps = mx(vecmax(abs(v(xgd.pls)-v(xgd.nps))), vecmax(abs(v(xgd.pls)-v(xgd.npc))))
+let vd_xgd_xnps = vecmax(abs(v(xgd.npc)-v(xgd.nps)))
+let vg_xgd_xnpi = mx(vecmax(abs(v(ib)-0)), vecmax(abs(v(ib)-v(xgd.nps))))
+let vd_xgd_xnpi = vecmax(abs(v(xgd.nps)-0))
+let vg_xgd_xhdr = mx(vecmax(abs(v(ph2b)-0)), vecmax(abs(v(ph2b)-v(xgd.hd))))
+let vd_xgd_xhdr = vecmax(abs(v(xgd.hd)-0))
+let vg_xgd_xhd1p = mx(vecmax(abs(v(xgd.hd)-v(vdd))), vecmax(abs(v(xgd.hd)-v(xgd.hdb))))
+let vd_xgd_xhd1p = vecmax(abs(v(xgd.hdb)-v(vdd)))
+let vg_xgd_xhd1n = mx(vecmax(abs(v(xgd.hd)-0)), vecmax(abs(v(xgd.hd)-v(xgd.hdb))))
+let vd_xgd_xhd1n = vecmax(abs(v(xgd.hdb)-0))
+let vg_xgd_xhd2p = mx(vecmax(abs(v(xgd.hdb)-v(vdd))), vecmax(abs(v(xgd.hdb)-v(xgd.hdl))))
+let vd_xgd_xhd2p = vecmax(abs(v(xgd.hdl)-v(vdd)))
+let vg_xgd_xhd2n = mx(vecmax(abs(v(xgd.hdb)-0)), vecmax(abs(v(xgd.hdb)-v(xgd.hdl))))
+let vd_xgd_xhd2n = vecmax(abs(v(xgd.hdl)-0))
+let vg_xgd_xnlc = mx(vecmax(abs(v(vdd)-v(xgd.nlc))), vecmax(abs(v(vdd)-v(xgd.nh))))
+let vd_xgd_xnlc = vecmax(abs(v(xgd.nh)-v(xgd.nlc)))
+let vg_xgd_xnls = mx(vecmax(abs(v(xgd.hdl)-v(xgd.nls))), vecmax(abs(v(xgd.hdl)-v(xgd.nlc))))
+let vd_xgd_xnls = vecmax(abs(v(xgd.nlc)-v(xgd.nls)))
+let vg_xgd_xnli = mx(vecmax(abs(v(ib)-0)), vecmax(abs(v(ib)-v(xgd.nls))))
+let vd_xgd_xnli = vecmax(abs(v(xgd.nls)-0))
+let vg_xgd_xq1p = mx(vecmax(abs(v(ph2)-v(vdd))), vecmax(abs(v(ph2)-v(xgd.q1))))
+let vd_xgd_xq1p = vecmax(abs(v(xgd.q1)-v(vdd)))
+let vg_xgd_xq1n = mx(vecmax(abs(v(ph2)-0)), vecmax(abs(v(ph2)-v(xgd.q1))))
+let vd_xgd_xq1n = vecmax(abs(v(xgd.q1)-0))
+let vg_xgd_xq2p = mx(vecmax(abs(v(xgd.qr)-v(vdd))), vecmax(abs(v(xgd.qr)-v(xgd.q2))))
+let vd_xgd_xq2p = vecmax(abs(v(xgd.q2)-v(vdd)))
+let vg_xgd_xq2n = mx(vecmax(abs(v(xgd.qr)-0)), vecmax(abs(v(xgd.qr)-v(xgd.q2))))
+let vd_xgd_xq2n = vecmax(abs(v(xgd.q2)-0))
+let vg_xgd_xq3p = mx(vecmax(abs(v(xgd.q2)-v(vdd))), vecmax(abs(v(xgd.q2)-v(xgd.q2b))))
+let vd_xgd_xq3p = vecmax(abs(v(xgd.q2b)-v(vdd)))
+let vg_xgd_xq3n = mx(vecmax(abs(v(xgd.q2)-0)), vecmax(abs(v(xgd.q2)-v(xgd.q2b))))
+let vd_xgd_xq3n = vecmax(abs(v(xgd.q2b)-0))
+let vg_xgd_xq4p1 = mx(vecmax(abs(v(ph2)-v(vdd))), vecmax(abs(v(ph2)-v(xgd.plsb))))
+let vd_xgd_xq4p1 = vecmax(abs(v(xgd.plsb)-v(vdd)))
+let vg_xgd_xq4p2 = mx(vecmax(abs(v(xgd.q2b)-v(vdd))), vecmax(abs(v(xgd.q2b)-v(xgd.plsb))))
+let vd_xgd_xq4p2 = vecmax(abs(v(xgd.plsb)-v(vdd)))
+let vg_xgd_xq4n1 = mx(vecmax(abs(v(ph2)-v(xgd.q4n))), vecmax(abs(v(ph2)-v(xgd.plsb))))
+let vd_xgd_xq4n1 = vecmax(abs(v(xgd.plsb)-v(xgd.q4n)))
+let vg_xgd_xq4n2 = mx(vecmax(abs(v(xgd.q2b)-0)), vecmax(abs(v(xgd.q2b)-v(xgd.q4n))))
+let vd_xgd_xq4n2 = vecmax(abs(v(xgd.q4n)-0))
+let vg_xgd_xq5p = mx(vecmax(abs(v(xgd.plsb)-v(vdd))), vecmax(abs(v(xgd.plsb)-v(xgd.pls))))
+let vd_xgd_xq5p = vecmax(abs(v(xgd.pls)-v(vdd)))
+let vg_xgd_xq5n = mx(vecmax(abs(v(xgd.plsb)-0)), vecmax(abs(v(xgd.plsb)-v(xgd.pls))))
+let vd_xgd_xq5n = vecmax(abs(v(xgd.pls)-0))
 let vg_xgd_xmw2 = mx(vecmax(abs(v(cfp)-v(vout))), vecmax(abs(v(cfp)-v(vwell))))
 let vd_xgd_xmw2 = vecmax(abs(v(vwell)-v(vout)))
 let vg_xgd_xl1p1 = mx(vecmax(abs(v(ph2b)-v(vdd))), vecmax(abs(v(ph2b)-v(xgd.orph))))
@@ -717,26 +808,29 @@ let vd_xgd_xl10n = vecmax(abs(v(xgd.ssen)-0))
 let w = 0
 set wd = none
 foreach dev xps_xm1
-+ xps_xm2 xps_xm3 xps_xmt xps_xms1 xps_xms2 xps_xhbap xps_xhban xps_xhbbp
-+ xps_xhbbn xps_xhbp xps_xhbn xps_xpb xps_xla1 xps_xla2 xps_xlb1 xps_xlb2
-+ xps_xka1 xps_xka2 xps_xkb1 xps_xkb2 xps_xkc1 xps_xkc2 xps_xkgp1 xps_xkgp2
-+ xps_xkgn1 xps_xkgn2 xps_xi3ap xps_xi3an xps_xi3bp xps_xi3bn xps_xpf1 xps_xpf2
-+ xps_xpf3 xps_xap1 xps_xap2 xps_xan1 xps_xan2 xps_xbp1 xps_xbp2 xps_xbn1
-+ xps_xbn2 xps_xp1p1 xps_xp1p2 xps_xp1p3 xps_xp1n1 xps_xp1n2 xps_xp1n3 xps_xp2p1
-+ xps_xp2p2 xps_xp2p3 xps_xp2n1 xps_xp2n2 xps_xp2n3 xps_xd1ap xps_xd1an xps_xd1bp
-+ xps_xd1bn xps_xd1cp xps_xd1cn xps_xd1dp xps_xd1dn xps_xd2ap xps_xd2an xps_xd2bp
-+ xps_xd2bn xps_xd2cp xps_xd2cn xps_xd2dp xps_xd2dn xps_xd2ep xps_xd2en xps_xf2ap
-+ xps_xf2an xps_xf2bp xps_xf2bn xps_xf2cp xps_xf2cn xps_xs3ap xps_xs3an xps_xs3bp
-+ xps_xs3bn xps_xf1ap xps_xf1an xps_xf1bp xps_xf1bn xps_xf1cp xps_xf1cn xps_xf1dp
-+ xps_xf1dn xps_xphap xps_xphan xps_xphbp xps_xphbn xgd_xb0 xgd_xb1 xgd_xb2
-+ xgd_xss xgd_xssw xgd_xvi xgd_xvs1 xgd_xvs2 xgd_xft xgd_xfpa xgd_xfpb
-+ xgd_xfna xgd_xfnb xgd_xff xgd_xfs1 xgd_xfs2 xgd_xpe1 xgd_xpe2 xgd_xcas
-+ xgd_xmr xgd_xpu xgd_xmh xgd_xnhu xgd_xnhd xgd_xnhc xgd_xnhs xgd_xnhi
-+ xgd_xmw2 xgd_xl1p1 xgd_xl1p2 xgd_xl1n1 xgd_xl1n2 xgd_xl2p1 xgd_xl2p2 xgd_xl2n1
-+ xgd_xl2n2 xgd_xl3p xgd_xl3n xgd_xl4p1 xgd_xl4p2 xgd_xl4p3 xgd_xl4n1 xgd_xl4n2
-+ xgd_xl4n3 xgd_xl5p xgd_xl5n xgd_xl6p1 xgd_xl6p2 xgd_xl6n1 xgd_xl6n2 xgd_xl7p
-+ xgd_xl7n xgd_xl8p1 xgd_xl8p2 xgd_xl8n1 xgd_xl8n2 xgd_xl9p1 xgd_xl9p2 xgd_xl9n1
-+ xgd_xl9n2 xgd_xl10p xgd_xl10n
++ xps_xm2 xps_xm3 xps_xmt xps_xms1 xps_xms2 xps_xmsb xps_xhbap xps_xhban
++ xps_xhbbp xps_xhbbn xps_xhbp xps_xhbn xps_xpb xps_xla1 xps_xla2 xps_xlb1
++ xps_xlb2 xps_xka1 xps_xka2 xps_xkb1 xps_xkb2 xps_xkc1 xps_xkc2 xps_xkgp1
++ xps_xkgp2 xps_xkgn1 xps_xkgn2 xps_xi3ap xps_xi3an xps_xi3bp xps_xi3bn xps_xpf1
++ xps_xpf2 xps_xpf4 xps_xpf3 xps_xap0 xps_xap1 xps_xap2 xps_xan0 xps_xan1
++ xps_xan2 xps_xbp1 xps_xbp2 xps_xbn1 xps_xbn2 xps_xp1p2 xps_xp1p3 xps_xp1n2
++ xps_xp1n3 xps_xp2p1 xps_xp2p2 xps_xp2p3 xps_xp2n1 xps_xp2n2 xps_xp2n3 xps_xd1ap
++ xps_xd1an xps_xd1bp xps_xd1bn xps_xd1cp xps_xd1cn xps_xd1dp xps_xd1dn xps_xd2ap
++ xps_xd2an xps_xd2bp xps_xd2bn xps_xd2cp xps_xd2cn xps_xd2dp xps_xd2dn xps_xd2ep
++ xps_xd2en xps_xf2ap xps_xf2an xps_xf2bp xps_xf2bn xps_xf2cp xps_xf2cn xps_xs3ap
++ xps_xs3an xps_xs3bp xps_xs3bn xps_xf1ap xps_xf1an xps_xf1bp xps_xf1bn xps_xf1cp
++ xps_xf1cn xps_xf1dp xps_xf1dn xps_xphap xps_xphan xps_xphbp xps_xphbn xgd_xb0
++ xgd_xb1 xgd_xb2 xgd_xss xgd_xssw xgd_xvi xgd_xvs1 xgd_xvs2 xgd_xft
++ xgd_xfpa xgd_xfpb xgd_xfna xgd_xfnb xgd_xff xgd_xfs1 xgd_xfs2 xgd_xpe1
++ xgd_xpe2 xgd_xcas xgd_xmr xgd_xpu xgd_xmh xgd_xnhu xgd_xnhu2 xgd_xnhd
++ xgd_xnhc xgd_xnhs xgd_xnhi xgd_xnpc xgd_xnps xgd_xnpi xgd_xhdr xgd_xhd1p
++ xgd_xhd1n xgd_xhd2p xgd_xhd2n xgd_xnlc xgd_xnls xgd_xnli xgd_xq1p xgd_xq1n
++ xgd_xq2p xgd_xq2n xgd_xq3p xgd_xq3n xgd_xq4p1 xgd_xq4p2 xgd_xq4n1 xgd_xq4n2
++ xgd_xq5p xgd_xq5n xgd_xmw2 xgd_xl1p1 xgd_xl1p2 xgd_xl1n1 xgd_xl1n2 xgd_xl2p1
++ xgd_xl2p2 xgd_xl2n1 xgd_xl2n2 xgd_xl3p xgd_xl3n xgd_xl4p1 xgd_xl4p2 xgd_xl4p3
++ xgd_xl4n1 xgd_xl4n2 xgd_xl4n3 xgd_xl5p xgd_xl5n xgd_xl6p1 xgd_xl6p2 xgd_xl6n1
++ xgd_xl6n2 xgd_xl7p xgd_xl7n xgd_xl8p1 xgd_xl8p2 xgd_xl8n1 xgd_xl8n2 xgd_xl9p1
++ xgd_xl9p2 xgd_xl9n1 xgd_xl9n2 xgd_xl10p xgd_xl10n
   if vg_$dev > w
     let w = vg_$dev
     set wd = $dev
@@ -747,26 +841,29 @@ echo "vgs_max_device: $wd"
 let w = 0
 set wd = none
 foreach dev xps_xm1
-+ xps_xm2 xps_xm3 xps_xmt xps_xms1 xps_xms2 xps_xhbap xps_xhban xps_xhbbp
-+ xps_xhbbn xps_xhbp xps_xhbn xps_xpb xps_xla1 xps_xla2 xps_xlb1 xps_xlb2
-+ xps_xka1 xps_xka2 xps_xkb1 xps_xkb2 xps_xkc1 xps_xkc2 xps_xkgp1 xps_xkgp2
-+ xps_xkgn1 xps_xkgn2 xps_xi3ap xps_xi3an xps_xi3bp xps_xi3bn xps_xpf1 xps_xpf2
-+ xps_xpf3 xps_xap1 xps_xap2 xps_xan1 xps_xan2 xps_xbp1 xps_xbp2 xps_xbn1
-+ xps_xbn2 xps_xp1p1 xps_xp1p2 xps_xp1p3 xps_xp1n1 xps_xp1n2 xps_xp1n3 xps_xp2p1
-+ xps_xp2p2 xps_xp2p3 xps_xp2n1 xps_xp2n2 xps_xp2n3 xps_xd1ap xps_xd1an xps_xd1bp
-+ xps_xd1bn xps_xd1cp xps_xd1cn xps_xd1dp xps_xd1dn xps_xd2ap xps_xd2an xps_xd2bp
-+ xps_xd2bn xps_xd2cp xps_xd2cn xps_xd2dp xps_xd2dn xps_xd2ep xps_xd2en xps_xf2ap
-+ xps_xf2an xps_xf2bp xps_xf2bn xps_xf2cp xps_xf2cn xps_xs3ap xps_xs3an xps_xs3bp
-+ xps_xs3bn xps_xf1ap xps_xf1an xps_xf1bp xps_xf1bn xps_xf1cp xps_xf1cn xps_xf1dp
-+ xps_xf1dn xps_xphap xps_xphan xps_xphbp xps_xphbn xgd_xb0 xgd_xb1 xgd_xb2
-+ xgd_xss xgd_xssw xgd_xvi xgd_xvs1 xgd_xvs2 xgd_xft xgd_xfpa xgd_xfpb
-+ xgd_xfna xgd_xfnb xgd_xff xgd_xfs1 xgd_xfs2 xgd_xpe1 xgd_xpe2 xgd_xcas
-+ xgd_xmr xgd_xpu xgd_xmh xgd_xnhu xgd_xnhd xgd_xnhc xgd_xnhs xgd_xnhi
-+ xgd_xmw2 xgd_xl1p1 xgd_xl1p2 xgd_xl1n1 xgd_xl1n2 xgd_xl2p1 xgd_xl2p2 xgd_xl2n1
-+ xgd_xl2n2 xgd_xl3p xgd_xl3n xgd_xl4p1 xgd_xl4p2 xgd_xl4p3 xgd_xl4n1 xgd_xl4n2
-+ xgd_xl4n3 xgd_xl5p xgd_xl5n xgd_xl6p1 xgd_xl6p2 xgd_xl6n1 xgd_xl6n2 xgd_xl7p
-+ xgd_xl7n xgd_xl8p1 xgd_xl8p2 xgd_xl8n1 xgd_xl8n2 xgd_xl9p1 xgd_xl9p2 xgd_xl9n1
-+ xgd_xl9n2 xgd_xl10p xgd_xl10n
++ xps_xm2 xps_xm3 xps_xmt xps_xms1 xps_xms2 xps_xmsb xps_xhbap xps_xhban
++ xps_xhbbp xps_xhbbn xps_xhbp xps_xhbn xps_xpb xps_xla1 xps_xla2 xps_xlb1
++ xps_xlb2 xps_xka1 xps_xka2 xps_xkb1 xps_xkb2 xps_xkc1 xps_xkc2 xps_xkgp1
++ xps_xkgp2 xps_xkgn1 xps_xkgn2 xps_xi3ap xps_xi3an xps_xi3bp xps_xi3bn xps_xpf1
++ xps_xpf2 xps_xpf4 xps_xpf3 xps_xap0 xps_xap1 xps_xap2 xps_xan0 xps_xan1
++ xps_xan2 xps_xbp1 xps_xbp2 xps_xbn1 xps_xbn2 xps_xp1p2 xps_xp1p3 xps_xp1n2
++ xps_xp1n3 xps_xp2p1 xps_xp2p2 xps_xp2p3 xps_xp2n1 xps_xp2n2 xps_xp2n3 xps_xd1ap
++ xps_xd1an xps_xd1bp xps_xd1bn xps_xd1cp xps_xd1cn xps_xd1dp xps_xd1dn xps_xd2ap
++ xps_xd2an xps_xd2bp xps_xd2bn xps_xd2cp xps_xd2cn xps_xd2dp xps_xd2dn xps_xd2ep
++ xps_xd2en xps_xf2ap xps_xf2an xps_xf2bp xps_xf2bn xps_xf2cp xps_xf2cn xps_xs3ap
++ xps_xs3an xps_xs3bp xps_xs3bn xps_xf1ap xps_xf1an xps_xf1bp xps_xf1bn xps_xf1cp
++ xps_xf1cn xps_xf1dp xps_xf1dn xps_xphap xps_xphan xps_xphbp xps_xphbn xgd_xb0
++ xgd_xb1 xgd_xb2 xgd_xss xgd_xssw xgd_xvi xgd_xvs1 xgd_xvs2 xgd_xft
++ xgd_xfpa xgd_xfpb xgd_xfna xgd_xfnb xgd_xff xgd_xfs1 xgd_xfs2 xgd_xpe1
++ xgd_xpe2 xgd_xcas xgd_xmr xgd_xpu xgd_xmh xgd_xnhu xgd_xnhu2 xgd_xnhd
++ xgd_xnhc xgd_xnhs xgd_xnhi xgd_xnpc xgd_xnps xgd_xnpi xgd_xhdr xgd_xhd1p
++ xgd_xhd1n xgd_xhd2p xgd_xhd2n xgd_xnlc xgd_xnls xgd_xnli xgd_xq1p xgd_xq1n
++ xgd_xq2p xgd_xq2n xgd_xq3p xgd_xq3n xgd_xq4p1 xgd_xq4p2 xgd_xq4n1 xgd_xq4n2
++ xgd_xq5p xgd_xq5n xgd_xmw2 xgd_xl1p1 xgd_xl1p2 xgd_xl1n1 xgd_xl1n2 xgd_xl2p1
++ xgd_xl2p2 xgd_xl2n1 xgd_xl2n2 xgd_xl3p xgd_xl3n xgd_xl4p1 xgd_xl4p2 xgd_xl4p3
++ xgd_xl4n1 xgd_xl4n2 xgd_xl4n3 xgd_xl5p xgd_xl5n xgd_xl6p1 xgd_xl6p2 xgd_xl6n1
++ xgd_xl6n2 xgd_xl7p xgd_xl7n xgd_xl8p1 xgd_xl8p2 xgd_xl8n1 xgd_xl8n2 xgd_xl9p1
++ xgd_xl9p2 xgd_xl9n1 xgd_xl9n2 xgd_xl10p xgd_xl10n
   if vd_$dev > w
     let w = vd_$dev
     set wd = $dev

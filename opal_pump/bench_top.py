@@ -23,6 +23,8 @@ SETTLED = 20e-6
 VOUT_LOW, VOUT_HIGH = 4.6075, 4.8925
 VLED = 4.0
 PUMP_PERIOD = 1e-6
+# ten times the ripple left after the one-period average (under 0.1 mV)
+RING_FLOOR = 1e-3
 
 TOP_PORTS = ["vdd", "0", "vccd", "clk", "en", "led_on", "trim_ref0", "trim_ref1", "trim_ref2", "trim_ref3",
              "trim_led0", "trim_led1", "trim_led2", "trim_led3", "ready", "cfp", "cfn", "vout", "led", "vref"]
@@ -94,10 +96,11 @@ def figures(vectors, devices):
 
     # margins read from the ringing, pump ripple averaged out
     smooth_time, smooth = measure.moving_average(time, vout, PUMP_PERIOD)
-    out["pm_ring_20ma_deg"] = measure.phase_margin_from_damping(measure.damping_from_overshoot(
-        measure.step_overshoot(smooth_time, smooth, t_cmd, T_LED_OFF - 1e-6, loaded[0], loaded[1] - 1e-6)))
-    out["pm_ring_0ma_deg"] = measure.phase_margin_from_damping(measure.damping_from_overshoot(
-        measure.step_overshoot(smooth_time, smooth, T_LED_OFF, T_END - 1e-6, after[0], after[1] - 1e-6)))
+    for name, step, stop, window, direction in (("20ma", t_cmd, T_LED_OFF - 1e-6, loaded, -1),
+                                                ("0ma", T_LED_OFF, T_END - 1e-6, after, 1)):
+        # the end of the window stands for the final value, so a slow tail is no excursion
+        ratio = measure.ring_ratio(smooth_time, smooth, step, stop, window[1] - 3e-6, window[1] - 1e-6, RING_FLOOR, direction)
+        out[f"pm_ring_{name}_deg"] = measure.phase_margin_from_damping(measure.damping_from_overshoot(ratio))
 
     nets = {name[2:-1]: value for name, value in vectors.items() if name.startswith("v(")}
     nets["0"] = np.zeros_like(time)

@@ -144,19 +144,40 @@ def phase_margin_from_damping(zeta):
     return math.degrees(math.atan2(2 * zeta, root))
 
 
-def step_overshoot(time, value, start, stop, settle_start, settle_stop):
-    """Fractional overshoot past the settled value of a recovery from a dip (droop) or a bump.
-    The first extreme after `start` sets the direction; the overshoot is the largest excursion
-    to the other side of the final value, relative to the first one."""
+def ring_ratio(time, value, start, stop, settle_start, settle_stop, floor, direction):
+    """Decay ratio of the ringing after a load step. Excursions about the settled value are
+    counted from the first one on the side of the disturbance (direction -1 for a droop, +1 for
+    a rise), so the old level before the step is no excursion. The first excursion is the forced
+    response, so the ratio of the second and third is the loop's own; with only two, their ratio
+    stands, and with one or none (a settling straight from the old level) the response does
+    not ring (ratio 0). Excursions smaller than `floor`
+    are taken as ripple."""
+    if direction not in (-1, 1):
+        raise MeasureError("the direction of a disturbance is -1 or +1")
     final = average(time, value, settle_start, settle_stop)
     time, value = _arrays(time, value)
     mask = _window(time, start, stop)
-    v = value[mask] - final
-    first = int(np.argmax(np.abs(v)))
-    if v[first] == 0:
-        raise MeasureError("the waveform does not leave its settled value")
-    beyond = -v[first:] * np.sign(v[first])
-    return max(float(beyond.max()), 0.0) / abs(float(v[first]))
+    deviation = value[mask] - final
+    if not np.any(np.abs(deviation) >= floor):
+        raise MeasureError("the step leaves no excursion above the floor")
+    peaks = []
+    sign = 0
+    for sample in deviation:
+        if abs(sample) < floor:
+            continue
+        current = 1 if sample > 0 else -1
+        if not peaks and current != direction:
+            continue
+        if current != sign:
+            peaks.append(abs(sample))
+            sign = current
+        else:
+            peaks[-1] = max(peaks[-1], abs(sample))
+    if len(peaks) <= 1:
+        return 0.0
+    if len(peaks) == 2:
+        return peaks[1] / peaks[0]
+    return peaks[2] / peaks[1]
 
 
 def stress(nets, devices, limit_of=None):

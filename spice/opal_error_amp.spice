@@ -16,11 +16,12 @@ XMN4 VEA DA VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=20 l=10 ad=5.8 as=5.8 pd=40.5
 * type II network
 * RZ 1.2 Mohm, mid-band gain gm x RZ of about 22
 XRZ VEA NZ VSS sky130_fd_pr__res_high_po w=1 l=3693
-* CZ 53 pF, zero at 2.5 kHz
-* The zero sits well below a quarter of the 20 mA crossover because the V-I gain at 0 mA is
-* about 9 times lower, and the 0 mA crossover must still land above the zero.
+* CZ 66 pF, zero at 2 kHz
+* The zero sits far below a quarter of crossover because the pump's gain at 0 mA is uncertain.
+* Average current rises steeply once ICTRL can slew MT's gate within phase 2, and a zero this low
+* keeps the margin whether the 0 mA crossover lands at 6 kHz or 30 kHz.
 XCZ NZ VSS sky130_fd_pr__cap_mim_m3_1 w=182 l=182
-* CP 0.3 pF, with the gate-drive input the upper pole near 200 kHz
+* CP 0.1 pF, with the gate-drive input it filters the 1 MHz ripple on VEA
 XCP VEA VSS sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 
 * enable

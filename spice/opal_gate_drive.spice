@@ -42,14 +42,56 @@ XMR MTG MTG CFP VWELL sky130_fd_pr__pfet_g5v0d10v5 w=21 l=0.5 ad=6.1 as=6.1 pd=4
 XPU MTG CFP VWELL VWELL sky130_fd_pr__pfet_g5v0d10v5 w=60 l=0.5 ad=17.4 as=17.4 pd=121 ps=121
 
 * VWELL charge from CFP in phase 2
-* MH's gate NH copies the MTG scheme with a fixed 20 uA, so the well is recharged at any load
-* (MTG itself hardly moves at 0 mA).
-XMH VWELL nh CFP VWELL sky130_fd_pr__pfet_g5v0d10v5 w=200 l=0.5 nf=4 ad=29 as=29 pd=201 ps=201
-XNHU nh CFP VWELL VWELL sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* VWELL holds the CFP peak. A 300 uA pulse at the start of phase 2 turns MH on while CFP is at
+* its peak, and NHU2 takes NH back to VWELL afterwards, so VWELL does not follow CFP's sag.
+* NHU holds NH at VWELL until CFP is within about 2 V of VWELL, so MH never connects the held
+* well to a low CFP. NHD limits MH's gate drive.
+XMH_1 VWELL nh CFP VWELL sky130_fd_pr__pfet_g5v0d10v5 w=200 l=0.5 nf=4 ad=29 as=29 pd=201 ps=201
+XMH_2 VWELL nh CFP VWELL sky130_fd_pr__pfet_g5v0d10v5 w=200 l=0.5 nf=4 ad=29 as=29 pd=201 ps=201
+XNHU nh CFP VWELL VWELL sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 ad=2.32 as=2.32 pd=16.6 ps=16.6
+* about 50 uA
+XNHU2 nh VDD VWELL VWELL sky130_fd_pr__pfet_g5v0d10v5 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XNHD nh nh CFP VWELL sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* ties NH to VWELL against the CFP edge coupled through MH
+XCNH nh VWELL sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+* 20 uA in precharge, so MH holds VWELL at CFP while HB falls
 XNHC nh VDD nhc VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XNHS nhc phen nhs VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XNHS nhc PRE nhs VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XNHI nhs IB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=16 l=1 nf=4 ad=2.3 as=2.3 pd=18 ps=18
+XNPC nh VDD npc VSS sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5 ad=2.32 as=2.32 pd=16.6 ps=16.6
+XNPS npc pls nps VSS sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5 ad=2.32 as=2.32 pd=16.6 ps=16.6
+XNPI nps IB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=240 l=1 nf=16 ad=35 as=35 pd=270 ps=270
+
+* Static phase 2, MH held on
+* Once PH2 has been high for about 3 us, a 150 uA sink beats NHU2 and MH ties VWELL to CFP.
+* A clocked phase 2 never lasts long enough to reach it.
+XRHD PH2 hd VSS sky130_fd_pr__res_high_po w=1 l=1000
+XCHD hd VSS sky130_fd_pr__cap_mim_m3_1 w=80 l=80
+XHDR hd PH2B VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XHD1P hdb hd VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XHD1N hdb hd VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XHD2P hdl hdb VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XHD2N hdl hdb VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNLC nh VDD nlc VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XNLS nlc hdl nls VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XNLI nls IB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=120 l=1 nf=8 ad=17.4 as=17.4 pd=135 ps=135
+
+* MH pulse, about 40 ns from the phase-2 edge
+XQ1P q1 PH2 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XQ1N q1 PH2 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XRQ q1 qr VSS sky130_fd_pr__res_high_po w=1 l=100
+XCQ qr VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XQ2P q2 qr VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XQ2N q2 qr VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XQ3P q2b q2 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XQ3N q2b q2 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* pls = PH2 and q2b
+XQ4P1 plsb PH2 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XQ4P2 plsb q2b VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XQ4N1 plsb PH2 q4n VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XQ4N2 q4n q2b VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XQ5P pls plsb VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XQ5N pls plsb VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * VWELL keeper to VOUT, for a stopped pump
 * Kept weak on purpose: with VWELL held above VOUT in phase 1 it conducts backwards, and a

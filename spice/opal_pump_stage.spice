@@ -42,8 +42,13 @@ XMT_5 mtd MTG cfpp VWELL sky130_fd_pr__pfet_g5v0d10v5 w=840 l=0.5 nf=40 ad=122 a
 
 * M3 well selector, max(VDD, CFP)
 XMS1 w3 fl VDD w3 sky130_fd_pr__pfet_g5v0d10v5 w=400 l=0.5 nf=8 ad=58 as=58 pd=402 ps=402
-* MS2 carries M3's well charge while CFP rises in a few ns
-XMS2 w3 lai CFP w3 sky130_fd_pr__pfet_g5v0d10v5 w=400 l=0.5 nf=8 ad=58 as=58 pd=402 ps=402
+* MS2 carries M3's well charge while CFP rises in a few ns. Its gate sits one threshold below
+* VDD, so it lets go when CFP dips under VDD in the dead time while MT still draws current.
+XMS2 w3 msg CFP w3 sky130_fd_pr__pfet_g5v0d10v5 w=400 l=0.5 nf=8 ad=58 as=58 pd=402 ps=402
+* about 20 uA; 20 pF keeps the kick from MS2's gate under 0.2 V
+XMSB msg msg VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 ad=2.32 as=2.32 pd=16.6 ps=16.6
+XRMSB msg VSS VSS sky130_fd_pr__res_high_po w=1 l=360
+XCMSB msg VDD sky130_fd_pr__cap_mim_m3_1 w=100 l=100
 XRW3 VDD w3 VSS sky130_fd_pr__res_high_po w=1 l=270
 
 * VWELL hold
@@ -58,10 +63,14 @@ XHBBN hbb hba VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=12 l=0.5 ad=3.5 as=3.5 pd=2
 XHBP hb hbb VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=240 l=0.5 nf=6 ad=35 as=35 pd=243 ps=243
 * about 150 uA, so HB falls over a few us of precharge
 XHBN hb hbb VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* HB follows VDD while VDD is below the logic threshold, so VWELL rides up with it
+XRHB VDD hb VSS sky130_fd_pr__res_high_po w=1 l=270
 
 * Well pre-bias, cut off by its own gate while VOUT is above VDD
-XRWELL VDD wpb VSS sky130_fd_pr__res_high_po w=1 l=270
-XPB wpb VOUT VWELL VWELL sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* About 10 uA. XPB is long because it also bleeds the held well while EN is low, and a fast
+* bleed leaves VWELL far under the CFP peak when the pump restarts with VOUT charged.
+XRWELL VDD wpb VSS sky130_fd_pr__res_high_po w=1 l=1000
+XPB wpb VOUT VWELL VWELL sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=40 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * Flying latch, supplied across the flying capacitor
 * LB1 is weak so that the level set below wins in a static phase 2.
@@ -92,21 +101,27 @@ CKC kc VSS 5f
 CPF pf VSS 5f
 
 * M3 gate driver across the flying capacitor
-XI3AP lai la cfpp cfpp sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 ad=2.32 as=2.32 pd=16.6 ps=16.6
-XI3AN lai la cfnp VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XI3BP fl lai cfpp cfpp sky130_fd_pr__pfet_g5v0d10v5 w=200 l=0.5 nf=4 ad=29 as=29 pd=201 ps=201
+XI3AP lai la cfpp cfpp sky130_fd_pr__pfet_g5v0d10v5 w=16 l=0.5 ad=4.64 as=4.64 pd=32.6 ps=32.6
+XI3AN lai la cfnp VSS sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5 ad=2.32 as=2.32 pd=16.6 ps=16.6
+* wide so that FL follows CFP down at the phase-1 edge
+XI3BP fl lai cfpp cfpp sky130_fd_pr__pfet_g5v0d10v5 w=600 l=0.5 nf=12 ad=87 as=87 pd=603 ps=603
 XI3BN fl lai cfnp VSS sky130_fd_pr__nfet_g5v0d10v5 w=100 l=0.5 nf=2 ad=14.5 as=14.5 pd=101 ps=101
 
-* Holds M3 on during precharge while the flying capacitor is still empty
+* Holds M3 on during precharge and while EN is low, when the flying capacitor may be empty
 * It lets go together with KA, so it never fights the phase-2 set when precharge ends.
 XPF1 fl VDD pf VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 ad=2.9 as=2.9 pd=20.6 ps=20.6
 XPF2 pf PRE pf2 VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 ad=2.9 as=2.9 pd=20.6 ps=20.6
+XPF4 pf ENB pf2 VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 ad=2.9 as=2.9 pd=20.6 ps=20.6
 XPF3 pf2 s3 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 ad=2.9 as=2.9 pd=20.6 ps=20.6
 
 * Phase requests
-* a = NOR(CLKPB, PRE)
-XAP1 an1 CLKPB VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XAP2 a PRE an1 VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* a = NOR(CLKPB, PRE, ENB)
+* With EN low the stage rests in phase 1 (M1 and M3 on), which keeps the flying capacitor
+* charged to VDD and the flying latch supplied. MT stays off.
+XAP0 an0 ENB VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=6 l=0.5 ad=1.74 as=1.74 pd=12.6 ps=12.6
+XAP1 an1 CLKPB an0 VDD sky130_fd_pr__pfet_g5v0d10v5 w=6 l=0.5 ad=1.74 as=1.74 pd=12.6 ps=12.6
+XAP2 a PRE an1 VDD sky130_fd_pr__pfet_g5v0d10v5 w=6 l=0.5 ad=1.74 as=1.74 pd=12.6 ps=12.6
+XAN0 a ENB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XAN1 a CLKPB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XAN2 a PRE VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * ab = NAND(CLKP, PREB)
@@ -116,11 +131,9 @@ XBN1 ab CLKP bn1 VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4
 XBN2 bn1 PREB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * Non-overlap
-* p1 = NOR(ENB, a, f2)
-XP1P1 p1n1 ENB VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=6 l=0.5 ad=1.74 as=1.74 pd=12.6 ps=12.6
-XP1P2 p1n2 a p1n1 VDD sky130_fd_pr__pfet_g5v0d10v5 w=6 l=0.5 ad=1.74 as=1.74 pd=12.6 ps=12.6
-XP1P3 p1 f2 p1n2 VDD sky130_fd_pr__pfet_g5v0d10v5 w=6 l=0.5 ad=1.74 as=1.74 pd=12.6 ps=12.6
-XP1N1 p1 ENB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* p1 = NOR(a, f2)
+XP1P2 p1n2 a VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XP1P3 p1 f2 p1n2 VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XP1N2 p1 a VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XP1N3 p1 f2 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * p2 = NOR(ab, ENB, f1)
@@ -168,14 +181,17 @@ XS3BP s3 s3b VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8
 XS3BN s3 s3b VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * M3 off delay: f1 falls about 10 ns after s3, covering the flip and M3's gate rise
-XF1AP f1a s3 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XF1AN f1a s3 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=2 ad=0.15 as=0.15 pd=1.58 ps=1.58
-XF1BP f1b f1a VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XF1BN f1b f1a VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=2 ad=0.15 as=0.15 pd=1.58 ps=1.58
-XF1CP f1c f1b VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XF1CN f1c f1b VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=2 ad=0.15 as=0.15 pd=1.58 ps=1.58
-XF1DP f1 f1c VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XF1DN f1 f1c VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* An RC sets the delay, because long-L inverters coupled their inputs above VDD.
+XF1AP f1a s3 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XF1AN f1a s3 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XRF1 f1a f1r VSS sky130_fd_pr__res_high_po w=1 l=100
+XCF1 f1r VSS sky130_fd_pr__cap_mim_m3_1 w=15 l=15
+XF1BP f1b f1r VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XF1BN f1b f1r VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XF1CP f1c f1b VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XF1CN f1c f1b VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XF1DP f1 f1c VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XF1DN f1 f1c VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * Phase-2 level for the gate drive
 XPHAP PH2 m2g VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58

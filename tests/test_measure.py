@@ -86,17 +86,6 @@ def test_damping_and_phase_margin():
     assert measure.damping_from_overshoot(0.0) == 1.0
 
 
-def test_step_overshoot_both_directions():
-    time = np.linspace(0, 50e-6, 5001)
-    zeta, omega = 0.5, 2 * math.pi * 100e3
-    wd = omega * math.sqrt(1 - zeta ** 2)
-    response = np.exp(-zeta * omega * time) * (np.cos(wd * time) + zeta / math.sqrt(1 - zeta ** 2) * np.sin(wd * time))
-    for sign in (-1, 1):
-        value = 4.75 + sign * 0.1 * response
-        overshoot = measure.step_overshoot(time, value, 0, 40e-6, 45e-6, 50e-6)
-        assert overshoot == pytest.approx(math.exp(-zeta * math.pi / math.sqrt(1 - zeta ** 2)), rel=0.02)
-
-
 def test_moving_average_removes_ripple():
     time = np.linspace(0, 20e-6, 20001)
     value = 4.75 + 0.02 * np.sin(2 * math.pi * 1e6 * time)
@@ -132,3 +121,44 @@ def test_garbled_inputs_fail():
         measure.stress({"a": np.zeros(2)}, [("m", "n", "a", "a", "a", "missing")])
     with pytest.raises(MeasureError):
         measure.stress({}, [])
+
+
+def second_order_recovery(zeta, first=-0.1, omega=2 * math.pi * 100e3):
+    time = np.linspace(0, 60e-6, 6001)
+    wd = omega * math.sqrt(1 - zeta ** 2)
+    response = np.exp(-zeta * omega * time) * (np.cos(wd * time) + zeta / math.sqrt(1 - zeta ** 2) * np.sin(wd * time))
+    return time, 4.75 + first * response
+
+
+@pytest.mark.parametrize("zeta", [0.2, 0.4])
+def test_ring_ratio_of_second_order(zeta):
+    time, value = second_order_recovery(zeta)
+    expected = math.exp(-zeta * math.pi / math.sqrt(1 - zeta ** 2))
+    assert measure.ring_ratio(time, value, 0, 50e-6, 55e-6, 60e-6, 1e-4, -1) == pytest.approx(expected, rel=0.03)
+    time, value = second_order_recovery(zeta, first=+0.1)
+    assert measure.ring_ratio(time, value, 0, 50e-6, 55e-6, 60e-6, 1e-4, 1) == pytest.approx(expected, rel=0.03)
+
+
+def test_ring_ratio_ignores_a_large_first_excursion():
+    time, value = second_order_recovery(0.3)
+    expected = math.exp(-0.3 * math.pi / math.sqrt(1 - 0.09))
+    value = value - 0.2 * np.exp(-time / 0.3e-6)
+    assert measure.ring_ratio(time, value, 0, 50e-6, 55e-6, 60e-6, 1e-4, -1) == pytest.approx(expected, rel=0.05)
+
+
+def test_ring_ratio_skips_the_old_level():
+    # 40 mV above the new level until the step, then a droop that recovers with no overshoot
+    time = np.linspace(0, 60e-6, 6001)
+    value = np.where(time < 5e-6, 4.79, 4.75 - 0.06 * np.exp(-(time - 5e-6) / 2e-6))
+    assert measure.ring_ratio(time, value, 0, 50e-6, 55e-6, 60e-6, 1e-3, -1) == 0.0
+    assert measure.ring_ratio(time, value, 0, 50e-6, 55e-6, 60e-6, 1e-3, 1) == pytest.approx(0.06 / 0.04, rel=0.02)
+
+
+def test_ring_ratio_without_ringing_and_below_floor():
+    time = np.linspace(0, 60e-6, 6001)
+    value = 4.75 - 0.1 * np.exp(-time / 3e-6)
+    assert measure.ring_ratio(time, value, 0, 50e-6, 55e-6, 60e-6, 1e-3, -1) == 0.0
+    with pytest.raises(MeasureError):
+        measure.ring_ratio(time, 4.75 + 0 * time, 0, 50e-6, 55e-6, 60e-6, 1e-3, -1)
+    with pytest.raises(MeasureError):
+        measure.ring_ratio(time, value, 0, 50e-6, 55e-6, 60e-6, 1e-3, 0)

@@ -67,6 +67,11 @@ Figures are from the schematic at the typical corner unless a corner is named.
   net as the LED cathode port `LED`, so the sink's enable sat on the cathode and the LED current ran at 24.8 mA with
   the sink amplifier railed. Fix: the internal net is `led_enable`.
 
+- **Old level read as ringing.** The first reading of the phase margin from the load-step transient took the VOUT
+  level before the step as the first excursion, so a droop that recovered with no overshoot read as 33 to 43
+  degrees at slow_cold. Fix: excursions are counted from the first one on the side of the disturbance, and the final
+  value is the end of the settled window, so a slow tail is no excursion.
+
 ## Control logic
 
 - **Hold race at transistor level.** The synthesised netlist, with no clock tree, miscounted at transistor level
