@@ -11,14 +11,14 @@
 
 vdd vdd 0 {vdd}
 
-* bias current from the bandgap mirror
-iib vdd ib 5u
-
 * IPTAT = VT ln 8 / R1 with R1 of res_high_po, as in the bandgap
 bvp vp 0 v = 8.617333e-5*(temper+273.15)*ln(8)
 xr1 vp vpr 0 sky130_fd_pr__res_high_po w=1 l=15.39
 vipt vpr 0 0
 fipt vdd iptat vipt 1
+
+* bias current, half of IPTAT like the bandgap's IB outputs
+fib vdd ib vipt 0.5
 
 * trim code and enable through 1 kohm
 vt0 t0s 0 {vdd*bit0}
@@ -43,7 +43,10 @@ ren ens en 1k
 renb enbs enb 1k
 
 * VOUT bench supply and LED model, forward drop vf at 20 mA
-vout voutq 0 {vout_b}
+* The pulse sees the pump's load dip of 30 mV and its 25 mV of 1 MHz ripple.
+vout voutq1 0 {vout_b}
+vdip voutq2 voutq1 pwl(0 0 0.7u 0 1.8u -30m)
+vrip voutq voutq2 sin(0 12.5m 1meg 0.6u)
 rout voutq vout 20m
 viled vout anode 0
 dled anode ldi dled
@@ -135,22 +138,21 @@ let vcomp = v(led)
 echo "code $code_fit droop bottom: iled $&tmp gms $&gg led $&vcomp"
 let iled_droop_fit_pct = 100*(tmp - $iled_fit_top)/$iled_fit_top
 echo "iled_droop_fit_pct = $&iled_droop_fit_pct"
-alterparam code = 8
 
-* LED_ON pulse at 4.75 V, LED 4.0 V
+* LED_ON pulse at the same code, 4.76 V with dip and ripple, LED 4.0 V
 alterparam vf = 4.0
-alterparam vout_b = 4.75
+alterparam vout_b = 4.7625
 alterparam en_init = 0
 reset
-tran 2n 4.5u
+tran 2n 12u
 meas tran ioff avg i(viled) from=0.3u to=0.5u
-meas tran ifinal avg i(viled) from=4.3u to=4.5u
+meas tran ifinal avg i(viled) from=6u to=12u
 let i10 = 0.1*ifinal
 let i90 = 0.9*ifinal
 meas tran t10 when i(viled)=i10 rise=1
 meas tran t90 when i(viled)=i90 rise=1
 meas tran i2us find i(viled) at=2.5u
-meas tran ipeak max i(viled) from=0.5u to=4.5u
+meas tran ipeak max i(viled) from=0.5u to=12u
 meas tran ivdd_off avg i(vdd) from=0.3u to=0.5u
 let iled_rise_us = 1e6*(t90 - t10)
 let iled_t90_us = 1e6*(t90 - 0.5u)

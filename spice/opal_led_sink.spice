@@ -8,19 +8,21 @@ xmb1 nbp IB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.58
 xmpb nbp nbp VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xmpt tail nbp VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ 10 uA tail
 xmpl drvp nbp VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=48 l=2 ad=13.92 as=13.92 pd=96.58 ps=96.58  $ 30 uA second stage
-xmpc ncg nbp VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=32 l=2 ad=9.28 as=9.28 pd=64.58 ps=64.58  $ 20 uA cascode replica
+xmpc ncg nbp VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=96 l=2 ad=27.84 as=27.84 pd=192.58 ps=192.58  $ 60 uA cascode replica
 xmpp vpb nbp VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * cascode gate
-* The replica runs at the current density of MC (1/1000), so MC holds nx near
-* the 0.23 V across xrcs. The replica takes 20 uA and the gate gets 10 pF
-* because MC's gate charge at turn-on otherwise pulls ncg down for about 1 us.
-xmcr ncg ncg ncs VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xrcs ncs VSS VSS sky130_fd_pr__res_high_po w=1 l=34.2
+* The replica runs about a third denser than MC, so nx sits near the 0.23 V
+* across xrcs even with the low IB of slow_cold and MS keeps enough drain
+* voltage for loop gain. We spend 60 uA here because MC's gate charge at
+* turn-on pulled a 20 uA replica down for about 2 us, and the LED current
+* followed it with a 2 % tail.
+xmcr ncg ncg ncs VSS sky130_fd_pr__nfet_g5v0d10v5 w=9 l=0.5 ad=2.61 as=2.61 pd=18.58 ps=18.58
+xrcs ncs VSS VSS sky130_fd_pr__res_high_po w=3 l=34.2
 xccg ncg VSS sky130_fd_pr__cap_mim_m3_1 w=70 l=70
 
 * pre-bias while EN is low
-* The gate of MS sits at about 0.15 V, low enough for under 0.2 uA of LED
+* The gate of MS sits at about 0.15 V, low enough for under 0.5 uA of LED
 * current at fast_hot. The first stage is held at its own operating point and
 * the second stage is cut, so the turn-on starts from a balanced amplifier.
 xrpb vpb VSS VSS sky130_fd_pr__res_high_po w=1 l=85

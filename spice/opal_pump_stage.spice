@@ -70,7 +70,7 @@ XRHB VDD hb VSS sky130_fd_pr__res_high_po w=1 l=270
 * About 10 uA. XPB is long because it also bleeds the held well while EN is low, and a fast
 * bleed leaves VWELL far under the CFP peak when the pump restarts with VOUT charged.
 XRWELL VDD wpb VSS sky130_fd_pr__res_high_po w=1 l=1000
-XPB wpb VOUT VWELL VWELL sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=40 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XPB wpb VOUT VWELL VWELL sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * Flying latch, supplied across the flying capacitor
 * LB1 is weak so that the level set below wins in a static phase 2.
