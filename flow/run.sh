@@ -2,7 +2,7 @@
 # opal_ctrl through the stock OpenROAD flow on sky130hd, then slack at the slow and fast corners
 set -euo pipefail
 root=$(pwd)
-work=${1:-$root/build/flow}
+work=$(realpath -m "${1:-$root/build/flow}")
 lib=$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib
 rm -rf "$work"
 mkdir -p "$work"
