@@ -22,14 +22,15 @@ First review
      - tt, 3.3 V, LED off. M3's gate came from an inverter across the flying capacitor with VDD as input, so M3 turned
        off only after M2 had lifted CFN, and about 1 A flowed through M2, the capacitor and M3 on every edge.
      - blocker
-     - M3's gate comes from a latch across the flying capacitor that the non-overlap generator flips through coupling
-       capacitors in the dead time, so M3 is off before M2 turns on.
+     - M3's gate comes from a latch across the flying capacitor. The non-overlap generator sets it through cascoded
+       NMOS while CFN is at VSS, so M3 is off before M2 turns on. Coupling capacitors, tried first, missed edges.
      - top bench ``iq`` at tt; pump bench charge through M3 per edge
    * - R2
      - ss, 3.0 V, 20 mA. CFP - VOUT in phase 2 (0.9 to 1.1 V) is under a well selector's threshold, so MT's well
        would charge through its source junction.
      - blocker
-     - VWELL is a held rail, charged from CFP in phase 2 and kept by a capacitor, with the replica's source on CFP.
+     - VWELL is a held rail on a 200 pF capacitor. A switch pulsed at each phase-2 edge ties it to the CFP peak, and
+       the replica's source is on CFP. Junctions still forward-bias at edges, so the row is open.
      - top bench ``body_bias`` at every corner
    * - R3
      - Every corner, VDD ramp. Switched wells had no path until VDD passed a threshold, and MT's well charged through
@@ -111,13 +112,15 @@ Second reading
      - major
      - The sequencer goes from BIAS straight to RAMP when PRE_OK is already high, and PRECHARGE drives MT only while
        PRE_OK is low.
-     - logic bench re-enable case; a whole-macro re-enable run is still open
+     - logic testbench re-enable case; the pump testbench re-enable case, where MT's junction still forward-biases by
+       about 0.7 V on the first edge (open, under ``body_bias``); a whole-macro re-enable run is still open
    * - S3
      - First enable at slow_cold. The flying latch wakes in a state set by mismatch, and either M3 acts as a diode or
        MT's pull-up defeats the current limit.
      - major
-     - The latch is set by level during PRECHARGE, and MT's pull-up has its own control, off in PRECHARGE.
-     - top bench ``startup``; start-up with latch imbalance in both directions is still open
+     - The latch is set by level during PRECHARGE (and held in phase 1 while EN is low), and MT's pull-up has its own
+       control, off in PRECHARGE.
+     - top bench ``startup`` at every corner; start-up with latch imbalance in both directions is still open
    * - S4
      - EN low for 100 us with VOUT charged. READY rises about 10 us after EN while VREF and IPTAT are still 10 % low.
      - major
@@ -127,5 +130,6 @@ Second reading
      - 3.0 V, EN low with VOUT at 4.75 V. While VOUT decays between about 4.0 and 3.3 V, VWELL is pulled to VDD and MT's
        VOUT junction is forward-biased for about 2 ms.
      - major
-     - With EN low, VWELL follows the higher of VOUT and VDD.
-     - pump bench EN-low decay case
+     - With EN low the stage rests in phase 1 (M1 and M3 on, MT off, VOUT disconnected), and the well pre-bias reaches
+       VWELL through a PMOS gated by VOUT, so VWELL stays above both VOUT and VDD while VOUT decays.
+     - pump testbench EN-low decay case (VWELL at least 0.86 V above the higher of VOUT and VDD)

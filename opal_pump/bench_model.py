@@ -1,13 +1,11 @@
 """Model bench: block runs give the model's parameters, then a short trimmed run of the whole macro at 20 mA."""
 
 import re
-import subprocess
 import sys
-from pathlib import Path
 
 import numpy as np
 
-from . import measure, model
+from . import macro, measure, model
 from .dc_bench import ROOT, DcBench, bits, corner
 from .ngspice import SimulationError, run_batch
 from .raw import read_raw
@@ -51,38 +49,11 @@ def echoed(found, *names):
     return values
 
 
-def control_logic(where):
-    """The sequencer's RTL for d_cosim, compiled in the run folder, and its wrapper unless the netlist has one."""
-    done = subprocess.run(["iverilog", "-g2012", "-o", "opal_ctrl.vvp", str(ROOT / "rtl" / "opal_ctrl.sv")],
-                          cwd=where["dir"], capture_output=True, text=True)
-    if done.returncode != 0:
-        raise SimulationError(f"iverilog failed: {done.stderr.strip()}")
-    if ".subckt opal_ctrl " in Path(where["netlist"]).read_text().lower():
-        return []
-    return [f".include {ROOT / 'rtl' / 'opal_ctrl_cosim.spice'}"]
-
-
 def macro_deck(where, codes):
-    params = {"t_en": T_EN, "t_led_on": T_LED_ON, "t_led_off": T_END + 10e-6, "vled": VLED}
-    params |= {f"ref{index}": bit for index, bit in enumerate(bits(codes["ref_code"]))}
-    params |= {f"led{index}": bit for index, bit in enumerate(bits(codes["led_code"]))}
-    return "\n".join([
-        "opal-pump whole macro at 20 mA for the model",
-        f".include {where['header']}",
-        f".include {where['netlist']}",
-        *control_logic(where),
-        f".include {ROOT / 'spice' / 'opal_pump.spice'}",
-        ".param " + " ".join(f"{key}={value}" for key, value in params.items()),
-        f".include {ROOT / 'benches' / 'top.spice'}",
-        ".options method=gear reltol=1e-3 abstol=1e-10 vntol=1e-5 itl4=50",
-        ".control",
-        "set num_threads=1",
-        "set filetype=binary",
-        "save v(vout) v(vref) v(ready) v(led_on) v(xdut.vea) i(vled_drop)",
-        f"tran 10n {T_END} 0 20n",
-        f"write {where['dir'] / 'model_top.raw'}",
-        ".endc",
-        ".end"])
+    timeline = {"t_en": T_EN, "t_led_on": T_LED_ON, "t_led_off": T_END + 10e-6, "t_end": T_END, "vled": VLED}
+    saves = "v(vout) v(vref) v(ready) v(led_on) v(xdut.vea) i(vled_drop)"
+    return macro.deck(where, codes, "opal-pump whole macro at 20 mA for the model", timeline, saves,
+                      where["dir"] / "model_top.raw")
 
 
 def macro_figures(vectors):

@@ -2,14 +2,12 @@
 enable, 0 mA, a 20 mA LED pulse and back, with the loop's .ac margin for comparison."""
 
 import re
-import subprocess
 import sys
-from pathlib import Path
 
 import numpy as np
 
-from . import measure
-from .dc_bench import ROOT, DcBench, bits, corner
+from . import macro, measure
+from .dc_bench import ROOT, DcBench, corner
 from .flatten import mosfets, read_subcircuits
 from .ngspice import SimulationError, run_batch
 from .raw import read_raw
@@ -41,29 +39,11 @@ def analog_devices(where):
 
 
 def top_deck(where, codes):
-    ref, led = bits(codes["ref_code"]), bits(codes["led_code"])
-    params = {"t_en": T_EN, "t_led_on": T_LED_ON, "t_led_off": T_LED_OFF, "vled": VLED}
-    params |= {f"ref{index}": bit for index, bit in enumerate(ref)} | {f"led{index}": bit for index, bit in enumerate(led)}
     nets = sorted({net for device in analog_devices(where) for net in device[2:]} - {"0"})
-    saves = " ".join(f"v({net})" for net in nets)
-    saves += " " + " ".join(f"v({name})" for name in STATES)
-    return "\n".join([
-        "opal-pump whole-macro transient",
-        f".include {where['header']}",
-        f".include {where['netlist']}",
-        f".include {ROOT / 'rtl' / 'opal_ctrl_cosim.spice'}",
-        f".include {ROOT / 'spice' / 'opal_pump.spice'}",
-        ".param " + " ".join(f"{key}={value}" for key, value in params.items()),
-        f".include {ROOT / 'benches' / 'top.spice'}",
-        ".options method=gear reltol=1e-3 abstol=1e-10 vntol=1e-5 itl4=50",
-        ".control",
-        "set num_threads=1",
-        "set filetype=binary",
-        f"save v(vout) v(vdd) v(led) v(ready) v(en) v(led_on) i(vdd_source) i(vled_drop) {saves}",
-        f"tran 10n {T_END} 0 20n",
-        f"write {where['dir'] / 'top.raw'}",
-        ".endc",
-        ".end"])
+    saves = "v(vout) v(vdd) v(led) v(ready) v(en) v(led_on) i(vdd_source) i(vled_drop) "
+    saves += " ".join(f"v({net})" for net in nets) + " " + " ".join(f"v({name})" for name in STATES)
+    timeline = {"t_en": T_EN, "t_led_on": T_LED_ON, "t_led_off": T_LED_OFF, "t_end": T_END, "vled": VLED}
+    return macro.deck(where, codes, "opal-pump whole-macro transient", timeline, saves, where["dir"] / "top.raw")
 
 
 def figures(vectors, devices):
@@ -131,20 +111,11 @@ def save_plot_data(vectors, path):
     np.savez_compressed(path, time=grid, **{name: np.interp(grid, time, vectors[name]) for name in names})
 
 
-def compile_logic(folder):
-    """The sequencer's RTL for d_cosim, built beside the deck that loads it."""
-    done = subprocess.run(["iverilog", "-g2012", "-o", str(folder / "opal_ctrl.vvp"), str(ROOT / "rtl" / "opal_ctrl.sv")],
-                          capture_output=True, text=True)
-    if done.returncode != 0:
-        raise SimulationError(f"iverilog: {done.stderr.strip()}")
-
-
 def main():
     where = corner()
     codes = DcBench(where).trim()
     print(f"ref_code = {codes['ref_code']}")
     print(f"led_code = {codes['led_code']}")
-    compile_logic(where["dir"])
     deck = where["dir"] / "top.sp"
     deck.write_text(top_deck(where, codes))
     run_batch(deck, where["dir"] / "top.log", minutes=90)

@@ -5,7 +5,7 @@ import os
 from pathlib import Path
 
 from .ngspice import Session
-from .trim import ILED_TARGET, MID_CODE, TRIM_TEMP, TRIM_VDD, trim
+from .trim import MID_CODE, TRIM_TEMP, TRIM_VDD, trim
 from .design import TRIM_DESIGN
 
 ROOT = Path(__file__).resolve().parent.parent

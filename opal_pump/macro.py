@@ -1,0 +1,43 @@
+"""The whole-macro deck that the top and model benches run: the bench body of benches/top.spice
+around the top cell, with the sequencer's RTL through d_cosim."""
+
+import subprocess
+from pathlib import Path
+
+from .dc_bench import ROOT, bits
+from .ngspice import SimulationError
+
+
+def control_logic(where):
+    """The sequencer's RTL for d_cosim, compiled in the run folder, and its wrapper unless the netlist has one."""
+    done = subprocess.run(["iverilog", "-g2012", "-o", "opal_ctrl.vvp", str(ROOT / "rtl" / "opal_ctrl.sv")],
+                          cwd=where["dir"], capture_output=True, text=True)
+    if done.returncode != 0:
+        raise SimulationError(f"iverilog failed: {done.stderr.strip()}")
+    if ".subckt opal_ctrl " in Path(where["netlist"]).read_text().lower():
+        return []
+    return [f".include {ROOT / 'rtl' / 'opal_ctrl_cosim.spice'}"]
+
+
+def deck(where, codes, title, timeline, saves, raw):
+    """timeline holds t_en, t_led_on, t_led_off, t_end and vled; saves is the text of the save line."""
+    params = {name: timeline[name] for name in ("t_en", "t_led_on", "t_led_off", "vled")}
+    params |= {f"ref{index}": bit for index, bit in enumerate(bits(codes["ref_code"]))}
+    params |= {f"led{index}": bit for index, bit in enumerate(bits(codes["led_code"]))}
+    return "\n".join([
+        title,
+        f".include {where['header']}",
+        f".include {where['netlist']}",
+        *control_logic(where),
+        f".include {ROOT / 'spice' / 'opal_pump.spice'}",
+        ".param " + " ".join(f"{key}={value}" for key, value in params.items()),
+        f".include {ROOT / 'benches' / 'top.spice'}",
+        ".options method=gear reltol=1e-3 abstol=1e-10 vntol=1e-5 itl4=50",
+        ".control",
+        "set num_threads=1",
+        "set filetype=binary",
+        f"save {saves}",
+        f"tran 10n {timeline['t_end']} 0 20n",
+        f"write {raw}",
+        ".endc",
+        ".end"])

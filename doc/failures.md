@@ -1,6 +1,7 @@
 # Design failures
 
-Each entry is a failure met while the first cut of a block was designed, with its cause and the fix that was kept.
+Each entry is a failure met while a block was designed, with its cause and its fix. Within a block the entries
+stand in the order they were met, so a later fix can replace an earlier one.
 Figures are from the schematic at the typical corner unless a corner is named.
 
 ## Bandgap
@@ -43,6 +44,49 @@ Figures are from the schematic at the typical corner unless a corner is named.
 - **A control-language keyword as a net name.** `gt` is an operator in ngspice's control language and broke
   `v(gt)`, so MT's gate net is named MTG.
 
+- **Flying latch flipped only by coupling capacitors.** Some edges did not flip it, so M3 stayed on through phase 2
+  (0.5 A spikes) and the kicks pushed latch nodes 0.8 to 1.4 V past CFP. Fix: cascoded sets to VSS, timed while CFN
+  is at VSS, with the coupling capacitors removed.
+- **Two latch states in a static phase 2.** The level set was weaker than the latch PMOS, so the held operating point
+  of the loop deck was not unique. Fix: a weak pull-up on one side, so the set dominates.
+- **Pre-bias resistor pulling VWELL below VOUT with EN low.** Fix: the pre-bias feeds VWELL through a PMOS gated by
+  VOUT, so it is cut off while VOUT is the higher.
+- **VWELL at VDD on the first phase-2 edge.** MT's well junction was forward-biased by 2.3 V. Fix: the hold
+  capacitor's bottom plate is held low in PRECHARGE and stepped to VDD at its end, which lifts VWELL to about 2 VDD.
+- **Flying nodes floating with EN low.** With the capacitor empty, CFP fell under M3's gate when M1 turned on (1.37 V
+  forward on the M3 gate driver). Fix: with EN low the stage rests in phase 1 with M1 and M3 on and MT off, so the
+  flying capacitor stays charged to VDD and VOUT stays disconnected.
+- **VWELL following CFP's sag.** A continuous 20 uA sink on MH's gate let VWELL sag with CFP during phase 2, and no
+  device catches the next edge's 1 V/ns rise. Fix: MH is pulsed on for about 40 ns at the phase-2 edge and otherwise
+  held off by a pull-up, so VWELL holds the CFP peak. A stronger MH pull-down alone, tried first, broke start-up
+  (PG was never reached) because MH's gate could not be pulled back up at the phase-1 edge.
+- **VWELL below CFP in the static hold.** With no edges there is no MH pulse, and VWELL settled 0.6 V below CFP in the
+  loop deck. Fix: MH is held on once PH2 has been high for about 3 us.
+- **Diode-biased gate of a wide PMOS.** The switching edge coupled the bias node of M3's well selector 1.5 V above VDD.
+  Fix: 20 pF of decoupling and 20 uA of bias.
+- **Open after three passes.** MT's and the replica's source junctions are still forward-biased by about 0.7 V
+  (0.9 V at fast_hot) at the first phase-2 edge after EN rises again with VOUT charged, and smaller events remain at
+  the phase-1 edges. The best figure is 0.74 V at tt in the pump testbench.
+
+## Regulation loop
+
+- **Held phase 2 fell into M2 and M3 both on.** The operating point of the held loop deck lost its nodesets in gmin
+  stepping and found about 1 A through the stiff source. Fix: a bench resistor that holds the flying latch in phase 2
+  and carries no current in the right state.
+- **The pump gives no current below about 15 uA of ICTRL at 0 mA.** MT's gate slews for the whole of phase 2 at a few
+  microamps, so a deck biased at I/(N D) = 2 uA showed 6 kHz and 31 degrees. Fix: the loop deck calibrates VEA and
+  the current slope against the switched pump at each load and corner, and scales the held plant to match.
+- **First compensation.** A 15 kHz zero with 65 uA/V gave 31 degrees at 0 mA in the calibrated deck. Fix: about
+  18 uA/V, RZ 1.2 Mohm and CZ 66 pF, for a 2 kHz zero at the same MIM area.
+
+## Behavioural model
+
+- **Latch states in the block runs.** A DC sweep of VEA and an operating point of phase 1 found the flying latch in
+  the wrong or a metastable state (negative currents, 1.1 A shoot-through). Fix: slow transient ramps from a defined
+  start, with a check that M3's gate is low.
+- **Feed-forward missing from the parameters.** The first block runs had LEDFF low while the macro runs at 20 mA with
+  it high, so the model's VEA was 0.18 V off. Fix: LEDFF high in the block runs at 20 mA.
+
 ## LED sink
 
 - **Tap names clashed with the trim ports.** Taps t0 to t14 were the same nodes as ports T0 to T3 because SPICE
@@ -52,6 +96,11 @@ Figures are from the schematic at the typical corner unless a corner is named.
   is low.
 - **Cascode gate pulled down at turn-on.** MC's gate charge pulled its bias down by 0.2 V for about 1 us (15 %
   overshoot). Fix: a 20 uA bias replica and 10 pF on the cascode gate. The error at 2 us is now 0.005 %.
+- **Slow tail at slow_cold.** The sink's bias comes from the bandgap and is PTAT, so at -20 C the cascode replica ran
+  at a lower density than MC, MS had only 55 mV across it, and the loop crossed over at 200 kHz. MC's gate charge then
+  pulled its bias down for about 2 us and the current was 2.1 % off its final value 2 us after LED_ON. Fix: a 60 uA
+  replica, three times denser than before. The error at 2 us is now 0.08 % in the sink testbench with a PTAT bias and
+  a rippled VOUT.
 - **LED current with EN low.** A 0.43 V pre-bias on MS's gate let 14 uA through the LED at slow_hot. Fix: a
   pre-bias of about 0.15 V, for at most 0.19 uA at fast_hot.
 - **Loop-gain injection sign.** A wrong sign on the return current in the sink loop bench moved the phase margin by
