@@ -3,7 +3,8 @@
 PYTHON ?= python3
 KIT_CELLS := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
 CTRL_PORTS := clk en pre_ok pg led_on bias_en pump_en pre clkp soft_start led_en ready
-CONFIGS := $(wildcard signoff/*.toml)
+# configurations only: the locked limits file is included by them
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all setup ctrl test pytest signoff main logic clean
 

@@ -54,7 +54,19 @@ the LED current by 3.5 % a code (1.67:1 over the range). A best code of 0 or 15 
 All figures come from the schematic with junction areas and estimated wire loads; no block is drawn yet. Each names
 the bench and corner that made it.
 
-RESULTS_TABLE
+Typical values are from the top bench at tt in the same run; the README holds the worst corner of each row.
+
+| quantity | typical (tt) | unit |
+|---|---|---|
+| LED current, trimmed, during the pulse | 19.90 | mA |
+| VOUT at 0 mA / 20 mA (mean) | 4.780 / 4.743 | V |
+| VOUT droop on the 20 mA pulse | 53 | mV |
+| LED current rise, 10 to 90 % | 0.11 | us |
+| enable to VOUT in band | 47 | us |
+| VDD current, pump running, LED off | 0.64 | mA |
+| efficiency at 20 mA | 69.7 | % |
+| loop phase margin, 0 / 20 mA (.ac) | 74.3 / 69.0 | deg |
+| VREF, trimmed (code 8) | 1.2227 | V |
 
 ![Whole macro at typical](plots/top_tt.png)
 
