@@ -38,8 +38,8 @@ def analog_devices(where):
     return list(mosfets(subcircuits, "opal_pump", "xdut", TOP_PORTS))
 
 
-def top_deck(where, codes):
-    nets = sorted({net for device in analog_devices(where) for net in device[2:]} - {"0"})
+def top_deck(where, codes, devices):
+    nets = sorted({net for device in devices for net in device[2:]} - {"0"})
     saves = "v(vout) v(vdd) v(led) v(ready) v(en) v(led_on) i(vdd_source) i(vled_drop) "
     saves += " ".join(f"v({net})" for net in nets) + " " + " ".join(f"v({name})" for name in STATES)
     timeline = {"t_en": T_EN, "t_led_on": T_LED_ON, "t_led_off": T_LED_OFF, "t_end": T_END, "vled": VLED}
@@ -117,11 +117,12 @@ def main():
     print(f"ref_code = {codes['ref_code']}")
     print(f"led_code = {codes['led_code']}")
     deck = where["dir"] / "top.sp"
-    deck.write_text(top_deck(where, codes))
+    devices = analog_devices(where)
+    deck.write_text(top_deck(where, codes, devices))
     run_batch(deck, where["dir"] / "top.log", minutes=90)
     vectors = read_raw(where["dir"] / "top.raw")
     save_plot_data(vectors, where["dir"] / "top_plot.npz")
-    out, worst = figures(vectors, analog_devices(where))
+    out, worst = figures(vectors, devices)
     pm_0ma, pm_20ma = loop_margins(where)
     out["pm_ac_0ma_deg"], out["pm_ac_20ma_deg"] = pm_0ma, pm_20ma
     out["pm_gap_deg"] = max(abs(pm_0ma - out["pm_ring_0ma_deg"]), abs(pm_20ma - out["pm_ring_20ma_deg"]))
