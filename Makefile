@@ -6,7 +6,7 @@ CTRL_PORTS := clk en pre_ok pg led_on bias_en pump_en pre clkp soft_start led_en
 # configurations only: the locked limits file is included by them
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all setup ctrl test pytest signoff main logic clean
+.PHONY: all setup ctrl test pytest signoff main logic hold crossings clean
 
 all: ctrl
 
@@ -29,6 +29,12 @@ build/ctrl/opal_ctrl.spice: build/ctrl/opal_ctrl_final.json opal_pump/netlist.py
 
 ctrl: build/ctrl/opal_ctrl.spice
 
+# drawn bandgap core: the kit's device generators placed by a Magic script
+build/gds/opal_bandgap_core.gds: layout/opal_bandgap_core.tcl
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc $< < /dev/null
+	test -s $@
+
 logic:
 	bash benches/logic_bench.sh
 	bash benches/logic_reset.sh
@@ -37,15 +43,35 @@ pytest:
 	$(PYTHON) -m pytest -q tests
 
 # every configuration in signoff/, whole
-signoff: ctrl
+signoff: ctrl build/gds/opal_bandgap_core.gds
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 test: setup pytest signoff
 
 # whole macro at typical: figures and a plot of VOUT, the LED current and the sequencer
-main: setup ctrl
-	signoff sim signoff/opal_pump.toml top --corner tt
-	$(PYTHON) -m opal_pump.plot_top build/signoff/opal_pump.sim.top/spec/top/tt doc/plots/top_tt.png
+main: setup build/gds/opal_bandgap_core.gds
+	@mkdir -p build
+	bash benches/main.sh
+
+# 1 ms LED pulse and 1 ms hold at 0 mA, outside CI: about three CPU hours a corner
+hold: build/gds/opal_bandgap_core.gds
+	@mkdir -p build/records
+	signoff sim benches/records.toml hold --corner fast_hot,slow_cold -j 2 --out build/records/hold | tee build/records/hold.log
+	$(PYTHON) -m opal_pump.bench_hold --record build/records/hold doc/hold.md
+
+# each block's shortest bench at the crossings of the specification's ranges, outside CI
+CROSSING_BENCHES := bg_loop bg_start ea_check cmp_check sink_loop ls_check trim
+crossings: build/gds/opal_bandgap_core.gds
+	@mkdir -p build/records
+	signoff sim benches/crossings.toml $(CROSSING_BENCHES) -j 4 --out build/records/crossings | tee build/records/crossings.log
+	$(PYTHON) -m opal_pump.crossings benches/crossings.toml build/records/crossings doc/crossings.md
+
+# EN low and high again with VOUT charged, then the first LED pulse: whole macro at tt, outside CI
+.PHONY: reenable
+reenable: build/gds/opal_bandgap_core.gds
+	@mkdir -p build/records
+	signoff sim signoff/opal_pump.toml reenable --corner tt --out build/records/reenable | tee build/records/reenable.log
+	$(PYTHON) -m opal_pump.bench_cases write build/records/reenable/spec/reenable/tt doc/reenable.md
 
 clean:
 	rm -rf build

@@ -1,4 +1,5 @@
 bandgap core loop phase margin
+.include $ROOT/spice/opal_bandgap.spice
 
 * supplies and controls, trim code 8
 VDD vdd 0 {vdd}
@@ -38,7 +39,7 @@ IINJ 0 xbg.vx dc 0 ac 0
 set num_threads=1
 alter r.xbg.rbrk resistance=1e12
 op
-let vgap = (v(xbg.a) - v(xbg.b))*1e3
+let vgap = (v(xbg.xcore.a) - v(xbg.xcore.b))*1e3
 echo "core_offset_mv = $&vgap"
 ac dec 20 10 100meg
 alter vinj acmag=0

@@ -1,4 +1,5 @@
 bandgap start-up from zero current
+.include $ROOT/spice/opal_bandgap.spice
 
 * 10 us supply ramp, EN at 15 us from a level-shifter-like driver
 VDD vdd 0 pwl(0 0 10u {vdd})

@@ -1,4 +1,5 @@
 comparator thresholds and hysteresis on the divider taps
+.include $ROOT/spice/opal_bandgap.spice
 
 VDD vdd 0 {vdd}
 VCCD vccd 0 {vccd}

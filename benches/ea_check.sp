@@ -1,4 +1,5 @@
 error amplifier gain, offset, divider and swing
+.include $ROOT/spice/opal_bandgap.spice
 
 VDD vdd 0 {vdd}
 VEN en_src 0 {vdd}

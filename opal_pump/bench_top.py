@@ -7,16 +7,16 @@ import sys
 import numpy as np
 
 from . import macro, measure
-from .dc_bench import ROOT, DcBench, corner
+from .dc_bench import LEVELS, ROOT, DcBench, corner, levels
 from .flatten import mosfets, read_subcircuits
 from .ngspice import SimulationError, run_batch
 from .raw import read_raw
 from .trim import ILED_TARGET
 
 T_EN = 12e-6
-T_LED_ON = 140e-6
-T_LED_OFF = 200e-6
-T_END = 260e-6
+T_LED_ON = 120e-6
+T_LED_OFF = 180e-6
+T_END = 230e-6
 SETTLED = 20e-6
 VOUT_LOW, VOUT_HIGH = 4.6075, 4.8925
 VLED = 4.0
@@ -31,7 +31,7 @@ STATES = ["xdut.bias_en", "xdut.pump_en", "xdut.pre", "xdut.soft_start", "ready"
 
 def analog_devices(where):
     """MOSFETs of the simulated cells, read from the netlist that the run included."""
-    subcircuits = read_subcircuits([where["netlist"], ROOT / "spice" / "opal_pump.spice"])
+    subcircuits = read_subcircuits([where["netlist"], *LEVELS, ROOT / "spice" / "opal_pump.spice"])
     # the logic runs on VCCD alone, so its cells are left out of the stress figures
     subcircuits["opal_pump"] = (subcircuits["opal_pump"][0],
                                 [words for words in subcircuits["opal_pump"][1] if words[-1].lower() != "opal_ctrl"])
@@ -39,7 +39,7 @@ def analog_devices(where):
 
 
 def top_deck(where, codes, devices):
-    nets = sorted({net for device in devices for net in device[2:]} - {"0"})
+    nets = sorted({net for device in devices for net in device[2:]} - {"0"} | {"xdut.vea"})
     saves = "v(vout) v(vdd) v(led) v(ready) v(en) v(led_on) i(vdd_source) i(vled_drop) "
     saves += " ".join(f"v({net})" for net in nets) + " " + " ".join(f"v({name})" for name in STATES)
     timeline = {"t_en": T_EN, "t_led_on": T_LED_ON, "t_led_off": T_LED_OFF, "t_end": T_END, "vled": VLED}
@@ -66,16 +66,20 @@ def figures(vectors, devices):
     out["vout_max_v"] = max(measure.window_extreme(time, vout, *window, True) for window in (zero, loaded))
     out["vout_0ma_v"] = measure.average(time, vout, *zero)
     out["vout_20ma_v"] = measure.average(time, vout, *loaded)
+    out["vea_0ma_v"] = measure.average(time, vectors["v(xdut.vea)"], *zero)
+    out["vea_20ma_v"] = measure.average(time, vectors["v(xdut.vea)"], *loaded)
     out["iled_rise_us"] = measure.rise_time(time, iled, t_cmd, *loaded) * 1e6
     out["iled_settle_err_pct"] = measure.settle_error_pct(time, iled, t_cmd + 2e-6, *loaded)
     out["droop_mv"] = (out["vout_0ma_v"] - measure.window_extreme(time, vout, t_cmd, t_cmd + 20e-6, False)) * 1e3
-    out["t_recover_us"] = measure.time_inside(time, vout, t_cmd, VOUT_LOW, VOUT_HIGH, T_LED_OFF) * 1e6
-    out["t_inband_us"] = measure.time_inside(time, vout, t_en, VOUT_LOW, VOUT_HIGH, T_LED_ON) * 1e6
+    out["t_recover_us"] = time_in_band(time, vout, t_cmd, T_LED_OFF) * 1e6
+    out["t_inband_us"] = time_in_band(time, vout, t_en, T_LED_ON) * 1e6
     out["iq_ma"] = measure.average(time, idd, *zero) * 1e3
     out["eff_pct"] = (measure.average(time, vout * iled, *loaded) / measure.average(time, vdd * idd, *loaded)) * 100
 
     # margins read from the ringing, pump ripple averaged out
     smooth_time, smooth = measure.moving_average(time, vout, PUMP_PERIOD)
+    for name, window in (("0ma", zero), ("20ma", loaded), ("after", after)):
+        out[f"drift_{name}_mv"] = window_drift(smooth_time, smooth, window) * 1e3
     for name, step, stop, window, direction in (("20ma", t_cmd, T_LED_OFF - 1e-6, loaded, -1),
                                                 ("0ma", T_LED_OFF, T_END - 1e-6, after, 1)):
         # the end of the window stands for the final value, so a slow tail is no excursion
@@ -89,11 +93,35 @@ def figures(vectors, devices):
     return out, worst
 
 
-def loop_margins(where):
-    """Run the loop deck on the same cells and read its two margins."""
+def time_in_band(time, vout, start, stop):
+    """Time from start until VOUT is inside the band for good. A VOUT still outside the band at
+    stop never returned, and reads as the whole window, which misses any limit shorter than it."""
+    if not VOUT_LOW <= measure.value_at(time, vout, stop) <= VOUT_HIGH:
+        print(f"* VOUT is outside {VOUT_LOW} to {VOUT_HIGH} V at {stop * 1e6:.1f} us, so the time to the band "
+              f"from {start * 1e6:.1f} us is given as the whole window")
+        return stop - start
+    return measure.time_inside(time, vout, start, VOUT_LOW, VOUT_HIGH, stop)
+
+
+def window_drift(smooth_time, smooth, window):
+    """Change of the one-period average of VOUT across a settled window, from the period that
+    starts the window to the one that ends it."""
+    start, stop = window[0] + PUMP_PERIOD / 2, window[1] - PUMP_PERIOD / 2
+    return measure.value_at(smooth_time, smooth, stop) - measure.value_at(smooth_time, smooth, start)
+
+
+def loop_margins(where, seeds):
+    """Run the loop deck on the same cells and read its two margins. seeds maps 0ma and 20ma to the
+    VEA that the transient settled at, so the deck skips its own search for them."""
     deck = (ROOT / "benches" / "loop.sp").read_text().splitlines()
-    text = "\n".join([deck[0], f".include {where['header']}", f".include {where['netlist']}",
-                      *[line for line in deck[1:] if not line.lower().startswith(".include")]])
+    body = []
+    for line in deck[1:]:
+        if line.lower().startswith(".include"):
+            continue
+        body.append(line)
+        if line.strip().lower() == ".control":
+            body += [f"set vea_seed_{load} = {vea:.6f}" for load, vea in seeds.items()]
+    text = "\n".join([deck[0], f".include {where['header']}", f".include {where['netlist']}", *levels(where), *body])
     path = where["dir"] / "loop_in_top.sp"
     path.write_text(text)
     log = run_batch(path, where["dir"] / "loop_in_top.log")
@@ -123,7 +151,7 @@ def main():
     vectors = read_raw(where["dir"] / "top.raw")
     save_plot_data(vectors, where["dir"] / "top_plot.npz")
     out, worst = figures(vectors, devices)
-    pm_0ma, pm_20ma = loop_margins(where)
+    pm_0ma, pm_20ma = loop_margins(where, {"0ma": out["vea_0ma_v"], "20ma": out["vea_20ma_v"]})
     out["pm_ac_0ma_deg"], out["pm_ac_20ma_deg"] = pm_0ma, pm_20ma
     out["pm_gap_deg"] = max(abs(pm_0ma - out["pm_ring_0ma_deg"]), abs(pm_20ma - out["pm_ring_20ma_deg"]))
     for name, value in out.items():

@@ -9,6 +9,8 @@ from .trim import MID_CODE, TRIM_TEMP, TRIM_VDD, trim
 from .design import TRIM_DESIGN
 
 ROOT = Path(__file__).resolve().parent.parent
+# levels above the leaf cells that signoff lists: they come from the schematic in every run
+LEVELS = [ROOT / "spice" / "opal_bandgap.spice"]
 
 
 def corner():
@@ -20,6 +22,12 @@ def corner():
                 "vccd": float(os.environ.get("SIGNOFF_VCCD", "1.8"))}
     except KeyError as missing:
         raise SystemExit(f"{missing} is not set: run this bench through signoff") from None
+
+
+def levels(where):
+    """.include lines for the levels above the leaf cells, unless the run's netlist already holds them."""
+    netlist = Path(where["netlist"]).read_text().lower()
+    return [f".include {path}" for path in LEVELS if f".subckt {path.stem} " not in netlist]
 
 
 def led_offset(vled):
@@ -37,6 +45,7 @@ class DcBench:
             "opal-pump DC trim bench",
             f".include {where['header']}",
             f".include {where['netlist']}",
+            *levels(where),
             f".include {ROOT / 'benches' / 'trim_dc.spice'}",
             ".end"])
         self.where = where

@@ -4,7 +4,7 @@ around the top cell, with the sequencer's RTL through d_cosim."""
 import subprocess
 from pathlib import Path
 
-from .dc_bench import ROOT, bits
+from .dc_bench import ROOT, bits, levels
 from .ngspice import SimulationError
 
 
@@ -19,25 +19,32 @@ def control_logic(where):
     return [f".include {ROOT / 'rtl' / 'opal_ctrl_cosim.spice'}"]
 
 
-def deck(where, codes, title, timeline, saves, raw):
-    """timeline holds t_en, t_led_on, t_led_off, t_end and vled; saves is the text of the save line."""
-    params = {name: timeline[name] for name in ("t_en", "t_led_on", "t_led_off", "vled")}
+def deck(where, codes, title, timeline, saves, raw, body="top.spice", extra=(), max_step=20e-9):
+    """timeline holds t_end and the parameters that the bench body reads (benches/top.spice: t_en,
+    t_led_on, t_led_off and vled); saves is the text of the save line; extra lines (.ic, say) follow
+    the body."""
+    params = {name: value for name, value in timeline.items() if name != "t_end"}
     params |= {f"ref{index}": bit for index, bit in enumerate(bits(codes["ref_code"]))}
     params |= {f"led{index}": bit for index, bit in enumerate(bits(codes["led_code"]))}
     return "\n".join([
         title,
         f".include {where['header']}",
         f".include {where['netlist']}",
+        *levels(where),
         *control_logic(where),
         f".include {ROOT / 'spice' / 'opal_pump.spice'}",
         ".param " + " ".join(f"{key}={value}" for key, value in params.items()),
-        f".include {ROOT / 'benches' / 'top.spice'}",
+        f".include {ROOT / 'benches' / body}",
+        *extra,
         ".options method=gear reltol=1e-3 abstol=1e-10 vntol=1e-5 itl4=50",
         ".control",
         "set num_threads=1",
+        # ngspice cuts trtol to 1 for any XSPICE device (the d_cosim logic); 3 takes a third off the run
+        # and still resolves the flying capacitor's edges, where 7 stepped over one and read a false gate stress
+        "set xtrtol=3",
         "set filetype=binary",
         f"save {saves}",
-        f"tran 10n {timeline['t_end']} 0 20n",
+        f"tran 10n {timeline['t_end']} 0 {max_step:g}",
         f"write {raw}",
         ".endc",
         ".end"])

@@ -19,6 +19,7 @@ def synthetic(iled_final=19.0e-3, droop=0.06):
         "i(vdd_source)": -np.where(on, 2 * iled_final + 0.6e-3, 0.6e-3), "v(vdd)": np.full_like(time, 3.3),
         "v(en)": np.where(time >= bench_top.T_EN, 1.8, 0.0), "v(led_on)": np.where(on, 1.8, 0.0),
         "v(a)": vout, "v(b)": np.full_like(time, 3.3),
+        "v(xdut.vea)": np.where(on, 0.9, 0.7),
     }
     devices = [("xdut.xm1", "p", "a", "0", "b", "b")]
     return vectors, devices
@@ -39,6 +40,33 @@ def test_known_figures():
     assert out["pm_ring_20ma_deg"] == pytest.approx(76.35, abs=1.0)
     assert worst["vds"][0] == pytest.approx(3.3, rel=1e-3)
     assert out["body_fwd_max_v"] == pytest.approx(4.78 - 3.3, rel=1e-3)
+
+
+def test_seeds_and_drift():
+    vectors, devices = synthetic()
+    time = vectors["time"]
+    # VOUT creeps up 2 mV through the 0 mA window and down 5 mV through the 20 mA one
+    zero = (bench_top.T_LED_ON - bench_top.SETTLED, bench_top.T_LED_ON - 1e-6)
+    loaded = (bench_top.T_LED_OFF - bench_top.SETTLED, bench_top.T_LED_OFF - 1e-6)
+    creep = np.where((time >= zero[0]) & (time < bench_top.T_LED_ON), 2e-3 * (time - zero[0]) / (zero[1] - zero[0]), 0)
+    creep -= np.where((time >= loaded[0]) & (time < bench_top.T_LED_OFF), 5e-3 * (time - loaded[0]) / (loaded[1] - loaded[0]), 0)
+    vectors["v(vout)"] = vectors["v(vout)"] + creep
+    out, _ = bench_top.figures(vectors, devices)
+    assert out["drift_0ma_mv"] == pytest.approx(2.0, abs=0.15)
+    assert out["drift_20ma_mv"] == pytest.approx(-5.0, abs=0.3)
+    assert out["drift_after_mv"] == pytest.approx(0.0, abs=0.05)
+    assert out["vea_0ma_v"] == pytest.approx(0.7, abs=1e-6)
+    assert out["vea_20ma_v"] == pytest.approx(0.9, abs=1e-6)
+
+
+def test_vout_out_of_band_at_the_end_reads_the_whole_window():
+    vectors, devices = synthetic()
+    time = vectors["time"]
+    # VOUT climbs out of the band through the pulse and stays there, as at fast_hot before the feed-forward fix
+    rising = (time >= bench_top.T_LED_ON) & (time < bench_top.T_LED_OFF)
+    vectors["v(vout)"] = np.where(rising, 4.74 + 0.2 * (time - bench_top.T_LED_ON) / 60e-6, vectors["v(vout)"])
+    out, _ = bench_top.figures(vectors, devices)
+    assert out["t_recover_us"] == pytest.approx((bench_top.T_LED_OFF - bench_top.T_LED_ON) * 1e6, rel=1e-3)
 
 
 def test_deep_droop_counts_recovery():
