@@ -60,7 +60,7 @@ hold: build/gds/opal_bandgap_core.gds
 	$(PYTHON) -m opal_pump.bench_hold --record build/records/hold doc/hold.md
 
 # each block's shortest bench at the crossings of the specification's ranges, outside CI
-CROSSING_BENCHES := bg_loop bg_start ea_check cmp_check sink_loop ls_check trim
+CROSSING_BENCHES := bg_loop bg_start ea_check cmp_check sink_loop ls_check trim pump_check
 crossings: build/gds/opal_bandgap_core.gds
 	@mkdir -p build/records
 	signoff sim benches/crossings.toml $(CROSSING_BENCHES) -j 4 --out build/records/crossings | tee build/records/crossings.log

@@ -36,6 +36,8 @@ CIN vref 0 3p
 .control
 set num_threads=1
 save v(vref) v(en) v(xbg.vg) v(xbg.vbg) i(vdd)
+save v(vdd) v(iptat) v(ib1) v(ib2) v(ib3) v(ib4) v(ib5) v(xbg.tail) v(xbg.bt) v(xbg.su) v(xbg.ba)
+save v(xbg.vo) v(xbg.xcore.da)
 tran 20n 75u 0 20n
 meas tran vfin avg v(vref) from=70u to=75u
 meas tran ten when v(en)=1 rise=1
@@ -47,5 +49,42 @@ echo "t_settle_us = $&ts"
 meas tran idd_off avg i(vdd) from=12u to=14u
 let ioff = -idd_off*1e9
 echo "idd_disabled_na = $&ioff"
+
+* PMOS junction forward bias, the worse junction of each device against its body
+let fwd_xmp1 = v(xbg.vg) - v(vdd)
+let fwd_xmp2 = v(xbg.vbg) - v(vdd)
+let fwd_xmp3 = v(iptat) - v(vdd)
+let fwd_xmp4 = v(ib1) - v(vdd)
+let fwd_xmp5 = v(ib2) - v(vdd)
+let fwd_xmp6 = v(ib3) - v(vdd)
+let fwd_xmp7 = v(ib4) - v(vdd)
+let fwd_xmp8 = v(ib5) - v(vdd)
+let fwd_xmp9 = v(xbg.tail) - v(vdd)
+let fwd_xmp10 = v(xbg.bt) - v(vdd)
+let fwd_xmp11 = v(xbg.xcore.da) - v(xbg.tail)
+let fwd_xmp12 = v(xbg.vo) - v(xbg.tail)
+let fwd_xmp13 = v(xbg.su) - v(vdd)
+let fwd_xmp14 = v(xbg.vg) - v(vdd)
+let fwd_bt = v(xbg.bt) - v(vdd)
+let fwd_ba = v(xbg.ba) - v(vdd)
+let fwd_vref = v(vref) - v(vdd)
+let fwd_xmp15 = (fwd_bt + fwd_ba + abs(fwd_bt - fwd_ba))/2
+let fwd_xmp16 = (fwd_bt + fwd_vref + abs(fwd_bt - fwd_vref))/2
+
+* worst device over the whole run, and when it first comes within 1 mV of its peak
+let body_fwd = -10
+set body_device = none
+foreach device xmp1 xmp2 xmp3 xmp4 xmp5 xmp6 xmp7 xmp8 xmp9 xmp10 xmp11 xmp12 xmp13 xmp14 xmp15 xmp16
+  let peak = vecmax(fwd_$device)
+  if peak > body_fwd
+    let body_fwd = peak
+    set body_device = $device
+  end
+end
+let reach = fwd_$body_device ge (body_fwd - 1e-3)
+let body_at = vecmin(time + 1 - reach)*1e6
+echo "body_fwd_max_v = $&body_fwd"
+echo "body_fwd_at_us = $&body_at"
+echo "body_fwd_device: $body_device"
 .endc
 .end

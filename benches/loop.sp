@@ -1,4 +1,5 @@
 opal-pump regulation loop margin, MT held in phase 2, 0 and 20 mA
+.include $ROOT/spice/opal_bandgap.spice
 
 * The .ac needs a static pump, so the deck first runs the switched pump with VEA forced and
 * VOUT held, and finds the VEA (and so the phase-2 ICTRL) that delivers the load on average,
@@ -101,6 +102,10 @@ IINJ 0 vsense dc 0 ac 0
 
 .nodeset v(vout)=4.75 v(vsense)=4.75 v(cfp)=6.5 v(vwell)=6.5 v(mtg)=5.7
 
+* Newton gets 500 iterations, directly and at each gmin or source step, before ngspice falls
+* back to a transient operating point, which the held loop must never rest on.
+.options itl1=500 itl2=500
+
 .control
 set num_threads=1
 
@@ -113,127 +118,213 @@ let rdiv = v(vout)/idiv
 set idiv_s = "$&idiv"
 set rdiv_s = "$&rdiv"
 let vref_v = v(vref)
+set vref_s = "$&vref_v"
+set spread_s = "0"
 let idiv_ua = idiv*1e6
 echo "vref_v = $&vref_v"
 echo "divider_ua = $&idiv_ua"
 
-* 0 mA
-let itarget = $idiv_s
-set itarget_s = "$&itarget"
-
-* held MT current against VEA with VOUT held, for a first guess at D = 0.5
-alter rclkh 1k
-alter rclkhb 1k
-alter rclks 1e12
-alter rclksb 1e12
+* First guesses, from the held MT current against VEA with VOUT held, at D = 0.5
+* The guess is the lowest VEA, to 4 mV, whose held current reaches twice the load and at
+* least 3 mA (15 uA of ICTRL), below which the switched pump delivers next to nothing at
+* 0 mA. Bisection with .op finds it, because a DC sweep is slow and unsafe here. With the
+* HSPICE compatibility that sign-off sets, most sweep points needed gmin stepping (2.5 CPU
+* minutes a corner), and a sweep that follows a transient can settle with the bandgap far
+* from its operating point. A run that has already measured the operating point (the top
+* bench's transient) sets vea_seed_0ma and vea_seed_20ma, which replace these guesses.
 alter rfly 0.05
 alter rhold 100
-alter iload dc=0
-alter rgac 1e12
 alter reaf 1k
 alter roh 0.1
-dc veaf 0.4 1.5 2m
-let ihalf = 2*$itarget_s
-let above = i(vmt) ge ihalf
-let vea_first = vecmin(v(veaf) + 10*(1 - above))
-let vea_first = (vea_first lt 1.5)*vea_first + (vea_first ge 1.5)*1.5
-set va_s = "$&vea_first"
+if $?vea_seed_0ma
+  set first_0ma = "$vea_seed_0ma"
+else
+  let ithr = 2*$idiv_s
+  let ithr = (ithr gt 3e-3)*ithr + (ithr le 3e-3)*3e-3
+  set ithr_s = "$&ithr"
+  set lo_s = "0.4"
+  set hi_s = "1.5"
+  repeat 8
+    let mid = ($lo_s + $hi_s)/2
+    set mid_s = "$&mid"
+    alter veaf dc=$mid_s
+    op
+    let dev = 1e3*abs(v(vref) - $vref_s)
+    let spread = (dev gt $spread_s)*dev + (dev le $spread_s)*$spread_s
+    set spread_s = "$&spread"
+    let above = i(vmt) ge $ithr_s
+    if above = 1
+      set hi_s = "$mid_s"
+    else
+      set lo_s = "$mid_s"
+    end
+  end
+  set first_0ma = "$hi_s"
+end
+if $?vea_seed_20ma
+  set first_20ma = "$vea_seed_20ma"
+else
+  alter vledff dc=$vdd_on
+  alter vledffb dc=0
+  let ithr = 2*($idiv_s + 0.02)
+  set ithr_s = "$&ithr"
+  set lo_s = "0.4"
+  set hi_s = "1.5"
+  repeat 8
+    let mid = ($lo_s + $hi_s)/2
+    set mid_s = "$&mid"
+    alter veaf dc=$mid_s
+    op
+    let dev = 1e3*abs(v(vref) - $vref_s)
+    let spread = (dev gt $spread_s)*dev + (dev le $spread_s)*$spread_s
+    set spread_s = "$&spread"
+    let above = i(vmt) ge $ithr_s
+    if above = 1
+      set hi_s = "$mid_s"
+    else
+      set lo_s = "$mid_s"
+    end
+  end
+  set first_20ma = "$hi_s"
+  alter vledff dc=0
+  alter vledffb dc=$vdd_on
+end
 
-* switched pump: step VEA up until the average current passes the load
+foreach load 0ma 20ma
+
+* load and feed-forward as in RUN
+* slope0 is a typical d(sqrt(I/Iload))/dVEA, for the first step only. The slopes are taken
+* over 10 mV either side at 0 mA, where the knee is close, and over 20 mV at 20 mA, where
+* the average current is nearly linear in VEA. Over 10 mV there, the 0.3 % that the average
+* wanders from run to run would move gsw by 10 %.
+if $load = 0ma
+  let itarget = $idiv_s
+  set vc_s = "$first_0ma"
+  set slope0 = 40
+  set span = 0.01
+else
+  alter vledff dc=$vdd_on
+  alter vledffb dc=0
+  let itarget = $idiv_s + 0.02
+  set vc_s = "$first_20ma"
+  set slope0 = 2
+  set span = 0.02
+end
+set itarget_s = "$&itarget"
+
+* switched pump, VEA forced and VOUT held
+alter iload dc=0
+alter rgac 1e12
+alter cout capacitance=470n
+alter rcout resistance=20m
+alter reaf 1k
+alter roh 0.1
 alter rclkh 1e12
 alter rclkhb 1e12
 alter rclks 1k
 alter rclksb 1k
 alter rfly 1e12
 alter rhold 1e12
-alter veaf dc=$va_s
-tran 4n 8u 0 4n
-meas tran isw avg i(vmt) from=5u to=8u
-set ia_s = "$&isw"
-set vb_s = "$va_s"
-set ib_s = "$ia_s"
-let passed = isw ge $itarget_s
-set passed_s = "$&passed"
-set step_s = "0"
-while $passed_s = 1
-  let va = $va_s - 0.04
-  set vb_s = "$va_s"
-  set ib_s = "$ia_s"
-  set va_s = "$&va"
-  alter veaf dc=$va_s
-  tran 4n 8u 0 4n
-  meas tran isw avg i(vmt) from=5u to=8u
-  set ia_s = "$&isw"
-  let passed = isw ge $itarget_s
-  let step = $step_s + 1
-  let passed = passed*(step lt 20)
-  set passed_s = "$&passed"
-  set step_s = "$&step"
-end
-let ran = $step_s gt 0
-let passed = $passed_s + ran
-set passed_s = "$&passed"
-set step_s = "0"
-while $passed_s = 0
-  let vb = $vb_s + 0.04
-  set va_s = "$vb_s"
-  set ia_s = "$ib_s"
-  set vb_s = "$&vb"
-  alter veaf dc=$vb_s
-  tran 4n 8u 0 4n
-  meas tran isw avg i(vmt) from=5u to=8u
-  set ib_s = "$&isw"
-  let passed = isw ge $itarget_s
-  let step = $step_s + 1
-  let passed = passed + (step ge 20)
-  set passed_s = "$&passed"
-  set step_s = "$&step"
-end
 
-* then secant on ln(I) inside the bracket, midpoint when it strays, until within 1 %
+* Search for the VEA whose average MT current is within 2 % of the load and 2 mV of the
+* crossing. Each run lasts 5 us and averages over the last three periods. The window ends
+* on clock edges, where the simulator places time points. A window that ends inside phase 1
+* cuts the output's integration ringing and scatters the average by a percent.
+* Steps extrapolate sqrt(I), which is nearly linear in VEA above the 0 mA knee, until the
+* load is bracketed. Then Illinois false position on sqrt(I) narrows the bracket.
+set have_lo = 0
+set have_hi = 0
+set side = 0
 set round_s = "0"
 set done_s = "0"
 while $done_s = 0
-  let va = $va_s
-  let vb = $vb_s
-  let ia = $ia_s
-  let ib = $ib_s
-  let ia = (ia gt 1e-7)*ia + (ia le 1e-7)*1e-7
-  let vc = va + (ln($itarget_s) - ln(ia))*(vb - va)/(ln(ib) - ln(ia))
-  let inside = (vc gt va + 0.1*(vb - va))*(vc lt vb - 0.1*(vb - va))
-  let vc = inside*vc + (1 - inside)*(va + vb)/2
-  set vc_s = "$&vc"
   alter veaf dc=$vc_s
-  tran 4n 8u 0 4n
-  meas tran isw avg i(vmt) from=5u to=8u
+  tran 4n 5u 0 4n
+  meas tran isw avg i(vmt) from=2u to=5u
+  echo "* search $load: vea $vc_s V, average $&isw A"
+  let dev = 1e3*abs(v(vref)[0] - $vref_s)
+  let spread = (dev gt $spread_s)*dev + (dev le $spread_s)*$spread_s
+  set spread_s = "$&spread"
+  let fc = sqrt((isw gt 0)*isw/$itarget_s) - 1
+  set fc_s = "$&fc"
   let low = isw lt $itarget_s
   if low = 1
+    if $side = -1
+      if $have_hi = 1
+        let fb = $fb_s/2
+        set fb_s = "$&fb"
+      end
+    end
     set va_s = "$vc_s"
-    set ia_s = "$&isw"
+    set fa_s = "$fc_s"
+    set ra_s = "$fc_s"
+    set have_lo = 1
+    set side = -1
   else
+    if $side = 1
+      if $have_lo = 1
+        let fa = $fa_s/2
+        set fa_s = "$&fa"
+      end
+    end
     set vb_s = "$vc_s"
-    set ib_s = "$&isw"
+    set fb_s = "$fc_s"
+    set rb_s = "$fc_s"
+    set have_hi = 1
+    set side = 1
   end
   let round = $round_s + 1
-  let done = (abs(isw - $itarget_s) lt 0.01*$itarget_s) + (round ge 6)
   set round_s = "$&round"
+  let narrow = 0
+  let both = $have_lo*$have_hi
+  if both = 1
+    let va = $va_s
+    let vb = $vb_s
+    let vn = va - $fa_s*(vb - va)/($fb_s - $fa_s)
+    let inside = (vn gt va + 0.02*(vb - va))*(vn lt vb - 0.02*(vb - va))
+    let vn = inside*vn + (1 - inside)*(va + vb)/2
+    let pred = abs(fc)*(vb - va)/($rb_s - $ra_s)
+    let narrow = (vb - va) lt 0.3e-3
+  else
+    let slope = $slope0
+    let useful = 0
+    if round gt 1
+      let slope = ($fc_s - $fprev_s)/($vc_s - $vprev_s)
+      let useful = slope gt 0.5
+      let slope = useful*slope + (1 - useful)*$slope0
+    end
+    let step = 1.25*abs(fc)/slope
+    let step = (step lt 5e-3)*5e-3 + (step ge 5e-3)*step
+    let step = (step gt 60e-3)*60e-3 + (step le 60e-3)*step
+    let pred = useful*abs(fc)/slope + (1 - useful)
+    let vn = $vc_s + (1 - 2*$have_hi)*step
+  end
+  let close = (abs(isw/$itarget_s - 1) lt 0.02)*(pred lt 2e-3)
+  let found = (close + narrow) gt 0
+  set found_s = "$&found"
+  let done = (found + (round ge 12)) gt 0
   set done_s = "$&done"
+  set vprev_s = "$vc_s"
+  set fprev_s = "$fc_s"
+  if $done_s = 0
+    set vc_s = "$&vn"
+  end
 end
 set vea_sw_s = "$vc_s"
 
-* average-current slope there, 10 mV either side
-let vlo = $vea_sw_s - 0.01
-let vhi = $vea_sw_s + 0.01
+* average-current slope there, span either side
+let vlo = $vea_sw_s - $span
+let vhi = $vea_sw_s + $span
 set vlo_s = "$&vlo"
 set vhi_s = "$&vhi"
 alter veaf dc=$vlo_s
-tran 4n 8u 0 4n
-meas tran isw avg i(vmt) from=5u to=8u
+tran 4n 5u 0 4n
+meas tran isw avg i(vmt) from=2u to=5u
 set ilo_s = "$&isw"
 alter veaf dc=$vhi_s
-tran 4n 8u 0 4n
-meas tran isw avg i(vmt) from=5u to=8u
-let gsw = (isw - $ilo_s)/0.02
+tran 4n 5u 0 4n
+meas tran isw avg i(vmt) from=2u to=5u
+let gsw = (isw - $ilo_s)/(2*$span)
 let isw_mid = (isw + $ilo_s)/2
 set gsw_s = "$&gsw"
 set isw_s = "$&isw_mid"
@@ -249,14 +340,22 @@ alter veaf dc=$vlo_s
 op
 let ihl = i(vmt)
 set ihl_s = "$&ihl"
+let dev = 1e3*abs(v(vref) - $vref_s)
+let spread = (dev gt $spread_s)*dev + (dev le $spread_s)*$spread_s
+set spread_s = "$&spread"
 alter veaf dc=$vhi_s
 op
 let iheld = ($ihl_s + i(vmt))/2
-let gheld = (i(vmt) - $ihl_s)/0.02
+let gheld = (i(vmt) - $ihl_s)/(2*$span)
 let ratio = gheld/$gsw_s
 set iheld_s = "$&iheld"
 set gheld_s = "$&gheld"
 set ratio_s = "$&ratio"
+let valid = $found_s*($gsw_s gt 0)*(ratio gt 0)
+set valid_s = "$&valid"
+let dev = 1e3*abs(v(vref) - $vref_s)
+let spread = (dev gt $spread_s)*dev + (dev le $spread_s)*$spread_s
+set spread_s = "$&spread"
 
 * held loop: bench load for the same VEA, output scaled by gheld/gsw
 alter reaf 1e12
@@ -273,8 +372,26 @@ alter rgac resistance=$&rgac_val
 op
 let vout_loop = v(vout)
 let vea_loop = v(vea)
+let vref_loop = v(vref)
 set vout_loop_s = "$&vout_loop"
 set vea_loop_s = "$&vea_loop"
+set vref_loop_s = "$&vref_loop"
+let dev = 1e3*abs(v(vref) - $vref_s)
+let spread = (dev gt $spread_s)*dev + (dev le $spread_s)*$spread_s
+set spread_s = "$&spread"
+
+* The .ac linearises about this point, so it must be an equilibrium. 20 us of the held loop
+* from it, with nothing driven, must leave VOUT, VEA and VREF where they are.
+tran 100n 20u 0 100n
+let move = vecmax(abs(v(vout) - $vout_loop_s))
+let move_ea = vecmax(abs(v(vea) - $vea_loop_s))
+let move_ref = vecmax(abs(v(vref) - $vref_loop_s))
+let move = (move_ea gt move)*move_ea + (move_ea le move)*move
+let move = (move_ref gt move)*move_ref + (move_ref le move)*move
+let move_mv = 1e3*move
+set move_s = "$&move_mv"
+
+* loop gain, Tian injection
 alter vinj acmag=1
 alter iinj acmag=0
 ac dec 40 1 100meg
@@ -312,229 +429,31 @@ let ictrl_ua = $iheld_s/200*1e6
 let isw_ma = $isw_s*1e3
 let gsw_ma = $gsw_s*1e3
 let gheld_ma = $gheld_s*1e3
-echo "vea_sw_0ma_v = $vea_sw_s"
-echo "isw_0ma_ma = $&isw_ma"
-echo "ictrl_0ma_ua = $&ictrl_ua"
-echo "gsw_0ma_ma_per_v = $&gsw_ma"
-echo "gheld_0ma_ma_per_v = $&gheld_ma"
-echo "scale_0ma = $ratio_s"
-echo "vout_0ma_v = $vout_loop_s"
-echo "vea_0ma_v = $vea_loop_s"
-echo "drive_pole_0ma_khz = $&fdrv_khz"
-echo "ea_dc_over_fc_0ma = $ea_ratio_s"
-echo "fc_0ma_khz = $fc_s"
-echo "pm_0ma_deg = $pm_s"
+echo "vea_sw_{$load}_v = $vea_sw_s"
+echo "search_runs_{$load} = $round_s"
+echo "isw_{$load}_ma = $&isw_ma"
+echo "ictrl_{$load}_ua = $&ictrl_ua"
+echo "gsw_{$load}_ma_per_v = $&gsw_ma"
+echo "gheld_{$load}_ma_per_v = $&gheld_ma"
+echo "scale_{$load} = $ratio_s"
+echo "vout_{$load}_v = $vout_loop_s"
+echo "vea_{$load}_v = $vea_loop_s"
+echo "held_op_move_{$load}_mv = $move_s"
+echo "drive_pole_{$load}_khz = $&fdrv_khz"
+echo "ea_dc_over_fc_{$load} = $ea_ratio_s"
+echo "fc_{$load}_khz = $fc_s"
 
-
-* 20 mA, feed-forward on as in RUN
-alter vledff dc=$vdd_on
-alter vledffb dc=0
-let itarget = $idiv_s + 0.02
-set itarget_s = "$&itarget"
-
-* held MT current against VEA with VOUT held, for a first guess at D = 0.5
-alter rclkh 1k
-alter rclkhb 1k
-alter rclks 1e12
-alter rclksb 1e12
-alter rfly 0.05
-alter rhold 100
-alter iload dc=0
-alter rgac 1e12
-alter reaf 1k
-alter roh 0.1
-dc veaf 0.4 1.5 2m
-let ihalf = 2*$itarget_s
-let above = i(vmt) ge ihalf
-let vea_first = vecmin(v(veaf) + 10*(1 - above))
-let vea_first = (vea_first lt 1.5)*vea_first + (vea_first ge 1.5)*1.5
-set va_s = "$&vea_first"
-
-* switched pump: step VEA up until the average current passes the load
-alter rclkh 1e12
-alter rclkhb 1e12
-alter rclks 1k
-alter rclksb 1k
-alter rfly 1e12
-alter rhold 1e12
-alter veaf dc=$va_s
-tran 4n 8u 0 4n
-meas tran isw avg i(vmt) from=5u to=8u
-set ia_s = "$&isw"
-set vb_s = "$va_s"
-set ib_s = "$ia_s"
-let passed = isw ge $itarget_s
-set passed_s = "$&passed"
-set step_s = "0"
-while $passed_s = 1
-  let va = $va_s - 0.04
-  set vb_s = "$va_s"
-  set ib_s = "$ia_s"
-  set va_s = "$&va"
-  alter veaf dc=$va_s
-  tran 4n 8u 0 4n
-  meas tran isw avg i(vmt) from=5u to=8u
-  set ia_s = "$&isw"
-  let passed = isw ge $itarget_s
-  let step = $step_s + 1
-  let passed = passed*(step lt 20)
-  set passed_s = "$&passed"
-  set step_s = "$&step"
-end
-let ran = $step_s gt 0
-let passed = $passed_s + ran
-set passed_s = "$&passed"
-set step_s = "0"
-while $passed_s = 0
-  let vb = $vb_s + 0.04
-  set va_s = "$vb_s"
-  set ia_s = "$ib_s"
-  set vb_s = "$&vb"
-  alter veaf dc=$vb_s
-  tran 4n 8u 0 4n
-  meas tran isw avg i(vmt) from=5u to=8u
-  set ib_s = "$&isw"
-  let passed = isw ge $itarget_s
-  let step = $step_s + 1
-  let passed = passed + (step ge 20)
-  set passed_s = "$&passed"
-  set step_s = "$&step"
+* A margin from an unfinished search or a plant gain that is not positive means nothing,
+* so none is printed and the row fails.
+if $valid_s = 1
+  echo "pm_{$load}_deg = $pm_s"
+else
+  echo "* no margin at $load: search found $found_s, gsw $gsw_s A/V, scale $ratio_s"
 end
 
-* then secant on ln(I) inside the bracket, midpoint when it strays, until within 1 %
-set round_s = "0"
-set done_s = "0"
-while $done_s = 0
-  let va = $va_s
-  let vb = $vb_s
-  let ia = $ia_s
-  let ib = $ib_s
-  let ia = (ia gt 1e-7)*ia + (ia le 1e-7)*1e-7
-  let vc = va + (ln($itarget_s) - ln(ia))*(vb - va)/(ln(ib) - ln(ia))
-  let inside = (vc gt va + 0.1*(vb - va))*(vc lt vb - 0.1*(vb - va))
-  let vc = inside*vc + (1 - inside)*(va + vb)/2
-  set vc_s = "$&vc"
-  alter veaf dc=$vc_s
-  tran 4n 8u 0 4n
-  meas tran isw avg i(vmt) from=5u to=8u
-  let low = isw lt $itarget_s
-  if low = 1
-    set va_s = "$vc_s"
-    set ia_s = "$&isw"
-  else
-    set vb_s = "$vc_s"
-    set ib_s = "$&isw"
-  end
-  let round = $round_s + 1
-  let done = (abs(isw - $itarget_s) lt 0.01*$itarget_s) + (round ge 6)
-  set round_s = "$&round"
-  set done_s = "$&done"
 end
-set vea_sw_s = "$vc_s"
 
-* average-current slope there, 10 mV either side
-let vlo = $vea_sw_s - 0.01
-let vhi = $vea_sw_s + 0.01
-set vlo_s = "$&vlo"
-set vhi_s = "$&vhi"
-alter veaf dc=$vlo_s
-tran 4n 8u 0 4n
-meas tran isw avg i(vmt) from=5u to=8u
-set ilo_s = "$&isw"
-alter veaf dc=$vhi_s
-tran 4n 8u 0 4n
-meas tran isw avg i(vmt) from=5u to=8u
-let gsw = (isw - $ilo_s)/0.02
-let isw_mid = (isw + $ilo_s)/2
-set gsw_s = "$&gsw"
-set isw_s = "$&isw_mid"
-
-* held current and slope at the same VEA
-alter rclkh 1k
-alter rclkhb 1k
-alter rclks 1e12
-alter rclksb 1e12
-alter rfly 0.05
-alter rhold 100
-alter veaf dc=$vlo_s
-op
-let ihl = i(vmt)
-set ihl_s = "$&ihl"
-alter veaf dc=$vhi_s
-op
-let iheld = ($ihl_s + i(vmt))/2
-let gheld = (i(vmt) - $ihl_s)/0.02
-let ratio = gheld/$gsw_s
-set iheld_s = "$&iheld"
-set gheld_s = "$&gheld"
-set ratio_s = "$&ratio"
-
-* held loop: bench load for the same VEA, output scaled by gheld/gsw
-alter reaf 1e12
-alter roh 1e12
-let ibench = iheld - $idiv_s
-let cscaled = 470e-9*ratio
-let esr_scaled = 0.02/ratio
-let rgac_val = $rdiv_s/(ratio - 1)
-let rgac_val = (ratio gt 1.01)*rgac_val + (ratio le 1.01)*1e12
-alter iload dc=$&ibench
-alter cout capacitance=$&cscaled
-alter rcout resistance=$&esr_scaled
-alter rgac resistance=$&rgac_val
-op
-let vout_loop = v(vout)
-let vea_loop = v(vea)
-set vout_loop_s = "$&vout_loop"
-set vea_loop_s = "$&vea_loop"
-alter vinj acmag=1
-alter iinj acmag=0
-ac dec 40 1 100meg
-set acv = "$curplot"
-alter vinj acmag=0
-alter iinj acmag=1
-ac dec 40 1 100meg
-let tv = -{$acv}.v(vout)/{$acv}.v(vsense)
-let iload_side = -vinj#branch
-let ti = -iload_side/(iload_side + 1)
-let loopg = (tv*ti - 1)/(tv + ti + 2)
-let gdb = db(loopg)
-let gph = 180/pi*cph(loopg)
-let aea = mag({$acv}.v(vea)/{$acv}.v(xea.vfb))
-meas ac fc when gdb=0 fall=1
-meas ac phc find gph when gdb=0 fall=1
-meas ac aea_fc find aea when gdb=0 fall=1
-let pm = 180 + phc
-let fc_khz = fc/1e3
-let ea_ratio = aea[0]/aea_fc
-set pm_s = "$&pm"
-set fc_s = "$&fc_khz"
-set ea_ratio_s = "$&ea_ratio"
-
-* gate-drive pole, VEA to MT current with VOUT held by a huge capacitor
-alter vinj acmag=1
-alter iinj acmag=0
-alter cout capacitance=1
-ac dec 40 1k 1g
-let hdrv = i(vmt)/v(vea)
-let drvph = 180/pi*(cph(hdrv) - cph(hdrv)[0])
-meas ac fdrv when drvph=-45 fall=1
-let fdrv_khz = fdrv/1e3
-let ictrl_ua = $iheld_s/200*1e6
-let isw_ma = $isw_s*1e3
-let gsw_ma = $gsw_s*1e3
-let gheld_ma = $gheld_s*1e3
-echo "vea_sw_20ma_v = $vea_sw_s"
-echo "isw_20ma_ma = $&isw_ma"
-echo "ictrl_20ma_ua = $&ictrl_ua"
-echo "gsw_20ma_ma_per_v = $&gsw_ma"
-echo "gheld_20ma_ma_per_v = $&gheld_ma"
-echo "scale_20ma = $ratio_s"
-echo "vout_20ma_v = $vout_loop_s"
-echo "vea_20ma_v = $vea_loop_s"
-echo "drive_pole_20ma_khz = $&fdrv_khz"
-echo "ea_dc_over_fc_20ma = $ea_ratio_s"
-echo "fc_20ma_khz = $fc_s"
-echo "pm_20ma_deg = $pm_s"
+echo "vref_spread_mv = $spread_s"
 .endc
 
 .end

@@ -37,7 +37,7 @@ module opal_ctrl_tb;
     settle_was = m_settle;
     case (m_phase)
       M_OFF:  next_phase = M_BIAS;
-      M_BIAS: if (m_count >= 15) next_phase = m_pre_ok_d2 ? M_RAMP : M_PRE;
+      M_BIAS: if (m_count >= 23) next_phase = m_pre_ok_d2 ? M_RAMP : M_PRE;
       M_PRE:  if (m_pre_ok_d2) next_phase = M_RAMP;
       M_RAMP: if (m_pg_d2) next_phase = M_RUN;
       M_RUN:  if (m_settle < 20) m_settle++;

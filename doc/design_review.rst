@@ -133,3 +133,86 @@ Second reading
      - With EN low the stage rests in phase 1 (M1 and M3 on, MT off, VOUT disconnected), and the well pre-bias reaches
        VWELL through a PMOS gated by VOUT, so VWELL stays above both VOUT and VDD while VOUT decays.
      - pump testbench EN-low decay case (VWELL at least 0.86 V above the higher of VOUT and VDD)
+
+Review of revision 3
+--------------------
+
+A third reading took the first circuit as built, with its waveforms, its model bench and one CI run, and worked
+cases by hand. Each case has a run that shows it before the fix and the same run after it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 32 20
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - T1
+     - tt, EN rising with VOUT at 2.3 V. PRECHARGE ends 1.5 to 2 us after it starts, before the hold capacitor's
+       bottom plate HB has fallen, and the first phase-2 edge finds VWELL up to 0.7 V under CFP.
+     - major
+     - The hold capacitor's bottom plate now sits on VDD and never moves, so the length of PRECHARGE no longer
+       matters. The first phase-2 edge after every enable is slowed (M2's gate pulled down by about 100 uA), and MH
+       carries VWELL up to the CFP peak during it while XPU2 holds MT's gate. BIAS ends after 24 CLK cycles
+       (11 us), after the bandgap has settled. The minimum PRECHARGE dwell was not needed and not added.
+     - case bench ``case_short_pre`` at tt and slow_cold; pump testbench, CFP - VWELL in each phase
+   * - T2
+     - fast_hot, EN falling 3.5 us into PRECHARGE from VOUT = 0. PRE falls at once, HB steps up by VDD, and VWELL and
+       MT's gate rise to 6.5 V over a VOUT of 0.7 V (5.8 V gate to drain) for over 20 us.
+     - blocker
+     - With no HB step there is nothing to lift VWELL when EN falls early: in the pump testbench at fast_hot VWELL
+       stays near 3.55 V, and MT's gate with it.
+     - case bench ``case_en_abort`` at fast_hot (gate and drain figures)
+   * - T3
+     - Every corner, worst at slow_cold. The first phase-2 edge after a full PRECHARGE finds VWELL 0.6 to 0.8 V short
+       of the CFP peak, and MH cannot catch a 1 V/ns edge.
+     - blocker
+     - The soft first edge above, with MH turned on only once a small comparator sees CFP about 80 mV above
+       VWELL. XPU (240 um) holds MT's gate through every phase-2 edge and lets go only with the MH pulse. M3's well
+       is VWELL, and the MS1/MS2 selector, which dipped 0.4 V under VDD at each phase-1 edge, is gone.
+     - top bench ``body_bias`` at every corner; pump testbench, CFP - VWELL in each of 11 phases (within 0.24 V)
+   * - T4
+     - fast_hot, 20 mA held. The LED feed-forward alone gives 19.8 mA of the 20.2 mA that the pump must deliver, and
+       the V-I converter cannot subtract, so VOUT rose to 4.915 V through a long pulse.
+     - blocker
+     - RFF lengthened from 40 to 56 um. The feed-forward now gives 14.7 mA at fast_hot (73 % of the need) and 8.1 to
+       11.3 mA elsewhere, so the loop always adds current. A VOUT still out of band at the end of a window now prints
+       as the whole window and fails its row, where the bench used to stop on a measurement error.
+     - top bench ``vout_high`` and ``recovery`` at every corner; ``make hold`` (1 ms pulse and 1 ms hold at
+       fast_hot and slow_cold, recorded in the held-level record)
+   * - T5
+     - CI took 50 to 55 minutes on 8 cores and 238 CPU minutes, so a 2-core machine could not finish in two hours.
+     - blocker
+     - The whole-macro decks set ngspice's trtol for XSPICE devices back to 5 (it drops to 1 with the d_cosim logic),
+       which took 40 % off the transient with the same figures at tt. The top bench's copy of the loop deck starts
+       its search at the VEA that its own transient settled at. The loop deck finds its first guesses from held
+       operating points and runs 5 us switched transients, 2 to 3 CPU minutes a corner instead of 4 to 16. The top
+       timeline was cut from 260 to 230 us.
+     - one clean-clone CI run under ``time``, recorded in the README
+   * - T6
+     - Every corner. The 2 kHz type II zero leaves a tail of tens of microseconds, so the settled windows of the top
+       bench still move (51 mV between the two 0 mA windows at fast_hot).
+     - minor
+     - The top bench prints the drift of the one-period average across each window (``drift_0ma_mv``,
+       ``drift_20ma_mv``, ``drift_after_mv``), and ``make hold`` gives the held 0 and 20 mA levels. The compensation is
+       unchanged.
+     - top bench drift figures at every corner; held-level record
+   * - T7
+     - slow_cold, start of PRECHARGE. HB floats while MT's gate is pulled down, and VWELL follows it down 0.8 V
+       through MT's gate-to-well capacitance: the 0.75 V figure of ``body_bias``.
+     - blocker
+     - The hold capacitor's bottom plate is tied to VDD, so it cannot float while MT's gate moves, and the HB
+       driver and XRHB are gone.
+     - top bench ``body_bias`` at slow_cold; pump testbench, PRECHARGE start
+   * - T8
+     - Every corner. The VREF buffer is a feedback amplifier whose stability no bench showed, every run kept the
+       production meter on the pin, and the loop deck's held operating point rested on ngspice's transient fallback.
+     - minor
+     - A metal strap in the buffer's feedback lets a loop-gain bench break it, with the pin open and with the meter.
+       The loop deck takes its first guesses from held operating points instead of DC sweeps, whose points fell
+       into false bandgap states, so no corner needs the transient fallback.
+     - ``vref_pm_open`` and ``vref_pm_meter`` (55 to 60 and 87 degrees on the extracted core); loop deck
+       ``held_op_move_0ma_mv`` and ``held_op_move_20ma_mv`` (under 5 uV over a 20 us held transient from each
+       closed-loop operating point, at every corner)

@@ -6,20 +6,18 @@ import sys
 import numpy as np
 
 from . import macro, measure, model
-from .bench_cases import timeline
 from .dc_bench import ROOT, DcBench, bits, corner, levels
 from .ngspice import SimulationError, run_batch
 from .raw import read_raw
 from .trim import ILED_TARGET
 
-# short whole-macro timeline: VDD up and VOUT charged, enable, READY, then 20 mA; the window is
-# the 20 pump periods from 50 to 70 us into the pulse. VOUT starts a little under its level so
-# that the loop is already regulating, not waiting for the divider to pull VOUT down.
-VOUT_START = 4.72
-T_LED_ON = 40e-6
-T_END = 110e-6
+# short whole-macro timeline: VDD ramp, enable, 0 mA until settled, then 20 mA
+T_EN = 12e-6
+T_LED_ON = 100e-6
+T_END = 150e-6
 # the run's last point can fall a rounding error short of T_END
 WINDOW = (T_END - 20.1e-6, T_END - 0.1e-6)
+VLED = 4.0
 ILED_TOLERANCE = 0.05
 VOUT_SETTLED = 2.5e-3
 
@@ -53,11 +51,10 @@ def echoed(found, *names):
 
 
 def macro_deck(where, codes):
-    """The start-up case body with VOUT already charged, so the run skips PRECHARGE and the ramp."""
-    times = timeline(T_END, vout_start=VOUT_START, t_led_on=T_LED_ON, t_led_off=T_END + 10e-6)
+    timeline = {"t_en": T_EN, "t_led_on": T_LED_ON, "t_led_off": T_END + 10e-6, "t_end": T_END, "vled": VLED}
     saves = "v(vout) v(vref) v(ready) v(led_on) v(xdut.vea) i(vled_drop)"
-    return macro.deck(where, codes, "opal-pump whole macro at 20 mA for the model", times, saves,
-                      where["dir"] / "model_top.raw", body="case_sequence.spice")
+    return macro.deck(where, codes, "opal-pump whole macro at 20 mA for the model", timeline, saves,
+                      where["dir"] / "model_top.raw")
 
 
 def macro_figures(vectors):

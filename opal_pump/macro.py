@@ -39,9 +39,9 @@ def deck(where, codes, title, timeline, saves, raw, body="top.spice", extra=(), 
         ".options method=gear reltol=1e-3 abstol=1e-10 vntol=1e-5 itl4=50",
         ".control",
         "set num_threads=1",
-        # ngspice cuts trtol to 1 for any XSPICE device (the d_cosim logic); 3 takes a third off the run
-        # and still resolves the flying capacitor's edges, where 7 stepped over one and read a false gate stress
-        "set xtrtol=3",
+        # ngspice cuts trtol to 1 for any XSPICE device (the d_cosim logic). 5 takes 40 % off the run
+        # and still resolves the flying capacitor's edges, where 7 stepped over one and read a false gate stress.
+        "set xtrtol=5",
         "set filetype=binary",
         f"save {saves}",
         f"tran 10n {timeline['t_end']} 0 {max_step:g}",

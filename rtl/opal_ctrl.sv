@@ -22,7 +22,8 @@ module opal_ctrl (
   output logic ready
 );
 
-  localparam int BIAS_CYCLES   = 16;
+  // PRE_OK is read 11 us after enable, after the bandgap has settled (9 us at the slow corners)
+  localparam int BIAS_CYCLES   = 24;
   localparam int READY_CYCLES  = 64;
   localparam int SETTLE_CYCLES = 20;
 

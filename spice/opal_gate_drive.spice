@@ -24,7 +24,9 @@ XFNA fa fa VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 
 XFNB fo fa VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XCFF fo VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 XFF ffd fo fr VSS sky130_fd_pr__nfet_g5v0d10v5 w=40 l=1 nf=2 ad=5.8 as=5.8 pd=41 ps=41
-XRFF fr VSS VSS sky130_fd_pr__res_high_po w=2 l=40
+* about 70 % of the 20.2 mA need at fast_hot, where it is largest, and 40 % at the slow corners, so the
+* loop always adds current through the V-I converter, which cannot subtract
+XRFF fr VSS VSS sky130_fd_pr__res_high_po w=2 l=56
 XFS1 isum ffen ffd VSS sky130_fd_pr__nfet_g5v0d10v5 w=20 l=0.5 ad=5.8 as=5.8 pd=40.6 ps=40.6
 XFS2 VDD ffenb ffd VSS sky130_fd_pr__nfet_g5v0d10v5 w=20 l=0.5 ad=5.8 as=5.8 pd=40.6 ps=40.6
 
@@ -36,35 +38,101 @@ XCAS MTG VDD xc VSS sky130_fd_pr__nfet_g5v0d10v5 w=40 l=0.5 ad=11.6 as=11.6 pd=8
 * MT replica, one 21 um finger of MT
 XMR MTG MTG CFP VWELL sky130_fd_pr__pfet_g5v0d10v5 w=21 l=0.5 ad=6.1 as=6.1 pd=42.6 ps=42.6
 
-* MTG pull-up to VWELL, gated by CFP
-* It lets go only once CFP has risen to within a threshold of VWELL, so MT stays off through the
-* phase-2 edge. Its gate-source voltage is VWELL - CFP, one VDD in phase 1.
-XPU MTG CFP VWELL VWELL sky130_fd_pr__pfet_g5v0d10v5 w=60 l=0.5 ad=17.4 as=17.4 pd=121 ps=121
+* MTG pull-up to VWELL
+* Its gate PUG is pulled to CFP only during the MH pulse, so XPU stays on through the phase-2 edge
+* (MT's gate-source capacitance cannot kick MTG above VWELL) and stays off while CFP sags under
+* load. XPD brings PUG down with CFP at the phase-1 edge, and XRPU only sets its DC level.
+XPU MTG pug VWELL VWELL sky130_fd_pr__pfet_g5v0d10v5 w=240 l=0.5 nf=4 ad=35 as=35 pd=242 ps=242
+XPC pug nh CFP VWELL sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 ad=2.32 as=2.32 pd=16.6 ps=16.6
+XPD CFP CFP pug VWELL sky130_fd_pr__pfet_g5v0d10v5 w=16 l=0.5 ad=4.64 as=4.64 pd=32.6 ps=32.6
+XRPU CFP pug VWELL sky130_fd_pr__res_high_po w=0.35 l=1000
+* holds MTG at VWELL while MH is on, so MT stays off until VWELL has taken the CFP peak
+XPU2 MTG nh VWELL VWELL sky130_fd_pr__pfet_g5v0d10v5 w=60 l=0.5 ad=17.4 as=17.4 pd=121 ps=121
 
 * VWELL charge from CFP in phase 2
-* VWELL holds the CFP peak. A 300 uA pulse at the start of phase 2 turns MH on while CFP is at
-* its peak, and NHU2 takes NH back to VWELL afterwards, so VWELL does not follow CFP's sag.
-* NHU holds NH at VWELL until CFP is within about 2 V of VWELL, so MH never connects the held
-* well to a low CFP. NHD limits MH's gate drive.
+* VWELL holds the CFP peak. A 1 mA pulse at the start of phase 2 turns MH on while CFP is at its
+* peak, and NHU2 takes NH back to VWELL within about 20 ns, so VWELL does not follow CFP's sag.
+* NHU holds NH at VWELL until CFP is within about a threshold of VWELL, so MH never connects the
+* held well to a low CFP. NHD limits MH's gate drive.
 XMH_1 VWELL nh CFP VWELL sky130_fd_pr__pfet_g5v0d10v5 w=200 l=0.5 nf=4 ad=29 as=29 pd=201 ps=201
 XMH_2 VWELL nh CFP VWELL sky130_fd_pr__pfet_g5v0d10v5 w=200 l=0.5 nf=4 ad=29 as=29 pd=201 ps=201
 XNHU nh CFP VWELL VWELL sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 ad=2.32 as=2.32 pd=16.6 ps=16.6
-* about 50 uA
-XNHU2 nh VDD VWELL VWELL sky130_fd_pr__pfet_g5v0d10v5 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XNHD nh nh CFP VWELL sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* about 400 uA once VWELL is above VDD, with XRNH holding NH while VWELL is near VDD
+XNHU2 nh VDD VWELL VWELL sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XRNH VWELL nh VWELL sky130_fd_pr__res_high_po w=1 l=900
+XNHD nh nh CFP VWELL sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 ad=2.32 as=2.32 pd=16.6 ps=16.6
 * ties NH to VWELL against the CFP edge coupled through MH
 XCNH nh VWELL sky130_fd_pr__cap_mim_m3_1 w=22 l=22
-* 20 uA in precharge, so MH holds VWELL at CFP while HB falls
-XNHC nh VDD nhc VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XNHS nhc PRE nhs VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XNHI nhs IB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=16 l=1 nf=4 ad=2.3 as=2.3 pd=18 ps=18
-XNPC nh VDD npc VSS sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5 ad=2.32 as=2.32 pd=16.6 ps=16.6
-XNPS npc pls nps VSS sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5 ad=2.32 as=2.32 pd=16.6 ps=16.6
-XNPI nps IB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=240 l=1 nf=16 ad=35 as=35 pd=270 ps=270
+* pulse and first-edge sink, about 1 mA
+XNPC nh VDD npc VSS sky130_fd_pr__nfet_g5v0d10v5 w=16 l=0.5 ad=4.64 as=4.64 pd=32.6 ps=32.6
+XNPS npc pls nps VSS sky130_fd_pr__nfet_g5v0d10v5 w=16 l=0.5 ad=4.64 as=4.64 pd=32.6 ps=32.6
+XNFS npc fskx nps VSS sky130_fd_pr__nfet_g5v0d10v5 w=16 l=0.5 ad=4.64 as=4.64 pd=32.6 ps=32.6
+XNPI nps IB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=800 l=1 nf=32 ad=116 as=116 pd=850 ps=850
 
-* Static phase 2, MH held on
-* Once PH2 has been high for about 3 us, a 150 uA sink beats NHU2 and MH ties VWELL to CFP.
-* A clocked phase 2 never lasts long enough to reach it.
+* First phase 2 after EN or PRE, the same latch as in the pump stage
+* The sink holds MH on from RAMP's first phase 1 until the soft first edge has ended.
+* NAND latch: first = NAND(frs, firstb), firstb = NAND(PH2B, first), fsk = first and EN and PREB
+XFRP1 first frs VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XFRP2 first firstb VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XFRN1 first frs frn1 VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XFRN2 frn1 firstb VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XFSP1 firstb PH2B VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XFSP2 firstb first VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XFSN1 firstb PH2B fsn1 VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XFSN2 fsn1 first VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* frs = NOR(ENB, PRE)
+XSRP1 srn ENB VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XSRP2 frs PRE srn VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XSRN1 frs ENB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XSRN2 frs PRE VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XFKP1 fskb first VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XFKP2 fskb EN VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XFKP3 fskb PREB VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XFKN1 fskb first fkn1 VSS sky130_fd_pr__nfet_g5v0d10v5 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XFKN2 fkn1 EN fkn2 VSS sky130_fd_pr__nfet_g5v0d10v5 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XFKN3 fkn2 PREB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XFKI fsk fskb VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XFKJ fsk fskb VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* CFP reaching VWELL, for the first-edge sink
+* The first-edge sink waits until CFP has passed VWELL. Before that it would drain the flying pair,
+* which floats until M2 conducts, and after a re-enable, with VWELL just above VOUT, MH would drag
+* the well down under VOUT. XCS matches the diode XWD and its load sinks twice the reference, so
+* CS rises as CFP passes VWELL by about 80 mV.
+XWD vw2 vw2 VWELL VWELL sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XWDC vw2 VDD wdc VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* 5 uA, only in the first phase, since VWELL has no source of its own before it
+XWDS wdc fsk wds VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XWDI wds IB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* holds VW2 against the CFP edge coupled through XCS
+XCWD vw2 VWELL sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XCS csh vw2 CFP VWELL sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XCSP csh hv csx VWELL sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* XCSP's gate at VDD/2 keeps CSH above about 2.5 V and CFP within 5.4 V of the gate at 3.6 V
+XRHV1 VDD hv VSS sky130_fd_pr__res_high_po w=1 l=1000
+XRHV2 hv VSS VSS sky130_fd_pr__res_high_po w=1 l=1000
+XCSC csx VDD cs VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* 10 uA
+XCSI cs IB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=8 l=1 ad=2.32 as=2.32 pd=16.6 ps=16.6
+* fskx = fsk and cs
+XCXP1 fskxb fsk VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XCXP2 fskxb cs VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XCXN1 fskxb fsk cxn VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XCXN2 cxn cs VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XCXI fskx fskxb VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XCXJ fskx fskxb VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* Static phase 2 hold
+* Once PH2 has been high for about 3 us, a 150 uA sink turns MHS on and ties VWELL to CFP. A
+* clocked phase 2 never lasts long enough to reach it. MHS has its own gate, so XPU2 leaves MT
+* free in the held state.
+XMHS VWELL ns CFP VWELL sky130_fd_pr__pfet_g5v0d10v5 w=20 l=0.5 ad=5.8 as=5.8 pd=40.6 ps=40.6
+XNSU ns CFP VWELL VWELL sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* about 50 uA
+XNSU2 ns VDD VWELL VWELL sky130_fd_pr__pfet_g5v0d10v5 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XRNS VWELL ns VWELL sky130_fd_pr__res_high_po w=1 l=900
+XNSD ns ns CFP VWELL sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XCNS ns VWELL sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 XRHD PH2 hd VSS sky130_fd_pr__res_high_po w=1 l=1000
 XCHD hd VSS sky130_fd_pr__cap_mim_m3_1 w=80 l=80
 XHDR hd PH2B VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -72,15 +140,15 @@ XHD1P hdb hd VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4
 XHD1N hdb hd VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XHD2P hdl hdb VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XHD2N hdl hdb VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XNLC nh VDD nlc VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XNLC ns VDD nlc VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XNLS nlc hdl nls VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XNLI nls IB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=120 l=1 nf=8 ad=17.4 as=17.4 pd=135 ps=135
 
-* MH pulse, about 40 ns from the phase-2 edge
+* MH pulse, about 20 ns from the phase-2 edge
 XQ1P q1 PH2 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XQ1N q1 PH2 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XRQ q1 qr VSS sky130_fd_pr__res_high_po w=1 l=100
-XCQ qr VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCQ qr VSS sky130_fd_pr__cap_mim_m3_1 w=18 l=18
 XQ2P q2 qr VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XQ2N q2 qr VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XQ3P q2b q2 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -118,11 +186,14 @@ XL4P3 vienb PREB VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 
 XL4N1 vienb EN l4n1 VSS sky130_fd_pr__nfet_g5v0d10v5 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XL4N2 l4n1 SOFTB l4n2 VSS sky130_fd_pr__nfet_g5v0d10v5 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XL4N3 l4n2 PREB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XL5P vien vienb VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XL5N vien vienb VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* strong enough that the steering edges coupled through XVS1 do not lift VIEN past VDD
+XL5P vien vienb VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 ad=2.32 as=2.32 pd=16.6 ps=16.6
+XL5N vien vienb VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * ffen = NOR(vienb, LEDFFB)
 XL6P1 l6p vienb VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XL6P2 ffen LEDFFB l6p VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* the stack node floats while LEDFFB holds XL6P2 off; 70 fF keeps VIENB's edge from kicking it over VDD
+XCL6 l6p VSS sky130_fd_pr__cap_mim_m3_1 w=6 l=6
 XL6N1 ffen vienb VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XL6N2 ffen LEDFFB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XL7P ffenb ffen VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -136,7 +207,8 @@ XL9P1 ssenb EN VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd
 XL9P2 ssenb orss VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XL9N1 ssenb EN l9n VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XL9N2 l9n orss VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XL10P ssen ssenb VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XL10N ssen ssenb VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* the same for SSEN and XSSW
+XL10P ssen ssenb VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 ad=2.32 as=2.32 pd=16.6 ps=16.6
+XL10N ssen ssenb VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 .ends opal_gate_drive

@@ -17,6 +17,8 @@ XM1_3 cfnp m1g vssp VSS sky130_fd_pr__nfet_g5v0d10v5 w=500 l=0.5 nf=10 ad=73 as=
 XM1_4 cfnp m1g vssp VSS sky130_fd_pr__nfet_g5v0d10v5 w=500 l=0.5 nf=10 ad=73 as=73 pd=503 ps=503
 XM1_5 cfnp m1g vssp VSS sky130_fd_pr__nfet_g5v0d10v5 w=500 l=0.5 nf=10 ad=73 as=73 pd=503 ps=503
 * M2 and M3, 8 x 940 um: 1.19 ohm at slow_hot, VSG = VDD
+* M3's well is VWELL, which is never below CFP or VDD. The body effect raises M3 to about 1.7 ohm,
+* which costs well under 1 % of efficiency, and the switching edges no longer kick a well of its own.
 XM2_1 cfnp m2g vddp VDD sky130_fd_pr__pfet_g5v0d10v5 w=940 l=0.5 nf=20 ad=136 as=136 pd=946 ps=946
 XM2_2 cfnp m2g vddp VDD sky130_fd_pr__pfet_g5v0d10v5 w=940 l=0.5 nf=20 ad=136 as=136 pd=946 ps=946
 XM2_3 cfnp m2g vddp VDD sky130_fd_pr__pfet_g5v0d10v5 w=940 l=0.5 nf=20 ad=136 as=136 pd=946 ps=946
@@ -25,14 +27,14 @@ XM2_5 cfnp m2g vddp VDD sky130_fd_pr__pfet_g5v0d10v5 w=940 l=0.5 nf=20 ad=136 as
 XM2_6 cfnp m2g vddp VDD sky130_fd_pr__pfet_g5v0d10v5 w=940 l=0.5 nf=20 ad=136 as=136 pd=946 ps=946
 XM2_7 cfnp m2g vddp VDD sky130_fd_pr__pfet_g5v0d10v5 w=940 l=0.5 nf=20 ad=136 as=136 pd=946 ps=946
 XM2_8 cfnp m2g vddp VDD sky130_fd_pr__pfet_g5v0d10v5 w=940 l=0.5 nf=20 ad=136 as=136 pd=946 ps=946
-XM3_1 m3d fl vddp w3 sky130_fd_pr__pfet_g5v0d10v5 w=940 l=0.5 nf=20 ad=136 as=136 pd=946 ps=946
-XM3_2 m3d fl vddp w3 sky130_fd_pr__pfet_g5v0d10v5 w=940 l=0.5 nf=20 ad=136 as=136 pd=946 ps=946
-XM3_3 m3d fl vddp w3 sky130_fd_pr__pfet_g5v0d10v5 w=940 l=0.5 nf=20 ad=136 as=136 pd=946 ps=946
-XM3_4 m3d fl vddp w3 sky130_fd_pr__pfet_g5v0d10v5 w=940 l=0.5 nf=20 ad=136 as=136 pd=946 ps=946
-XM3_5 m3d fl vddp w3 sky130_fd_pr__pfet_g5v0d10v5 w=940 l=0.5 nf=20 ad=136 as=136 pd=946 ps=946
-XM3_6 m3d fl vddp w3 sky130_fd_pr__pfet_g5v0d10v5 w=940 l=0.5 nf=20 ad=136 as=136 pd=946 ps=946
-XM3_7 m3d fl vddp w3 sky130_fd_pr__pfet_g5v0d10v5 w=940 l=0.5 nf=20 ad=136 as=136 pd=946 ps=946
-XM3_8 m3d fl vddp w3 sky130_fd_pr__pfet_g5v0d10v5 w=940 l=0.5 nf=20 ad=136 as=136 pd=946 ps=946
+XM3_1 m3d fl vddp VWELL sky130_fd_pr__pfet_g5v0d10v5 w=940 l=0.5 nf=20 ad=136 as=136 pd=946 ps=946
+XM3_2 m3d fl vddp VWELL sky130_fd_pr__pfet_g5v0d10v5 w=940 l=0.5 nf=20 ad=136 as=136 pd=946 ps=946
+XM3_3 m3d fl vddp VWELL sky130_fd_pr__pfet_g5v0d10v5 w=940 l=0.5 nf=20 ad=136 as=136 pd=946 ps=946
+XM3_4 m3d fl vddp VWELL sky130_fd_pr__pfet_g5v0d10v5 w=940 l=0.5 nf=20 ad=136 as=136 pd=946 ps=946
+XM3_5 m3d fl vddp VWELL sky130_fd_pr__pfet_g5v0d10v5 w=940 l=0.5 nf=20 ad=136 as=136 pd=946 ps=946
+XM3_6 m3d fl vddp VWELL sky130_fd_pr__pfet_g5v0d10v5 w=940 l=0.5 nf=20 ad=136 as=136 pd=946 ps=946
+XM3_7 m3d fl vddp VWELL sky130_fd_pr__pfet_g5v0d10v5 w=940 l=0.5 nf=20 ad=136 as=136 pd=946 ps=946
+XM3_8 m3d fl vddp VWELL sky130_fd_pr__pfet_g5v0d10v5 w=940 l=0.5 nf=20 ad=136 as=136 pd=946 ps=946
 * MT, 200 fingers of the 21 um replica finger: about 45 mA at VSG 1.4 V at slow_hot
 XMT_1 mtd MTG cfpp VWELL sky130_fd_pr__pfet_g5v0d10v5 w=840 l=0.5 nf=40 ad=122 as=122 pd=852 ps=852
 XMT_2 mtd MTG cfpp VWELL sky130_fd_pr__pfet_g5v0d10v5 w=840 l=0.5 nf=40 ad=122 as=122 pd=852 ps=852
@@ -40,37 +42,27 @@ XMT_3 mtd MTG cfpp VWELL sky130_fd_pr__pfet_g5v0d10v5 w=840 l=0.5 nf=40 ad=122 a
 XMT_4 mtd MTG cfpp VWELL sky130_fd_pr__pfet_g5v0d10v5 w=840 l=0.5 nf=40 ad=122 as=122 pd=852 ps=852
 XMT_5 mtd MTG cfpp VWELL sky130_fd_pr__pfet_g5v0d10v5 w=840 l=0.5 nf=40 ad=122 as=122 pd=852 ps=852
 
-* M3 well selector, max(VDD, CFP)
-XMS1 w3 fl VDD w3 sky130_fd_pr__pfet_g5v0d10v5 w=400 l=0.5 nf=8 ad=58 as=58 pd=402 ps=402
-* MS2 carries M3's well charge while CFP rises in a few ns. Its gate sits one threshold below
-* VDD, so it lets go when CFP dips under VDD in the dead time while MT still draws current.
-XMS2 w3 msg CFP w3 sky130_fd_pr__pfet_g5v0d10v5 w=400 l=0.5 nf=8 ad=58 as=58 pd=402 ps=402
-* about 20 uA; 20 pF keeps the kick from MS2's gate under 0.2 V
-XMSB msg msg VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 ad=2.32 as=2.32 pd=16.6 ps=16.6
-XRMSB msg VSS VSS sky130_fd_pr__res_high_po w=1 l=360
-XCMSB msg VDD sky130_fd_pr__cap_mim_m3_1 w=100 l=100
-XRW3 VDD w3 VSS sky130_fd_pr__res_high_po w=1 l=270
-
 * VWELL hold
-* 200 pF keeps the phase-1 droop (MTG pull-up, about 20 pC) near 0.1 V. Its bottom plate HB is
-* held low during precharge and steps to VDD when precharge ends, which lifts VWELL to about
-* 2 VDD before the first phase-2 edge. HB falls slowly so that MH can hold VWELL at CFP.
-XCHOLD VWELL hb sky130_fd_pr__cap_mim_m3_1 w=316 l=316
-XHBAP hba PRE VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XHBAN hba PRE VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XHBBP hbb hba VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=24 l=0.5 ad=7 as=7 pd=48.6 ps=48.6
-XHBBN hbb hba VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=12 l=0.5 ad=3.5 as=3.5 pd=24.6 ps=24.6
-XHBP hb hbb VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=240 l=0.5 nf=6 ad=35 as=35 pd=243 ps=243
-* about 150 uA, so HB falls over a few us of precharge
-XHBN hb hbb VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* HB follows VDD while VDD is below the logic threshold, so VWELL rides up with it
-XRHB VDD hb VSS sky130_fd_pr__res_high_po w=1 l=270
+* 200 pF keeps the phase-1 droop (MTG pull-up, about 20 pC) near 0.1 V. Its bottom plate sits on
+* VDD, so VWELL rides up with the supply ramp and MT's gate cannot drag it while precharge starts.
+* The first phase-2 edge after every enable lifts VWELL to the CFP peak through MH (soft first edge).
+XCHOLD VWELL VDD sky130_fd_pr__cap_mim_m3_1 w=316 l=316
 
 * Well pre-bias, cut off by its own gate while VOUT is above VDD
 * About 10 uA. XPB is long because it also bleeds the held well while EN is low, and a fast
 * bleed leaves VWELL far under the CFP peak when the pump restarts with VOUT charged.
 XRWELL VDD wpb VSS sky130_fd_pr__res_high_po w=1 l=1000
 XPB wpb VOUT VWELL VWELL sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* Flying nodes at rest
+* During the VDD ramp, before the logic works, leakage floated CFN and CFP up together until M1
+* dragged them down, and M3's gate rode up with its well. XRCFN holds CFN at VSS and XRFL holds
+* M3's gate at CFN. XRFL draws about 60 uA from the flying capacitor in phase 2.
+XRCFN cfnp VSS VSS sky130_fd_pr__res_high_po w=1 l=600
+* 20 pF: with no load current M2's gate-drain capacitance kicked the floating pair 0.4 V up when
+* M2 turned off, past VDD and VWELL
+XCFN cfnp VSS sky130_fd_pr__cap_mim_m3_1 w=100 l=100
+XRFL fl cfnp VSS sky130_fd_pr__res_high_po w=1 l=150
 
 * Flying latch, supplied across the flying capacitor
 * LB1 is weak so that the level set below wins in a static phase 2.
@@ -103,8 +95,9 @@ CPF pf VSS 5f
 * M3 gate driver across the flying capacitor
 XI3AP lai la cfpp cfpp sky130_fd_pr__pfet_g5v0d10v5 w=16 l=0.5 ad=4.64 as=4.64 pd=32.6 ps=32.6
 XI3AN lai la cfnp VSS sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5 ad=2.32 as=2.32 pd=16.6 ps=16.6
-* wide so that FL follows CFP down at the phase-1 edge
+* 1200 um in two halves, so that FL follows CFP down at the phase-1 edge
 XI3BP fl lai cfpp cfpp sky130_fd_pr__pfet_g5v0d10v5 w=600 l=0.5 nf=12 ad=87 as=87 pd=603 ps=603
+XI3BP2 fl lai cfpp cfpp sky130_fd_pr__pfet_g5v0d10v5 w=600 l=0.5 nf=12 ad=87 as=87 pd=603 ps=603
 XI3BN fl lai cfnp VSS sky130_fd_pr__nfet_g5v0d10v5 w=100 l=0.5 nf=2 ad=14.5 as=14.5 pd=101 ps=101
 
 * Holds M3 on during precharge and while EN is low, when the flying capacitor may be empty
@@ -122,6 +115,10 @@ XAP0 an0 ENB VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=6 l=0.5 ad=1.74 as=1.74 pd=1
 XAP1 an1 CLKPB an0 VDD sky130_fd_pr__pfet_g5v0d10v5 w=6 l=0.5 ad=1.74 as=1.74 pd=12.6 ps=12.6
 XAP2 a PRE an1 VDD sky130_fd_pr__pfet_g5v0d10v5 w=6 l=0.5 ad=1.74 as=1.74 pd=12.6 ps=12.6
 XAN0 a ENB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* The stack nodes float while CLKPB holds XAP1 off, and ENB rising when EN falls kicked AN0 0.5 V
+* above VDD through XAP0's overlap. About 70 fF on each keeps the kick near 0.1 V.
+XCA0 an0 VSS sky130_fd_pr__cap_mim_m3_1 w=6 l=6
+XCA1 an1 VSS sky130_fd_pr__cap_mim_m3_1 w=6 l=6
 XAN1 a CLKPB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XAN2 a PRE VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * ab = NAND(CLKP, PREB)
@@ -140,6 +137,9 @@ XP1N3 p1 f2 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.
 XP2P1 p2n1 ab VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=6 l=0.5 ad=1.74 as=1.74 pd=12.6 ps=12.6
 XP2P2 p2n2 ENB p2n1 VDD sky130_fd_pr__pfet_g5v0d10v5 w=6 l=0.5 ad=1.74 as=1.74 pd=12.6 ps=12.6
 XP2P3 p2 f1 p2n2 VDD sky130_fd_pr__pfet_g5v0d10v5 w=6 l=0.5 ad=1.74 as=1.74 pd=12.6 ps=12.6
+* 70 fF on each stack node for the same reason as AN0 and AN1
+XCP2A p2n1 VSS sky130_fd_pr__cap_mim_m3_1 w=6 l=6
+XCP2B p2n2 VSS sky130_fd_pr__cap_mim_m3_1 w=6 l=6
 XP2N1 p2 ab VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XP2N2 p2 ENB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XP2N3 p2 f1 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -151,7 +151,8 @@ XD1BP d1b d1a VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=16 l=0.5 ad=4.64 as=4.64 pd
 XD1BN d1b d1a VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5 ad=2.32 as=2.32 pd=16.6 ps=16.6
 XD1CP d1c d1b VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=64 l=0.5 nf=2 ad=9.3 as=9.3 pd=65 ps=65
 XD1CN d1c d1b VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=32 l=0.5 ad=9.3 as=9.3 pd=65 ps=65
-XD1DP m1g d1c VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=256 l=0.5 nf=8 ad=37 as=37 pd=258 ps=258
+* M1 turns on over a few ns so that M3's gate can follow the flying pair down
+XD1DP m1g d1c VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=128 l=0.5 nf=4 ad=18.6 as=18.6 pd=129 ps=129
 XD1DN m1g d1c VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=128 l=0.5 nf=4 ad=18.6 as=18.6 pd=129 ps=129
 
 * M2 driver, taper 3
@@ -164,13 +165,36 @@ XD2CN d2c d2b VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=18 l=0.5 ad=5.22 as=5.22 pd
 XD2DP d2d d2c VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=108 l=0.5 nf=2 ad=15.7 as=15.7 pd=109 ps=109
 XD2DN d2d d2c VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=54 l=0.5 nf=2 ad=7.8 as=7.8 pd=55 ps=55
 XD2EP m2g d2d VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=320 l=0.5 nf=8 ad=46 as=46 pd=322 ps=322
-XD2EN m2g d2d VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=160 l=0.5 nf=4 ad=23 as=23 pd=161 ps=161
+XD2EN m2g d2d d2s VSS sky130_fd_pr__nfet_g5v0d10v5 w=160 l=0.5 nf=4 ad=23 as=23 pd=161 ps=161
+XD2ES d2s firstb VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=320 l=0.5 nf=8 ad=46 as=46 pd=322 ps=322
+* about 100 uA: on the first edge M2's gate crosses its Miller plateau slowly, so CFN rises in
+* about 50 ns and MH can carry VWELL up with CFP. Much weaker, and M2's gate does not reach PH2's
+* threshold within the phase at slow_hot.
+XD2W m2g d2d VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* First phase 2 after EN or PRE, cleared once PH2 rises
+* NAND latch: first = NAND(frs, firstb), firstb = NAND(PH2B, first)
+XFRP1 first frs VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XFRP2 first firstb VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XFRN1 first frs frn1 VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XFRN2 frn1 firstb VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XFSP1 firstb PH2B VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XFSP2 firstb first VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XFSN1 firstb PH2B fsn1 VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XFSN2 fsn1 first VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* frs = NOR(ENB, PRE)
+XSRP1 srn ENB VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XSRP2 frs PRE srn VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XSRN1 frs ENB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XSRN2 frs PRE VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * M2 off sense: high threshold, so f2 stays high until M2's gate is near VDD
 XF2AP f2a m2g VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 ad=2.32 as=2.32 pd=16.6 ps=16.6
 XF2AN f2a m2g VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=1 ad=0.15 as=0.15 pd=1.58 ps=1.58
 XF2BP f2b f2a VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XF2BN f2b f2a VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* 50 fF against the fast F2A edge coupled past VDD
+XCF2B f2b VSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 XF2CP f2 f2b VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XF2CN f2 f2b VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 

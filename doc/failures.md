@@ -21,6 +21,21 @@ Figures are from the schematic at the typical corner unless a corner is named.
   OTA output instead. Settling now takes 7.6 to 9.0 us.
 - **VREF buffer offset.** A W=20 L=10 input pair gave 5.5 mV of offset under the 10 Mohm meter with 0.5 V of tail
   headroom. Fix: a W=100 L=4 pair. A 1.6 mV drop across the buffer's output impedance remains.
+- **Resistor widths that the layout generator cannot draw.** Magic draws res_high_po only at 0.35, 0.69, 1.41, 2.85
+  and 5.73 um, so R1 at 4 um and the R2 strings at 2 um could not pass LVS. Fix: every bar at 2.85 um, with lengths
+  that keep each resistance at 27 C (R1 47.39 um, tap segments 5.30 um, the rest of each string as eight bars of
+  46.21 um). The trim still picks code 8 at every corner, and the loop margin moved by less than 0.3 degrees.
+- **Two rows of ring contacts on one ring.** R1's group shares its side rings with the groups beside it, and both
+  cells drew contacts there at different pitches (570 mcon spacing errors). Fix: R1's group draws no ring contacts.
+- **N-tip implants of neighbouring mirror units.** With shared rings the HVNTM of two mirror units came closer than
+  0.7 um. Fix: the mirror row is spread by 1 um a unit, so every unit keeps its own ring.
+- **Pair drain forward-biased at start-up.** The start-up follower charges VO to about 1 V before XMN3 pulls the
+  mirror gate down, while TAIL, the pair's source and well, waits at about 0.45 V because XMP9 is still off. XMP12's
+  drain junction reached 0.48 to 0.56 V of forward bias 0.9 to 2.5 us after EN. Fix: a second follower (XMN11) on
+  the same start-up node lifts TAIL with VO, and TAIL now stays at least 0.3 V above VO. The largest PMOS forward
+  bias in the bandgap is now under 7 mV at every corner in the start-up testbench (body_fwd_max_v, printed with
+  its device), and settling takes 7.2 to 8.9 us. XMN11 is off in operation, so the loop margin, offset and trim
+  codes did not move.
 
 ## Error amplifier
 
@@ -67,6 +82,57 @@ Figures are from the schematic at the typical corner unless a corner is named.
 - **Open after three passes.** MT's and the replica's source junctions are still forward-biased by about 0.7 V
   (0.9 V at fast_hot) at the first phase-2 edge after EN rises again with VOUT charged, and smaller events remain at
   the phase-1 edges. The best figure is 0.74 V at tt in the pump testbench.
+- **Hold capacitor on a floating bottom plate (T7).** When PRE rose, the HB driver handed over to its 150 uA
+  pull-down just as the precharge current pulled MT's gate down 1.5 V, and VWELL followed through MT's gate-to-well
+  capacitance (0.76 V forward on MT and its replica at slow_cold in the pump testbench). The HB step behind it also
+  caused T1, T2 and T3: it needed a full PRECHARGE, lifted VWELL when EN fell early, and still left VWELL 0.25 V
+  under the first CFP peak. Fix: the hold capacitor's bottom plate sits on VDD and never moves. VWELL reaches the CFP
+  peak on a soft first phase-2 edge instead, after every EN or PRE: until PH2 is seen, M2's gate is pulled down by
+  about 100 uA only, so CFN rises in about 50 ns, MH is held on and carries VWELL up with CFP, and XPU2 holds MT's
+  gate at VWELL so that MT stays off. A 50 uA pull-down was too slow: at slow_hot M2's gate never reached PH2's
+  threshold within the phase, and the pump stayed in its first-edge mode. The precharge sink on MH's gate went with
+  the HB driver.
+- **MT's gate kicked above VWELL at every phase-2 edge.** XPU let go as soon as CFP came within a threshold of VWELL,
+  and MT's gate-source capacitance then lifted MTG 0.53 V above VWELL (slow_cold). An RC delay on XPU's gate cut
+  this to 0.34 V, but XPU then followed CFP's sag under load and drained VWELL into the control current (0.39 V at
+  the next edge, fast_hot, re-enable ramp). Fix: XPU's gate PUG is pulled to CFP only during the MH pulse (XPC) and
+  otherwise holds, XPD brings it down at the phase-1 edge, and XPU is 240 um. The kick is now 0.21 to 0.27 V.
+- **M3's well selector dipping under VDD.** At each phase-1 edge the falling CFP coupled M3's well down through its
+  drain junction while neither MS1 nor MS2 conducted (0.36 to 0.41 V at slow_cold). 10 pF from the well to VDD
+  made the next phase-2 edge worse (0.9 V, the well could not follow CFP up). Fix: M3's body is VWELL, which is never
+  below VDD or CFP, and the selector is gone. The body effect takes M3 from 1.2 to 1.7 ohm at slow_hot.
+- **Flying nodes during the VDD ramp.** With the logic still dead, leakage floated CFN and CFP up together until M1
+  dragged them down, and M3's gate, coupled to its well, sat 0.62 V above CFP on the M3 gate driver (slow_cold).
+  Fix: 195 kohm from CFN to VSS and 50 kohm from M3's gate to CFN.
+- **CFN lifted past VDD when M2 turns off.** With no load current the flying pair floats in the dead time, and M2's
+  gate-drain capacitance lifted it 0.4 V, past VDD on M2's drain and past VWELL on CFP. Fix: 20 pF from CFN to VSS.
+- **M3's gate lagging the flying pair at the phase-1 edge.** 0.31 to 0.45 V on the M3 gate driver (fast_hot). Fix:
+  the driver's PMOS is doubled to 1200 um, and M1 turns on over a few ns (its last driver stage is 128 um).
+- **Logic nodes pushed past VDD.** The inner node of a NOR stack in the first-edge latch rose 0.58 V above VDD when
+  PH2 rose, so the latch is built from NAND gates. SSEN, VIEN and F2B overshot VDD by 0.27 to 0.33 V from the edges
+  coupled back through their loads. Fix: stronger drivers, and 50 fF on F2B.
+- **MH's gate with a 1 mA pulse.** NHD at 2 um let NH fall 5.3 V under CFP. Fix: 8 um. The stronger pulse also raised
+  the VDD current, so the pulse was shortened from about 60 ns to about 20 ns.
+- **Floating node in the testbench.** The pump testbench's trapezoidal integration put a 10.7 V spike on the inner
+  node of a NAND stack, so it now uses the whole-macro deck's gear integration.
+- **MH dragging VWELL under VOUT on the first edge after a re-enable.** The first-edge sink pulled MH's gate down
+  while CFP was still under VWELL, so with VWELL near VOUT (a long EN low) MH took the well down to CFP, 0.77 V
+  under VOUT at fast_hot in the pump testbench. The sink current itself also drained VWELL through NHU2 while the
+  flying pair floated before M2 conducted. A comparator on NHU (its gate one diode drop under CFP) made it worse,
+  because holding MH off then drew the sink current from VWELL (0.8 to 1.0 V at the first edge). Fix: the
+  first-edge sink waits for CS, a comparator of CFP against VWELL (XCS matched to the diode XWD) that runs only
+  during the first phase 2, so MH turns on once CFP has passed VWELL by about 80 mV and nothing loads VWELL
+  before that.
+- **Where the body row stands.** In the whole-macro run the largest PMOS forward bias is now 0.264 V at slow_cold,
+  0.274 V at fast_hot, 0.271 V at slow_hot and 0.265 V at tt, set by MT's gate kick on the replica, M3's gate driver
+  during the VDD ramp and the NOR stack of the feed-forward enable. The pump testbench, which also re-enables the
+  pump, stays under 0.28 V at every corner, and CFP stays within 0.26 V of VWELL in every phase of it, with VWELL
+  bled down to VOUT before the re-enable in the hardest case.
+
+- **Floating stack nodes kicked over VDD.** In the series PMOS of the phase-request NORs (AN0, AN1, P2N1, P2N2)
+  and of the feed-forward enable (L6P), a node isolated by an off device was kicked above VDD by the edge of the
+  next input, so the drain junction forward-biased by 0.43 V at fast_hot and 0.51 V at slow_cold when EN fell.
+  Fix: about 70 fF of MIM on each such node, which took the EN-abort case to 0.14 V and the EN-low decay to 0.27 V.
 
 ## Regulation loop
 
@@ -78,6 +144,44 @@ Figures are from the schematic at the typical corner unless a corner is named.
   the current slope against the switched pump at each load and corner, and scales the held plant to match.
 - **First compensation.** A 15 kHz zero with 65 uA/V gave 31 degrees at 0 mA in the calibrated deck. Fix: about
   18 uA/V, RZ 1.2 Mohm and CZ 66 pF, for a 2 kHz zero at the same MIM area.
+
+- **A faster type II zero winds up in soft start.** To settle the top bench's windows sooner, CZ was cut from 66 to
+  22 pF (zero from 2 to 6 kHz). The loop deck still gave 69 and 64 degrees at tt, but in the whole macro at tt VEA
+  sat at its 2.5 V top through all of RAMP, and when RUN closed the loop at 61.5 us VOUT overshot to 4.99 V and was
+  still at 4.97 V in the 0 mA window, out of band. The 2.5 uA tail slewing 66 pF is what limits VEA's windup
+  today, so CZ stays at 66 pF until the error amplifier has a clamp for RAMP, and the top bench prints the drift of
+  each window instead.
+- **Feed-forward larger than the load at fast_hot.** VREF across a 40 um RFF gave 19.8 mA of average pump current
+  at fast_hot on its own, where the pump must deliver 20.2 mA, and the V-I converter can only add current. VOUT
+  then rose through a long LED pulse with VEA at its floor. A switched-pump run with VEA at 0 V gave 15.5 mA at tt,
+  12.0 mA at slow_cold and 11.1 mA at slow_hot. Fix: RFF lengthened to 56 um, for 14.7 mA at fast_hot (73 % of the
+  need), 11.3 mA at tt and 8.1 to 8.7 mA at the slow corners, so the loop always adds the rest.
+- **A held sweep run after a transient found a false bandgap state.** The 20 mA first guess came from a held DC
+  sweep that the loop deck ran after the 0 mA transients. The sign-off run at tt showed the symptom: its first 20 mA
+  switched run gave 12.0 mA and the search spent seven runs stepping up. In scratch runs the same sweep settled the
+  bandgap at VBG 1.47 V instead of 1.281 V (VREF 1.39 V), and repeats after other transients gave anything from 0.85
+  to 1.87 V, with nodesets or without. Every .op, and the sweep run before any transient, found 1.281 V, and a
+  transient started from the false state returned to 1.281 V within 10 us. The sweeps were also slow: with the
+  HSPICE compatibility that sign-off sets, most points needed gmin stepping, for 2.5 CPU minutes a corner. Fix: the
+  first guesses come from held .op points found by bisection, and the deck prints the largest difference between
+  VREF at any operating point or transient start and VREF at the first operating point (vref_spread_mv).
+- **The held closed loop settled at VOUT 3.92 V.** In a seeded scratch run at tt, ngspice fell back to transient
+  operating points for a held .op and for the first 20 mA transient, and the closed-loop .op converged with VOUT at
+  3.92 V and VEA at 2.49 V. The .ac then found no crossover and the deck printed an empty margin. Fix: itl1 and itl2
+  at 500, so that Newton gets 500 iterations directly and at each gmin or source step (the same run then had no
+  fallback), and a 20 us transient of the held loop from its operating point. Its largest excursion of VOUT, VEA and
+  VREF is printed as held_op_move_0ma_mv and held_op_move_20ma_mv, and a true equilibrium moves by microvolts.
+- **The 20 mA slope scattered by 10 %.** The switched average wanders by about 0.3 % from run to run at the default
+  reltol, and the 20 mV span of the slope turned that into 10 % of gsw and up to 2 degrees of margin. Windows that
+  ended inside phase 1 were worse, at 1.5 % with 20 ns steps, because they cut the output's integration ringing. A
+  reltol of 1e-4 reduced the scatter but stopped one slope run on a too-small time step at slow_hot. Fix: the slope at
+  20 mA is taken over 20 mV either side, where the current is nearly linear in VEA, and every window ends on a clock
+  edge.
+- **A negative slope passed as 218 degrees.** At fast_hot and 0 mA, one period of a switched run near the crossing
+  averaged -11 mA, because MT passed a reverse pulse as CFP fell at the end of phase 2. Two such runs gave a 3-period
+  average of -3.6 mA, gsw came out at -174 mA/V and the scale at -0.19, and pm_0ma read 218 degrees, which the row
+  accepted. Fix: the deck prints no margin unless the search converged and both gsw and the scale are positive. The
+  reverse pulse itself is a gate-drive matter and is still open.
 
 ## Behavioural model
 
@@ -121,6 +225,16 @@ Figures are from the schematic at the typical corner unless a corner is named.
   degrees at slow_cold. Fix: excursions are counted from the first one on the side of the disturbance, and the final
   value is the end of the settled window, so a slow tail is no excursion.
 
+- **VOUT's .ic lost in the case benches.** An .ic of 4.75 V on VOUT left the operating point at fast_hot to
+  ngspice's transient fallback, which drops every .ic, so the re-enable case started with VOUT near 0 V. Fix: the
+  case bench charges VOUT through a bench diode whose source falls at 100 ns, and a run whose operating point needed
+  the fallback fails.
+
+- **EN falling on a pump clock edge.** The first EN-low decay run dropped EN exactly on a CLK edge, so the pump's
+  NOR stack node p2n1 was coupled 1.0 V above VDD at slow_cold while ENB and the phase request rose together. The
+  case now drops EN in the middle of a phase 2, clear of the clock edges. The coincidence itself is still open
+  for the pump stage.
+
 ## Control logic
 
 - **Hold race at transistor level.** The synthesised netlist, with no clock tree, miscounted at transistor level
@@ -128,3 +242,9 @@ Figures are from the schematic at the typical corner unless a corner is named.
   routed netlist, with its clock buffers, counts correctly. The whole-macro runs use the RTL through d_cosim, and the
   routed netlist stays available at transistor level.
 - **`soft` is a SystemVerilog keyword.** The soft-start output is named soft_start.
+- **PRE_OK read before the bandgap settled (T1).** BIAS lasted 16 cycles, so through its synchroniser PRE_OK was
+  read 7 us after enable, ahead of the bandgap's 7.6 to 9.0 us settling. A low VREF lowers PRE_OK's threshold, so
+  PRECHARGE could end or be skipped with VOUT well under 2.4 V, and MT's gate then sits up to 2 VDD above VOUT.
+  Fix: BIAS lasts 24 cycles, so PRE_OK is read 11 us after enable. The minimum PRECHARGE dwell that the design
+  review proposed for T1 is not needed, because the well no longer depends on how long PRECHARGE lasts (see the
+  power stage).
