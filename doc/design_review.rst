@@ -181,7 +181,7 @@ cases by hand. Each case has a run that shows it before the fix and the same run
        11.3 mA elsewhere, so the loop always adds current. A VOUT still out of band at the end of a window now prints
        as the whole window and fails its row, where the bench used to stop on a measurement error.
      - top bench ``vout_high`` and ``recovery`` at every corner; ``make hold`` (1 ms pulse and 1 ms hold at
-       fast_hot and slow_cold, recorded in the held-level record)
+       fast_hot and slow_cold) is built but not yet run on this circuit, and stands in ``signoff/pending``
    * - T5
      - CI took 50 to 55 minutes on 8 cores and 238 CPU minutes, so a 2-core machine could not finish in two hours.
      - blocker
@@ -197,8 +197,9 @@ cases by hand. Each case has a run that shows it before the fix and the same run
      - minor
      - The top bench prints the drift of the one-period average across each window (``drift_0ma_mv``,
        ``drift_20ma_mv``, ``drift_after_mv``), and ``make hold`` gives the held 0 and 20 mA levels. The compensation is
-       unchanged.
-     - top bench drift figures at every corner; held-level record
+       unchanged: a zero at 6 kHz settled faster but wound VEA up through RAMP (design failures, regulation loop).
+     - top bench drift figures at every corner (-6.4 to -8.7 mV across the 0 mA window, +1.1 to +4.5 mV across
+       the 20 mA one); the held-level record is still to be run
    * - T7
      - slow_cold, start of PRECHARGE. HB floats while MT's gate is pulled down, and VWELL follows it down 0.8 V
        through MT's gate-to-well capacitance: the 0.75 V figure of ``body_bias``.

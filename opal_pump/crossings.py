@@ -53,9 +53,9 @@ def record(config_path, run, output):
     lines = [
         "# Crossings",
         "",
-        "Each block's shortest bench was run once on the schematic at the crossings of the specification's ranges",
-        "that the four sign-off corners do not combine. The runs are made by `make crossings` (configuration",
-        "benches/crossings.toml) and this file is written from their figures.",
+        "Each block's shortest bench was run once at the crossings of the specification's ranges that the four",
+        "sign-off corners do not combine, on the schematics with the bandgap core extracted. The runs are made by",
+        "`make crossings` (configuration benches/crossings.toml) and this file is written from their figures.",
         "",
         "| crossing | devices | VDD | temperature | resistors and capacitors |",
         "|---|---|---|---|---|",
@@ -66,7 +66,7 @@ def record(config_path, run, output):
         *[f"| {' | '.join(row)} |" for row in table],
         "",
         f"{len(table) - len(misses)} of {len(table)} figures met their limit."
-        + ("" if not misses else " The misses are listed in signoff/pending or mended, as the text below says."),
+        + ("" if not misses else " Each miss is listed in signoff/pending until it is mended."),
         ""]
     Path(output).write_text("\n".join(lines))
     return misses

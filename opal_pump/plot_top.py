@@ -53,7 +53,7 @@ def main():
     parser.add_argument("output")
     args = parser.parse_args()
     data = np.load(Path(args.run) / "top_plot.npz")
-    plot(data, f"whole macro, schematic, {Path(args.run).name}", args.output)
+    plot(data, f"whole macro, schematic with the bandgap core extracted, {Path(args.run).name}", args.output)
 
 
 if __name__ == "__main__":

@@ -3,7 +3,10 @@
 opal-pump is a regulated 2x charge-pump LED driver, a hard macro in SKY130 built from the g5v0d10v5 devices, for an
 optical heart-rate and proximity sensor chip. From a 3.0 to 3.6 V supply it doubles VDD on an external 100 nF flying
 capacitor and regulates VOUT at 4.75 V on an external 470 nF capacitor, and a cascoded NMOS sink holds an external
-green or IR LED at 20 mA. The reference and the LED current are trimmed in production at 27 C.
+green or IR LED at 20 mA. The reference and the LED current are trimmed in production at 27 C. The bandgap core
+(pnp array, resistor strings and their taps, trim selector and the core amplifier's pair and mirror) is drawn in
+Magic and every bench simulates its extraction; the other blocks are schematics with junction areas and estimated
+wire loads.
 
 The regulation works on the transfer switch MT itself. MT is the output device of a current mirror whose
 diode-connected replica shares its source on the flying capacitor's top plate, so the error amplifier sets the charge
@@ -30,67 +33,113 @@ output capacitor as the plant.
 
 ## Results
 
-The figures below come from `signoff run signoff/opal_pump.toml` as CI runs it, on the schematic, at the
-corners tt (3.3 V, 27 C), slow_cold (ss, 3.0 V, -20 C), slow_hot (ss, 3.0 V, 85 C) and fast_hot (ff, 3.6 V, 85 C).
-Each row gives its worst value and the corner or sample that set it.
+The figures below come from `signoff run` as CI runs it on the final commit, at the corners tt (3.3 V, 27 C),
+slow_cold (ss, 3.0 V, -20 C), slow_hot (ss, 3.0 V, 85 C) and fast_hot (ff, 3.6 V, 85 C). Every figure is from the
+schematics with junction areas and estimated wire loads, with the bandgap core simulated from its extracted layout;
+the rows marked extracted judge the drawn core alone. Each row gives its worst value and the corner or sample that
+set it.
 
 | row | bench | limit | worst | where | status |
 |---|---|---|---|---|---|
-| LED current error during the pulse, tt (main_tt) | top | 5 % | 0.49 % | tt | met |
-| LED current error during the pulse, every corner | top | 5 % | 2.16 % | slow_hot | met |
-| lowest VOUT, settled 0 and 20 mA | top | 4.6075 V min | 4.689 V | slow_hot | met |
-| highest VOUT, settled 0 and 20 mA | top | 4.8925 V max | 4.796 V | fast_hot | met |
-| LED current error after trim, DC bench | trim | 5 % | 2.16 % | slow_hot | met |
-| the same over 20 mismatch seeds | trim | 5 % | 2.41 % | fast_hot, seed 19 | met |
-| stretch: the same within 3 % | trim | 3 % | 2.41 % | fast_hot, seed 19 | met |
-| untrimmed LED current, mid codes | trim | printed | 16.3 to 24.7 mA | over the corners and seeds | printed |
-| LED current rise, 10 to 90 % | top | 1 us | 0.20 us | slow_cold | met |
-| LED current error 2 us after LED_ON | top | 2 % | 0.13 % | slow_cold | met |
-| VOUT droop, 0 to 20 mA | top | 150 mV | 72 mV | slow_hot | met |
+| LED current error during the pulse, tt (main_tt) | top | 5 % | 0.48 % | tt | met |
+| LED current error during the pulse, every corner | top | 5 % | 2.30 % | slow_cold | met |
+| lowest VOUT, settled 0 and 20 mA | top | 4.6075 V min | 4.697 V | slow_hot | met |
+| highest VOUT, settled 0 and 20 mA | top | 4.8925 V max | 4.827 V | fast_hot | met |
+| LED current error after trim, DC bench | trim | 5 % | 2.30 % | slow_cold | met |
+| the same over 20 mismatch seeds | trim | 5 % | 2.81 % | fast_hot, seed 18 | met |
+| stretch: the same within 3 % | trim | 3 % | 2.81 % | fast_hot, seed 18 | met |
+| untrimmed LED current, mid codes | trim | printed | 16.0 to 25.0 mA | over the corners and seeds | printed |
+| LED current rise, 10 to 90 % | top | 1 us | 0.18 us | slow_cold | met |
+| LED current error 2 us after LED_ON | top | 2 % | 0.05 % | slow_cold | met |
+| VOUT droop, 0 to 20 mA | top | 150 mV | 114 mV | fast_hot | met |
 | VOUT back inside +/-3 % | top | 10 us | 0 us (never left) | every corner | met |
-| loop phase margin, 0 mA | loop | 45 deg min | 74.3 deg | tt | met |
+| loop phase margin, 0 mA | loop | 45 deg min | 76.3 deg | slow_cold | met |
 | loop phase margin, 20 mA | loop | 45 deg min | 65.3 deg | slow_cold | met |
-| .ac margin against the load-step ringing | top | 15 deg | 11.0 deg | slow_cold | met |
-| bandgap loop phase margin | bg_loop | 45 deg min | 64.0 deg | fast_hot | met |
+| .ac margin against the load-step ringing | top | 15 deg | 11.7 deg | slow_cold | met |
+| bandgap loop phase margin, macro configuration | bg_loop | 45 deg min | 63.6 deg | fast_hot | met |
+| bandgap loop phase margin, drawn core (opal_bandgap) | bg_loop | 45 deg min | 63.6 deg | fast_hot | met, extracted |
+| bandgap core DRC, LVS and extraction (opal_bandgap) | drc, lvs, pex | clean | clean, 25,873 um2 | | met, extracted |
 | sink loop phase margin | sink_loop | 45 deg min | 55.4 deg | slow_cold | met |
-| bandgap start-up to 1 % | bg_start | 30 us | 10.6 us | slow_hot | met |
-| enable to VOUT in band | top | 100 us | 61.8 us | slow_cold | met |
-| VDD current, pump running, LED off | top | 1.8 mA | 0.64 mA | tt | met |
-| stretch: efficiency at 20 mA | top | 60 % min | 69.7 % | tt | met |
-| largest gate voltage | top | 5.5 V | 5.24 V | fast_hot | met |
-| largest drain-source voltage | top | 10.5 V | 6.07 V | fast_hot | met |
-| largest PMOS junction forward bias | top | 0.3 V | 0.75 V | slow_cold | **missed**, pending |
-| model against transistors, mean VOUT at 20 mA | model | 25 mV | 0.21 mV at tt, no figure elsewhere | tt | **open**, pending |
+| VREF buffer phase margin, pin open (own row) | vref_loop | 45 deg min | 55.2 deg | fast_hot | met |
+| VREF buffer phase margin, production meter (own row) | vref_loop | 45 deg min | 87.0 deg | fast_hot | met |
+| bandgap start-up to 1 % | bg_start | 30 us | 8.9 us | slow_hot | met |
+| enable to VOUT in band | top | 100 us | 69.9 us | slow_cold | met |
+| VDD current, pump running, LED off | top | 1.8 mA | 0.72 mA | tt | met |
+| stretch: efficiency at 20 mA | top | 60 % min | 69.5 % | tt | met |
+| largest gate voltage | top | 5.5 V | 4.89 V | fast_hot | met |
+| largest drain-source voltage | top | 10.5 V | 5.89 V | fast_hot | met |
+| largest PMOS junction forward bias | top | 0.3 V | 0.273 V | fast_hot | met |
+| model against transistors, mean VOUT at 20 mA | model | 25 mV | 0.44 mV at tt, 27.9 mV at slow_hot, no figure elsewhere | | **open**, pending |
+| short PRECHARGE (VOUT at 2.3 V), forward bias (own row) | case_short_pre | 0.3 V | 0.320 V | slow_cold | **missed**, pending |
+| EN falling 3.5 us into PRECHARGE, forward bias and gate (own rows) | case_en_abort | 0.3 V, 5.5 V | 0.144 V, 4.25 V | fast_hot | met |
+| re-enable with VOUT charged, forward bias and gate (own rows) | case_reenable | 0.3 V, 5.5 V | 0.270 V, 4.87 V | fast_hot | met |
+| EN-low decay of VOUT, forward bias (own row) | case_reenable | 0.3 V | 0.271 V | slow_cold | met |
+| flying latch set either way at first enable (own row) | case_latch | 0.3 V | 0.191 V | slow_cold | met |
 | logic testbench failures | logic_bench | 0 | 0 | RTL | met |
 | unknown outputs after reset | logic_reset | 0 | 0 | gate level | met |
 | routing violations | flow | 0 | 0 | | met |
 | setup / hold slack, slow corner, 5 % derate | flow | 0 ns min | 298.4 / 0.83 ns | ss, 100 C, 1.60 V | met |
 | setup / hold slack, fast corner, 5 % derate | flow | 0 ns min | 299.2 / 0.10 ns | ff, -40 C, 1.95 V | met |
 
-Both planted faults (a bandgap compensation capacitor drawn at a ninth of its area, and READY released 6 instead of
-64 cycles after enable) are caught. The last line of the run is `SIGNOFF OPEN`: the two rows marked pending, the
-drawn bandgap, the four LED channels and two planted faults are still open, as `signoff/pending` says. The loop
-deck's held operating point converged only through ngspice's transient fallback at one or more corners (a note of
-the run), so its margins rest on that operating point.
+The drain-source and gate rows of the short-PRECHARGE case are met (5.41 V and 4.55 V at tt). All three planted
+faults in signoff/opal_pump.toml and signoff/opal_bandgap.toml are caught: a bandgap compensation capacitor drawn
+at a ninth of its area (bg_pm), READY released 6 instead of 64 cycles after enable (logic_bench), and one of the
+eight pnp units of the drawn core left off its net (lvs). The last line for the macro is `SIGNOFF OPEN`, with the
+two rows marked pending and the parts listed in `signoff/pending` still open, and for the drawn core
+`SIGNOFF PASS`.
+
+The settled windows of the top bench still carry the type II loop's slow tail: the one-period average of VOUT
+moves by -6.4 to -8.7 mV across the 0 mA window and by +1.1 to +4.5 mV across the 20 mA window. The crossings of the
+specification's ranges (`make crossings`, doc/crossings.md) met all 44 figures, and the re-enable record is in
+doc/reenable.md.
+
+## Sign-off in CI
+
+`.ci/run` runs `make test`: the Python packages of `requirements.txt`, the pytest tests, the stock OpenROAD flow of
+the control logic, the GDS of the bandgap core, and then `signoff run` on both configurations in signoff/.
+signoff/opal_bandgap.toml (kind analog) checks the drawn core alone: DRC, LVS, extraction, `bg_pm` on the
+extraction at every corner, and the planted layout fault. signoff/opal_pump.toml (kind models) holds every locked
+row, the project's own rows for the start-up and re-enable cases and the VREF buffer, and the other three planted
+faults.
+
+One clean-clone `.ci/run` of the final commit, under `time` with an empty HOME on this 8-core machine, took 20.3
+minutes of wall time and 110.5 CPU minutes (109.4 user, 1.2 sys). Its longest simulations are the whole-macro
+transients of the top bench, about 15 to 20 CPU minutes a corner, and nothing else comes near them. What runs:
+
+| bench | what | runs |
+|---|---|---|
+| top | trim, then 230 us of the whole macro (VDD ramp, enable, 0 mA, a 60 us LED pulse, 0 mA), then the loop deck's held .ac seeded with the transient's VEA | 4 corners |
+| model | trim, block runs, then 150 us of the whole macro at 20 mA | 4 corners |
+| loop | switched-pump search for the load's VEA, held .ac at 0 and 20 mA | 4 corners |
+| case_short_pre, case_en_abort, case_reenable, case_latch | whole-macro transients of 10 to 30 us from an operating point next to each event | the corners each row names |
+| trim | production trim and the DC bench | 4 corners, and 20 seeds at each |
+| bg_loop, bg_start, sink_loop, vref_loop | block decks | 4 corners, bg_loop also on the drawn core |
+| logic_bench, logic_reset, flow | RTL bench, gate-level reset test, stock OpenROAD flow | once |
+| faults | each fault reruns its row | its row's corners |
+
+On a 2-core machine the same work would take about an hour of wall time (110 CPU minutes over two cores, an estimate: no 2-core run was made). No simulation is repeated across benches
+except the held .ac at the end of the top bench, which starts its search from the operating point that its own
+transient measured.
 
 ## Set-up and use
 
 The project needs the SKY130 PDK under `PDK_ROOT` (sky130A), ngspice 45 with its shared library and the XSPICE
-d_cosim model, Icarus Verilog, Yosys with `read_slang`, OpenROAD-flow-scripts under `FLOW_HOME`, and `signoff`, the
-project's sign-off tool. A run is signed off only when the last line that `signoff run` prints is `SIGNOFF PASS`.
-`SIGNOFF OPEN` means that everything that failed is on the pending list.
-
-Two commands do all the set-up on a fresh machine:
+d_cosim model, Icarus Verilog, Yosys with `read_slang`, OpenROAD-flow-scripts under `FLOW_HOME`, Magic and Netgen,
+and `signoff`, the project's sign-off tool. A run is signed off only when the last line that `signoff run` prints is
+`SIGNOFF PASS`. `SIGNOFF OPEN` means that everything that failed is on the pending list.
 
 ```
-make main    # whole macro at typical: prints its figures and writes doc/plots/top_tt.png
-make test    # pytest, then signoff run on every configuration in signoff/ (what .ci/run calls, about an hour on 8 cores)
+make main       # whole macro at typical: prints progress and its figures, writes doc/plots/top_tt.png
+make test       # pytest, the logic flow, the bandgap GDS, then signoff run on every configuration (what .ci/run calls)
+make crossings  # each block's shortest bench at the crossings of the ranges, writes doc/crossings.md
+make reenable   # whole macro with EN low and high again while VOUT is charged, then an LED pulse: doc/reenable.md
+make hold       # 1 ms LED pulse and 1 ms hold at 0 mA at fast_hot and slow_cold: doc/hold.md (hours)
 ```
 
-`make main` runs the production trim at 27 C and then the whole-macro transient at the typical corner, and plots VOUT,
-the LED current and the sequencer outputs. `make test` installs the Python packages of `requirements.txt`, runs the
-unit tests of the trim procedure and the measurements, builds the control logic through the stock OpenROAD flow and
-runs `signoff run signoff/opal_pump.toml`.
+`make main` runs the production trim at 27 C, the whole-macro transient and the loop margins at the typical corner,
+prints a line a minute while it runs, and writes the plot whatever the rows do. A missed row is reported at the end
+and sets the exit status after the plot is written. The last three targets are records too long for CI. They run
+through their own configurations in benches/ and write their results into doc/, failures too.
 
 ## How the logic runs in the whole-macro runs
 
@@ -98,19 +147,32 @@ The control logic (`rtl/opal_ctrl.sv`) acts in every whole-macro run as its RTL 
 with bridges at VCCD levels and a 2 kohm output resistance on each output (`rtl/opal_ctrl_cosim.spice`). Its routed
 netlist on the kit's sky130_fd_sc_hd cells can also run at transistor level (`make ctrl` writes
 `build/ctrl/opal_ctrl.spice`), and it counts correctly there, but it made 100 us of a logic-only run take almost four
-minutes. The whole-macro transient takes about 20 minutes a corner with the RTL on a loaded machine, so the RTL is
-what the corners run.
-The gate-level netlist is checked by the reset test in Icarus.
+minutes, so the RTL is what the corners run. The gate-level netlist is checked by the reset test in Icarus.
+
+ngspice lowers trtol to 1 as soon as a deck holds an XSPICE device. The whole-macro decks set it back to 5 with
+`xtrtol`, which takes about 40 % off the run. At tt the figures stayed within a few millivolts of a trtol 1 run,
+while 7 stepped over a flying-capacitor edge and read a false 5.2 V gate stress.
+
+## Layout
+
+![bandgap core](doc/plots/bandgap_core_layout.png)
+
+`layout/opal_bandgap_core.tcl` places the kit's device generators in Magic. The 1:8 pnp array is common-centroid,
+3 x 3 with the single device in the centre and a ring of dummies. R1 sits at the centroid of the two interleaved R2
+strings, every bar at 2.85 um with dummy bars at the ends, and the 16-tap TRIM_REF tree sits above the strings. The
+core amplifier's pair and mirror are each an ABBA row with guard rings. The core is 25,873 um2. The GDS is built by
+`make` and never committed.
 
 ## Layout of the repository
 
 | folder | contents |
 |---|---|
-| spice/ | one leaf cell a file, and the top cell opal_pump |
+| spice/ | one leaf cell a file, and the levels above them (opal_bandgap, the top cell opal_pump) |
 | rtl/ | the control logic and its d_cosim view |
-| benches/ | ngspice decks, the logic testbenches and the bench bodies that the Python benches include |
-| opal_pump/ | production trim, measurements, the whole-macro and trim benches, the netlister of the routed logic |
+| layout/ | the Magic script of the bandgap core |
+| benches/ | ngspice decks, bench bodies, the logic testbenches and the configurations of the records |
+| opal_pump/ | production trim, measurements, the Python benches, the model, the netlister of the routed logic |
 | flow/ | the stock OpenROAD flow of the logic and its timing script |
-| signoff/ | the sign-off configuration, the copy of the locked limits and the pending list |
+| signoff/ | the two sign-off configurations, the copies of the locked limits and the pending list |
 | tests/ | pytest tests, their cases, and planted faults |
-| doc/ | datasheet, design review, failures and plots |
+| doc/ | datasheet, design review, failures, records and plots |

@@ -37,7 +37,7 @@ any trim.
 | state | what happens | ends when |
 |---|---|---|
 | OFF | every switch off, VOUT disconnected | EN synchronised |
-| BIAS | bandgap, error amplifier, comparators and sink bias on | 16 CLK cycles |
+| BIAS | bandgap, error amplifier, comparators and sink bias on | 24 CLK cycles (12 us), after the bandgap has settled |
 | PRECHARGE | M3 and a current-limited MT (about 80 mA) charge VOUT from VDD; skipped if VOUT is already above 2.4 V | PRE_OK (VOUT above 2.4 V) |
 | RAMP | the pump runs with a forced soft-start current | PG (VOUT above 97 % of 4.75 V) |
 | RUN | loop closed; READY rises after 20 more cycles, and no earlier than 64 cycles after enable | EN low |
@@ -51,24 +51,24 @@ the LED current by 3.5 % a code (1.67:1 over the range). A best code of 0 or 15 
 
 ## Results
 
-All figures come from the schematic with junction areas and estimated wire loads; no block is drawn yet. Each names
-the bench and corner that made it.
+All figures come from the schematics with junction areas and estimated wire loads, with the bandgap core
+simulated from its extracted layout. Each names the bench and corner that made it.
 
 Typical values are from the top bench at tt in the same run; the README holds the worst corner of each row.
 
 | quantity | typical (tt) | unit |
 |---|---|---|
 | LED current, trimmed, during the pulse | 19.90 | mA |
-| VOUT at 0 mA / 20 mA (mean) | 4.780 / 4.743 | V |
-| VOUT droop on the 20 mA pulse | 53 | mV |
+| VOUT at 0 mA / 20 mA (mean) | 4.813 / 4.742 | V |
+| VOUT droop on the 20 mA pulse | 89 | mV |
 | LED current rise, 10 to 90 % | 0.11 | us |
-| enable to VOUT in band | 47 | us |
-| VDD current, pump running, LED off | 0.64 | mA |
-| efficiency at 20 mA | 69.7 | % |
-| loop phase margin, 0 / 20 mA (.ac) | 74.3 / 69.0 | deg |
-| VREF, trimmed (code 8) | 1.2227 | V |
+| enable to VOUT in band | 54 | us |
+| VDD current, pump running, LED off | 0.72 | mA |
+| efficiency at 20 mA | 69.5 | % |
+| loop phase margin, 0 / 20 mA (.ac) | 76.8 / 65.6 | deg |
+| VREF, trimmed (code 8) | 1.2228 | V |
 
 ![Whole macro at typical](plots/top_tt.png)
 
-The plot is the top bench at tt (`make main`): VDD ramps in 10 us, EN rises at 12 us, the LED pulse runs from 140 to
-200 us, and the bottom panel shows five pump periods of CFP in RUN.
+The plot is the top bench at tt (`make main`): VDD ramps in 10 us, EN rises at 12 us, the LED pulse runs from 120 to
+180 us, and the bottom panel shows five pump periods of CFP in RUN.

@@ -18,26 +18,26 @@ The production trim chose TRIM_REF 8 and TRIM_LED 8.
 
 | figure | value | unit | limit | status |
 |---|---|---|---|---|
-| LED current error of the first pulse, from 20 mA | 0.4834 | % | at most 5 | met |
-| largest PMOS junction forward bias | 0.4515 | V | at most 0.3 | missed |
-| largest gate-source or gate-drain voltage | 4.842 | V | at most 5.5 | met |
-| largest drain-source voltage | 5.495 | V | at most 10.5 | met |
+| LED current error of the first pulse, from 20 mA | 0.4833 | % | at most 5 | met |
+| largest PMOS junction forward bias | 0.2392 | V | at most 0.3 | met |
+| largest gate-source or gate-drain voltage | 4.039 | V | at most 5.5 | met |
+| largest drain-source voltage | 5.492 | V | at most 10.5 | met |
 | LED current of the first pulse, mean | 19.9 | mA |  |  |
 | LED current of the first pulse, lowest | 19.88 | mA |  |  |
 | LED current of the first pulse, highest | 19.94 | mA |  |  |
 | VOUT when EN rises again | 4.809 | V |  |  |
 | lowest VOUT during the pulse | 4.682 | V |  |  |
 | READY after EN rises again | 33.25 | us |  |  |
-| first phase-2 edge after re-enable | 133.5 | us |  |  |
-| v(cfp) - v(vwell) over that phase 2, largest | 0.1833 | V |  |  |
-| MT current over that phase 2, largest | 77.3 | mA |  |  |
+| first phase-2 edge after re-enable | 133.6 | us |  |  |
+| v(cfp) - v(vwell) over that phase 2, largest | 0.2134 | V |  |  |
+| MT current over that phase 2, largest | 76 | mA |  |  |
 
 Each stress figure comes from one device at one moment:
 
 | figure | value (V) | device | time (us) |
 |---|---|---|---|
-| vgs | 4.842 | xdut.xpump.xla1 | 133.513 |
-| vds | 5.495 | xdut.xgate.xnpc | 144.521 |
-| body | 0.451 | xdut.xpump.xap0 | 100.258 |
+| vgs | 4.039 | xdut.xbandgap.xmn5 | 122.007 |
+| vds | 5.492 | xdut.xgate.xnpc | 150.521 |
+| body | 0.239 | xdut.xgate.xmr | 135.521 |
 
-Missed: largest PMOS junction forward bias.
+Every figure with a limit is met.
