@@ -112,7 +112,7 @@ def window_drift(smooth_time, smooth, window):
 
 def loop_margins(where, seeds):
     """Run the loop deck on the same cells and read its two margins. seeds maps 0ma and 20ma to the
-    VEA that the transient settled at, so the deck skips its own search for them."""
+    VEA that the transient settled at, which replaces the first guess of the deck's own search."""
     deck = (ROOT / "benches" / "loop.sp").read_text().splitlines()
     body = []
     for line in deck[1:]:
