@@ -102,8 +102,9 @@ extraction at every corner, and the planted layout fault. signoff/opal_pump.toml
 row, the project's own rows for the start-up and re-enable cases and the VREF buffer, and the other three planted
 faults.
 
-One clean-clone `.ci/run` of the final commit, under `time` with an empty HOME on this 8-core machine, took 20.3
-minutes of wall time and 110.5 CPU minutes (109.4 user, 1.2 sys). Its longest simulations are the whole-macro
+A clean-clone `.ci/run` of the final circuit, under `time` with an empty HOME on this 8-core machine, took 18.4
+minutes of wall time and 108.2 CPU minutes (107.0 user, 1.2 sys); an earlier clean-clone run of the same circuit
+took 20.3 and 110.5. Its longest simulations are the whole-macro
 transients of the top bench, about 15 to 20 CPU minutes a corner, and nothing else comes near them. What runs:
 
 | bench | what | runs |
