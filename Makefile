@@ -6,7 +6,7 @@ CTRL_PORTS := clk en pre_ok pg led_on bias_en pump_en pre clkp soft_start led_en
 # configurations only: the locked limits file is included by them
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all setup ctrl test pytest signoff main logic hold crossings clean
+.PHONY: all setup ctrl test pytest signoff main logic hold curves crossings clean model-records
 
 all: ctrl
 
@@ -35,6 +35,11 @@ build/gds/opal_bandgap_core.gds: layout/opal_bandgap_core.tcl
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc $< < /dev/null
 	test -s $@
 
+# its picture in doc/plots, drawn by KLayout in the kit's colours
+.PHONY: layout-plot
+layout-plot: build/gds/opal_bandgap_core.gds
+	$(PYTHON_EXE) layout/plot_gds.py $< doc/plots/bandgap_core_layout.png
+
 logic:
 	bash benches/logic_bench.sh
 	bash benches/logic_reset.sh
@@ -59,6 +64,24 @@ hold: build/gds/opal_bandgap_core.gds
 	signoff sim benches/records.toml hold --corner fast_hot,slow_cold -j 2 --out build/records/hold | tee build/records/hold.log
 	$(PYTHON) -m opal_pump.bench_hold --record build/records/hold doc/hold.md
 
+# the datasheet's curves, outside CI: two runs at a time, under an hour
+CURVES := build/records/curves
+curves: build/gds/opal_bandgap_core.gds
+	@mkdir -p $(CURVES)
+	@date +%s > $(CURVES)/started
+	{ signoff sim signoff/opal_pump.toml top --corner tt --out $(CURVES)/top; \
+	  signoff sim benches/records.toml curve_loop --corner tt --out $(CURVES)/loop; \
+	  signoff sim signoff/opal_pump.toml model --corner tt --out $(CURVES)/model; \
+	  signoff sim signoff/opal_pump.toml top --corner tt --at vdd=3.0 --out $(CURVES)/supply_low; \
+	} > $(CURVES)/first.log 2>&1 & \
+	{ signoff sim benches/records.toml curve_load --corner tt --out $(CURVES)/load; \
+	  signoff sim benches/records.toml curve_trim --corner tt,slow_cold,fast_hot -j 1 --out $(CURVES)/trim; \
+	  signoff sim signoff/opal_pump.toml top --corner tt --at vdd=3.6 --out $(CURVES)/supply_high; \
+	} > $(CURVES)/second.log 2>&1; \
+	wait
+	cat $(CURVES)/first.log $(CURVES)/second.log
+	$(PYTHON) -m opal_pump.plot_curves $(CURVES) doc/curves.md
+
 # each block's shortest bench at the crossings of the specification's ranges, outside CI
 CROSSING_BENCHES := bg_loop bg_start ea_check cmp_check sink_loop ls_check trim pump_check
 crossings: build/gds/opal_bandgap_core.gds
@@ -75,3 +98,14 @@ reenable: build/gds/opal_bandgap_core.gds
 
 clean:
 	rm -rf build
+
+# records on the behavioural model, outside CI: trim yield over model parts, droop over the supply and an LED
+# pulse train, from the model bench, the trim seeds and two block decks at four corners (about 40 CPU minutes)
+MODEL_CORNERS := tt,slow_cold,slow_hot,fast_hot
+model-records: build/gds/opal_bandgap_core.gds
+	@mkdir -p build/records
+	@date +%s > build/records/model_started
+	signoff sim signoff/opal_pump.toml model --corner $(MODEL_CORNERS) -j 2 --out build/records/model | tee build/records/model.log
+	signoff sim signoff/opal_pump.toml trim --corner $(MODEL_CORNERS) --samples 20 -j 2 --out build/records/model_trim | tee build/records/model_trim.log
+	signoff sim benches/model_records.toml dyn_ea dyn_ff --corner $(MODEL_CORNERS) -j 2 --out build/records/model_blocks | tee build/records/model_blocks.log
+	$(PYTHON) -m opal_pump.model_records build/records doc/model_records.md

@@ -53,9 +53,9 @@ xgate vdd 0 en enb ib vref vea soft softb ledff ledffb pre preb cfp vout mtg vwe
 .options method=gear reltol=1e-3 abstol=1e-10 vntol=1e-5 itl4=50
 .control
 set num_threads=1
-tran 2n 12u 0 5n
-meas tran i_out avg i(vout_hold) from=6.5u to=11.5u
-meas tran i_out_early avg i(vout_hold) from=1.5u to=6.5u
+tran 2n 17u 0 5n
+meas tran i_out avg i(vout_hold) from=11.5u to=16.5u
+meas tran i_out_early avg i(vout_hold) from=6.5u to=11.5u
 echo "i_out = $&i_out"
 echo "i_out_early = $&i_out_early"
 .endc

@@ -217,3 +217,53 @@ cases by hand. Each case has a run that shows it before the fix and the same run
      - ``vref_pm_open`` and ``vref_pm_meter`` (55 to 60 and 87 degrees on the extracted core); loop deck
        ``held_op_move_0ma_mv`` and ``held_op_move_20ma_mv`` (under 5 uV over a 20 us held transient from each
        closed-loop operating point, at every corner)
+
+Review of revision 4
+--------------------
+
+The fixes of revision 3 (the hold capacitor on VDD, the slowed first phase-2 edge, MH gated by the CFP-over-VWELL
+comparator, XPU held through each edge, M3's well on VWELL, the stack-node capacitors) were read by a reviewer with
+no part in them, who had the specification, the plan and the two revised netlists (gate drive and pump stage) and
+ran them in a bench of its own, with ideal sources in place of the sequencer, the error amplifier and the bias. The
+well pre-bias change that followed (XPB and XRWELL) was not part of what it read.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 32 20
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - ff, -20 C, 3.6 V. PRE falls exactly on a CLKP rising edge, so RAMP opens straight into its soft phase 2, and
+       CFP rises 0.335 V above VWELL before the comparator fires (0.301 V at ff, 85 C).
+     - major
+     - None needed: the sequencer holds CLKP low through PRECHARGE and toggles it first one CLK period after PRE falls
+       (both are registered on the same CLK edge, see the RTL), so RAMP always opens with a 500 ns phase 1. In that
+       order the review found 0.273 V at worst.
+     - top bench ``body_bias`` at every corner with the RTL through d_cosim; case bench ``case_short_pre``
+   * - R2
+     - Every corner, worst at ff and 3.6 V. After PRECHARGE MT's gate is not returned to VWELL, MT keeps drawing from
+       CFP through RAMP's first phase 1, and CFN falls 0.22 to 0.47 V under VSS, forward-biasing M1's drain to the
+       substrate.
+     - minor
+     - Not fixed. The project's case benches show -0.22 to -0.31 V on CFN. No row covers NMOS junctions to the
+       substrate, and the item stands in ``signoff/pending``.
+     - case benches ``case_short_pre`` (tt, slow_cold) and ``case_en_edge`` (fast_hot), CFN minimum
+   * - R3
+     - ss, 85 C. With its well on VWELL, M3 is 1.86 ohm (1.94 ohm with metal), against the plan's 1.5 ohm a switch.
+     - minor
+     - Accepted: about 0.4 % of the input power. The model takes the whole phase-1 resistance from its block run
+       (2.3 to 3.1 ohm over the corners), so its output impedance already carries it.
+     - model bench ``param_r_phase1`` at every corner
+   * - R4
+     - The two netlists would not run in the review's deck, because the kit's model bins stop at 100 um of total
+       width.
+     - major
+     - None needed in the project: every bench of signoff/opal_pump.toml simulates these devices at every corner
+       through the models and netlist that signoff supplies. The review split the wide devices into parallel
+       instances for its own runs.
+     - every whole-macro bench
+

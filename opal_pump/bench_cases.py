@@ -14,12 +14,12 @@ from . import macro, measure
 from .bench_top import analog_devices
 from .dc_bench import ROOT, DcBench, corner
 from .flatten import read_subcircuits
-from .ngspice import SimulationError, run_batch
-from .raw import read_raw
+from .ngspice import SimulationError
 from .trim import ILED_TARGET
 
 # bench clock: rising edges cross half of VCCD 2.5 ns after each 500 ns mark
 CLOCK_EDGE = 2.5e-9
+CLOCK_PERIOD = 500e-9
 PUMP_PERIOD = 1e-6
 T_EN = 0.2e-6
 NEVER = 1.0
@@ -38,6 +38,8 @@ EN_OFF_IN_PRECHARGE = 3.5e-6
 EN_OFF_TOLERANCE = 0.3e-6
 # EN falls in the middle of the fifth phase 2, clear of the clock edges
 EN_OFF_IN_RUN = 4.25e-6
+# EN falling on a CLK edge: both cross half of VCCD within this of each other
+ON_EDGE_TOLERANCE = 1e-9
 
 LIMITS = {"body_fwd_max_v": 0.3, "vgs_max_v": 5.5, "vds_max_v": 10.5}
 
@@ -222,6 +224,12 @@ def plan(name, where):
         t_end = t_off + decay_time(VOUT_CHARGED + 0.05, where["vdd"] - 0.2)
         case = Case("reenable", timeline(t_end, VOUT_CHARGED, t_en_off=t_off, t_load=t_off))
         return [("", case, reenable_figures)]
+    if name == "en_edge":
+        # EN's pwl edge and the clock's pulse edge both take 5 ns, so EN set off on a 500 ns
+        # mark crosses half of VCCD together with that CLK rising edge
+        edges = sequencer_times(folder, T_EN, pre_ok_at=0.0, pg_at=0.0)
+        t_off = CLOCK_PERIOD * (np.floor((edge(edges, "clkp") + EN_OFF_IN_RUN) / CLOCK_PERIOD) + 1)
+        return [("", Case("en_edge", timeline(t_off + 3 * PUMP_PERIOD, VOUT_CHARGED, t_en_off=t_off)), en_edge_figures)]
     if name == "latch":
         # the flying capacitor holds VDD, as the EN-low rest keeps it, and the latch across it
         # starts the wrong way round (la high, M3 off) or the right way round
@@ -255,6 +263,24 @@ def en_abort_figures(vectors, devices):
     out, worst = stress(vectors, devices, rising(time, vectors["v(en)"], 0.0), time[-1])
     out["en_off_in_precharge_us"] = (t_off - t_pre) * 1e6
     out["vout_at_en_off_v"] = measure.value_at(time, vectors["v(vout)"], t_off)
+    return out, worst
+
+
+def clock_offset(when):
+    """Signed time from the nearest CLK rising edge to `when`."""
+    phase = (when - CLOCK_EDGE) % CLOCK_PERIOD
+    return phase - CLOCK_PERIOD if phase > CLOCK_PERIOD / 2 else phase
+
+
+def en_edge_figures(vectors, devices):
+    time = vectors["time"]
+    t_en = rising(time, vectors["v(en)"], 0.0)
+    t_off = falling(time, vectors["v(en)"], t_en)
+    offset = clock_offset(t_off)
+    if abs(offset) > ON_EDGE_TOLERANCE:
+        raise CaseError(f"EN fell {offset * 1e9:+.2f} ns from a CLK edge, not on it")
+    out, worst = stress(vectors, devices, t_off - PUMP_PERIOD, time[-1])
+    out["en_off_clock_offset_ns"] = offset * 1e9
     return out, worst
 
 
@@ -307,17 +333,13 @@ def covered(devices):
 def simulate(where, codes, devices, case, minutes=5):
     nets = sorted({net for device in devices for net in device[2:]} - {"0"})
     saves = " ".join(dict.fromkeys([*VOLTAGES, *CURRENTS.values(), *(f"v({net})" for net in nets)]))
-    raw = where["dir"] / f"{case.name}.raw"
-    deck = where["dir"] / f"{case.name}.sp"
-    deck.write_text(macro.deck(where, codes, f"opal-pump whole-macro case {case.name}", case.timeline, saves, raw,
-                               body="case_sequence.spice", extra=case.initial))
+    text = macro.deck(where, codes, f"opal-pump whole-macro case {case.name}", case.timeline, saves,
+                      where["dir"] / f"{case.name}.raw", body="case_sequence.spice", extra=case.initial)
     # each case takes one or two CPU minutes, so a run that stalls in tiny time steps is cut short
-    log = run_batch(deck, where["dir"] / f"{case.name}.log", minutes=minutes)
+    vectors, log = macro.run(where, case.name, text, minutes)
     # the transient fallback drops every .ic and can leave a latch metastable
     if "transient op started" in log.lower():
         raise SimulationError(f"{case.name}: the operating point converged only by ngspice's transient fallback")
-    vectors = read_raw(raw)
-    raw.unlink()
     np.savez_compressed(where["dir"] / f"{case.name}.npz", **{name: vectors[name] for name in ["time", *VOLTAGES, *CURRENTS]})
     return vectors
 

@@ -7,9 +7,7 @@ from pathlib import Path
 
 from . import macro, measure
 from .bench_top import PUMP_PERIOD, VOUT_HIGH, VOUT_LOW
-from .dc_bench import DcBench, corner
-from .ngspice import run_batch
-from .raw import read_raw
+from .dc_bench import corner
 
 T_EN = 12e-6
 T_LED_ON = 110e-6
@@ -45,15 +43,8 @@ def figures(vectors):
 
 def main():
     where = corner()
-    codes = DcBench(where).trim()
-    print(f"ref_code = {codes['ref_code']}")
-    print(f"led_code = {codes['led_code']}")
-    deck = where["dir"] / "hold.sp"
-    deck.write_text(hold_deck(where, codes))
-    run_batch(deck, where["dir"] / "hold.log", minutes=600)
-    raw = where["dir"] / "hold.raw"
-    out = figures(read_raw(raw))
-    raw.unlink()
+    codes = macro.trimmed(where)
+    out = figures(macro.run(where, "hold", hold_deck(where, codes), minutes=600)[0])
     for name, value in out.items():
         print(f"{name} = {value:.6g}")
 

@@ -1,4 +1,4 @@
-"""Model bench: block runs give the model's parameters, then a short trimmed run of the whole macro at 20 mA."""
+"""Model bench: block runs give the model's parameters, then a short trimmed run of the macro held in RUN at 20 mA."""
 
 import re
 import sys
@@ -11,15 +11,15 @@ from .ngspice import SimulationError, run_batch
 from .raw import read_raw
 from .trim import ILED_TARGET
 
-# short whole-macro timeline: VDD ramp, enable, 0 mA until settled, then 20 mA
-T_EN = 12e-6
-T_LED_ON = 100e-6
-T_END = 150e-6
+# the macro held in RUN at 20 mA from a settled start: 20 us for the pump's own states, then the window
+T_END = 40e-6
 # the run's last point can fall a rounding error short of T_END
 WINDOW = (T_END - 20.1e-6, T_END - 0.1e-6)
 VLED = 4.0
 ILED_TOLERANCE = 0.05
-VOUT_SETTLED = 2.5e-3
+# A start that was off settles with RZ x CZ of the error amplifier (79 us), so a drift of 0.6 mV
+# between the window's halves still leaves about 5 mV to come.
+VOUT_SETTLED = 0.6e-3
 
 VI_RAMP = (6e-6, 104e-6)
 FIT_SPAN = 0.05
@@ -50,11 +50,20 @@ def echoed(found, *names):
     return values
 
 
-def macro_deck(where, codes):
-    timeline = {"t_en": T_EN, "t_led_on": T_LED_ON, "t_led_off": T_END + 10e-6, "t_end": T_END, "vled": VLED}
-    saves = "v(vout) v(vref) v(ready) v(led_on) v(xdut.vea) i(vled_drop)"
-    return macro.deck(where, codes, "opal-pump whole macro at 20 mA for the model", timeline, saves,
-                      where["dir"] / "model_top.raw")
+def macro_deck(where, codes, seed):
+    """The macro held in RUN, started with VOUT and the error amplifier's zero capacitor at the
+    model's operating point (seed) and the pump in phase 1. A VEA seed that is off shows at VFB
+    divided by the mid-band gain gm x RZ (about 22) where DC divides it by about 340, so the start
+    does not favour the model."""
+    timeline = {"t_end": T_END, "vled": VLED}
+    saves = "v(vout) v(vref) v(xdut.vea) i(vled_drop)"
+    vdd = where["vdd"]
+    start = {"vout": seed.vout, "xdut.vea": seed.vea, "xdut.xerror.nz": seed.vea, "cfp": vdd, "cfn": 0.0,
+             "xdut.xpump.la": 0.0, "xdut.xpump.lb": vdd, "xdut.xpump.fl": 0.0, "xdut.xpump.lai": vdd,
+             "xdut.vwell": 2 * vdd - 0.1, "xdut.mtg": 2 * vdd - 0.1}
+    ic = ".ic " + " ".join(f"v({node})={value:.6g}" for node, value in start.items())
+    return macro.deck(where, codes, "opal-pump macro held in RUN at 20 mA for the model", timeline, saves,
+                      where["dir"] / "model_top.raw", body="model_run.spice", extra=[ic], logic=False)
 
 
 def macro_figures(vectors):
@@ -66,16 +75,13 @@ def macro_figures(vectors):
         out[name] = measure.average(time, vectors[vector], *WINDOW)
     out["vout_first"] = measure.average(time, vectors["v(vout)"], WINDOW[0], middle)
     out["vout_second"] = measure.average(time, vectors["v(vout)"], middle, WINDOW[1])
-    out["ready"] = measure.value_at(time, vectors["v(ready)"], T_LED_ON)
     mask = (time >= WINDOW[0]) & (time <= WINDOW[1])
     out["ripple"] = float(np.ptp(vectors["v(vout)"][mask]))
     return out
 
 
-def check_macro(out, vccd):
-    """The window is a comparison only when the macro is in RUN, at 20 mA and settled."""
-    if out["ready"] < 0.5 * vccd:
-        raise measure.MeasureError("READY is low when the LED pulse starts")
+def check_macro(out):
+    """The window is a comparison only at 20 mA and settled."""
     if abs(out["iled"] - ILED_TARGET) > ILED_TOLERANCE * ILED_TARGET:
         raise measure.MeasureError(f"the LED current is {out['iled'] * 1e3:.3f} mA, not 20 mA")
     drift = out["vout_second"] - out["vout_first"]
@@ -83,14 +89,8 @@ def check_macro(out, vccd):
         raise measure.MeasureError(f"VOUT moves {drift * 1e3:.1f} mV between the halves of the window")
 
 
-def transistor_run(where, codes):
-    deck = where["dir"] / "model_top.sp"
-    deck.write_text(macro_deck(where, codes))
-    run_batch(deck, where["dir"] / "model_top.log", minutes=60)
-    raw = where["dir"] / "model_top.raw"
-    out = macro_figures(read_raw(raw))
-    raw.unlink()
-    return out
+def transistor_run(where, codes, seed):
+    return macro_figures(macro.run(where, "model_top", macro_deck(where, codes, seed), minutes=30)[0])
 
 
 def loop_block(bench, codes, where):
@@ -143,9 +143,17 @@ def drive_block(where, vea_max):
     vea = vectors["v(vea)"][ramp]
     i_mt = vectors["i(vout_hold)"][ramp]
     i_ctrl = -vectors["i(vfly)"][ramp] - i_mt
-    if np.any(np.diff(i_mt) <= 0):
-        raise SimulationError("the MT current does not rise steadily with VEA")
-    return vea, i_mt, i_ctrl, r_phase2
+    return (*rising_part(vea, i_mt, i_ctrl), r_phase2)
+
+
+def rising_part(vea, i_mt, i_ctrl):
+    """The ramp from its last flat or falling step on. Below the feed-forward's share MT's
+    current sits flat, and a flat or falling step higher up leaves too little ramp for the load."""
+    still = np.flatnonzero(np.diff(i_mt) <= 0)
+    start = still[-1] + 1 if still.size else 0
+    if len(vea) - start < 2:
+        raise SimulationError("the MT current does not rise with VEA")
+    return vea[start:], i_mt[start:], i_ctrl[start:]
 
 
 def duty_block(where, vea, i_mt, i_out):
@@ -196,12 +204,9 @@ def parameters(where, bench, codes):
     vea_load, gm_vi, ratio, vea_zero = drive_line(vea, i_mt, i_ctrl, i_out / duty)
     offset, gain = amplifier_line(loop["vfb_curve"], vea_zero, vea_load)
 
-    readings = codes["ref_readings"]
-    steps = [abs(readings[code + 1] - readings[code]) for code in readings if code + 1 in readings]
-    if not steps:
-        raise SimulationError("the trim read no neighbouring TRIM_REF codes")
+    vref_ladder = bench.ref_ladder()[0]
     return model.Parameters(
-        vdd=where["vdd"], vref=loop["vref"], vref_step=max(steps), divider=loop["divider"],
+        vdd=where["vdd"], vref=loop["vref"], vref_step=model.widest_step(vref_ladder), divider=loop["divider"],
         i_divider=loop["i_divider"], offset=offset, gain=gain, vea_max=loop["vea_max"],
         gm_vi=gm_vi, vea_zero=vea_zero, ratio=ratio, duty=duty,
         r_phase1=phase1_block(where), r_phase2=r_phase2, vref_noise=noise_block(where, codes))
@@ -229,11 +234,11 @@ def main():
     print("* noise_model_uv is VREF's .noise through the divider, an estimate: ngspice has no periodic "
           "noise analysis and its devices are silent in transient")
 
-    measured = transistor_run(where, codes)
-    print(f"* whole macro over the window: VOUT {measured['vout']:.4f} V ({measured['vout_first']:.4f} then "
+    measured = transistor_run(where, codes, predicted)
+    print(f"* macro held in RUN, over the window: VOUT {measured['vout']:.4f} V ({measured['vout_first']:.4f} then "
           f"{measured['vout_second']:.4f} V), LED {measured['iled'] * 1e3:.2f} mA, VEA {measured['vea']:.3f} V; "
           f"model at that LED current {model.mean_vout(values, measured['iled']).vout:.4f} V")
-    check_macro(measured, where["vccd"])
+    check_macro(measured)
     print(f"vout_macro_v = {measured['vout']:.6g}")
     print(f"vea_macro_v = {measured['vea']:.6g}")
     print(f"vref_macro_v = {measured['vref']:.6g}")

@@ -7,10 +7,9 @@ import sys
 import numpy as np
 
 from . import macro, measure
-from .dc_bench import LEVELS, ROOT, DcBench, corner, levels
+from .dc_bench import LEVELS, ROOT, corner, levels
 from .flatten import mosfets, read_subcircuits
 from .ngspice import SimulationError, run_batch
-from .raw import read_raw
 from .trim import ILED_TARGET
 
 T_EN = 12e-6
@@ -141,14 +140,9 @@ def save_plot_data(vectors, path):
 
 def main():
     where = corner()
-    codes = DcBench(where).trim()
-    print(f"ref_code = {codes['ref_code']}")
-    print(f"led_code = {codes['led_code']}")
-    deck = where["dir"] / "top.sp"
+    codes = macro.trimmed(where)
     devices = analog_devices(where)
-    deck.write_text(top_deck(where, codes, devices))
-    run_batch(deck, where["dir"] / "top.log", minutes=90)
-    vectors = read_raw(where["dir"] / "top.raw")
+    vectors = macro.run(where, "top", top_deck(where, codes, devices), minutes=90)[0]
     save_plot_data(vectors, where["dir"] / "top_plot.npz")
     out, worst = figures(vectors, devices)
     pm_0ma, pm_20ma = loop_margins(where, {"0ma": out["vea_0ma_v"], "20ma": out["vea_20ma_v"]})
@@ -158,7 +152,6 @@ def main():
         print(f"{name} = {value:.6g}")
     for kind, (value, device) in worst.items():
         print(f"* worst {kind}: {value:.3f} V at {device}")
-    (where["dir"] / "top.raw").unlink()
 
 
 if __name__ == "__main__":

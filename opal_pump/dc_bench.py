@@ -5,7 +5,7 @@ import os
 from pathlib import Path
 
 from .ngspice import Session
-from .trim import MID_CODE, TRIM_TEMP, TRIM_VDD, trim
+from .trim import CODES, MID_CODE, TRIM_TEMP, TRIM_VDD, trim
 from .design import TRIM_DESIGN
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -71,6 +71,18 @@ class DcBench:
         self.session.command(f"alter vled_drop dc={led_offset(vled)}")
         self.session.op()
         return {"vref": self.session.value("vref_meter"), "iled": self.session.value("vled_drop#branch")}
+
+    def ref_ladder(self):
+        """VREF at every TRIM_REF code, TRIM_LED at mid code, at the trim conditions, and the divider
+        ratio VOUT / VFB there."""
+        self.conditions(TRIM_TEMP, TRIM_VDD)
+        vref = [self.read(code, MID_CODE)["vref"] for code in range(CODES)]
+        return vref, self.session.value("v(vout)") / self.session.value("v(xerror.vfb)")
+
+    def led_ladder(self):
+        """LED current at every TRIM_LED code, TRIM_REF at mid code, at the trim conditions."""
+        self.conditions(TRIM_TEMP, TRIM_VDD)
+        return [self.read(MID_CODE, code)["iled"] for code in range(CODES)]
 
     def trim(self):
         self.conditions(TRIM_TEMP, TRIM_VDD)

@@ -4,8 +4,9 @@ around the top cell, with the sequencer's RTL through d_cosim."""
 import subprocess
 from pathlib import Path
 
-from .dc_bench import ROOT, bits, levels
-from .ngspice import SimulationError
+from .dc_bench import ROOT, DcBench, bits, levels
+from .ngspice import SimulationError, run_batch
+from .raw import read_raw
 
 
 def control_logic(where):
@@ -19,10 +20,10 @@ def control_logic(where):
     return [f".include {ROOT / 'rtl' / 'opal_ctrl_cosim.spice'}"]
 
 
-def deck(where, codes, title, timeline, saves, raw, body="top.spice", extra=(), max_step=20e-9):
+def deck(where, codes, title, timeline, saves, raw, body="top.spice", extra=(), max_step=20e-9, logic=True):
     """timeline holds t_end and the parameters that the bench body reads (benches/top.spice: t_en,
     t_led_on, t_led_off and vled); saves is the text of the save line; extra lines (.ic, say) follow
-    the body."""
+    the body. Without logic the body brings its own opal_ctrl."""
     params = {name: value for name, value in timeline.items() if name != "t_end"}
     params |= {f"ref{index}": bit for index, bit in enumerate(bits(codes["ref_code"]))}
     params |= {f"led{index}": bit for index, bit in enumerate(bits(codes["led_code"]))}
@@ -31,7 +32,7 @@ def deck(where, codes, title, timeline, saves, raw, body="top.spice", extra=(), 
         f".include {where['header']}",
         f".include {where['netlist']}",
         *levels(where),
-        *control_logic(where),
+        *(control_logic(where) if logic else []),
         f".include {ROOT / 'spice' / 'opal_pump.spice'}",
         ".param " + " ".join(f"{key}={value}" for key, value in params.items()),
         f".include {ROOT / 'benches' / body}",
@@ -48,3 +49,23 @@ def deck(where, codes, title, timeline, saves, raw, body="top.spice", extra=(), 
         f"write {raw}",
         ".endc",
         ".end"])
+
+
+def trimmed(where):
+    """The part trimmed at 27 C as production does, with its codes printed."""
+    codes = DcBench(where).trim()
+    print(f"ref_code = {codes['ref_code']}")
+    print(f"led_code = {codes['led_code']}")
+    return codes
+
+
+def run(where, name, text, minutes):
+    """Write NAME.sp in the run folder and run it; return the vectors of NAME.raw, which the deck
+    must write and which is deleted once read, and the log."""
+    deck = where["dir"] / f"{name}.sp"
+    deck.write_text(text)
+    log = run_batch(deck, where["dir"] / f"{name}.log", minutes=minutes)
+    raw = where["dir"] / f"{name}.raw"
+    vectors = read_raw(raw)
+    raw.unlink()
+    return vectors, log

@@ -120,8 +120,28 @@ def ripple_pp(p, i_load):
 
 
 def trim_residue(p):
+    return ref_trim_residue(p.divider, p.vref_step)
+
+
+def ref_trim_residue(divider, vref_step):
     """Largest VOUT error left by TRIM_REF: half a step through the divider."""
-    return p.divider * p.vref_step / 2.0
+    return divider * vref_step / 2.0
+
+
+def widest_step(readings):
+    """Largest change between neighbouring codes of a ladder read code by code."""
+    if len(readings) < 2:
+        raise ModelError("a ladder needs readings at two codes at least")
+    return max(abs(high - low) for low, high in zip(readings, readings[1:]))
+
+
+def led_trim_residue(currents):
+    """Largest LED current error left by TRIM_LED, as a fraction. The steps are geometric, so a
+    part in the widest gap between neighbours a and b lands sqrt(b / a) - 1 from the nearer one."""
+    if len(currents) < 2 or min(currents) <= 0:
+        raise ModelError("TRIM_LED needs positive currents at two codes at least")
+    widest = max(max(low, high) / min(low, high) for low, high in zip(currents, currents[1:]))
+    return math.sqrt(widest) - 1.0
 
 
 def noise_at_vout(p):

@@ -66,5 +66,5 @@ def trim(read_vref, read_iled, design):
     iled_mid = read_iled(ref_code, MID_CODE)
     led_code, iled, led_readings = pick_code(lambda code: read_iled(ref_code, code), ILED_TARGET,
                                              predict_geometric(iled_mid, ILED_TARGET, design.led_ratio))
-    return {"ref_code": ref_code, "vref": vref, "led_code": led_code, "iled": iled,
+    return {"ref_code": ref_code, "vref": vref, "led_code": led_code, "iled": iled, "vref_mid": vref_mid,
             "ref_readings": ref_readings, "led_readings": led_readings}

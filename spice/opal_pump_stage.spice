@@ -49,10 +49,12 @@ XMT_5 mtd MTG cfpp VWELL sky130_fd_pr__pfet_g5v0d10v5 w=840 l=0.5 nf=40 ad=122 a
 XCHOLD VWELL VDD sky130_fd_pr__cap_mim_m3_1 w=316 l=316
 
 * Well pre-bias, cut off by its own gate while VOUT is above VDD
-* About 10 uA. XPB is long because it also bleeds the held well while EN is low, and a fast
-* bleed leaves VWELL far under the CFP peak when the pump restarts with VOUT charged.
-XRWELL VDD wpb VSS sky130_fd_pr__res_high_po w=1 l=1000
-XPB wpb VOUT VWELL VWELL sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* With EN low and VOUT a little under VDD (2.3 V at 3.0 V) XPB is only just under threshold, and
+* it must still beat the junction leakage that floats VWELL under VDD (0.30 V at slow_cold with a
+* 0.42/20 device), so it is wide and short. XRWELL, about 1 Mohm, then sets the bleed of the held
+* well to about 4 uA in RUN and while EN is low with VOUT charged.
+XRWELL VDD wpb VSS sky130_fd_pr__res_high_po w=1 l=3000
+XPB wpb VOUT VWELL VWELL sky130_fd_pr__pfet_g5v0d10v5 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * Flying nodes at rest
 * During the VDD ramp, before the logic works, leakage floated CFN and CFP up together until M1

@@ -243,3 +243,8 @@ def test_write_record_of_a_run_that_gave_nothing(tmp_path):
     assert bench_cases.write_record(tmp_path, doc) is False
     assert "SimulationError: ngspice exited 1" in doc.read_text()
 
+
+@pytest.mark.parametrize("when, offset", [(18.0025e-6, 0.0), (18.0125e-6, 10e-9), (17.9925e-6, -10e-9),
+                                          (18.2025e-6, 200e-9), (18.3025e-6, -200e-9)])
+def test_clock_offset_from_the_nearest_rising_edge(when, offset):
+    assert bench_cases.clock_offset(when) == pytest.approx(offset, abs=1e-12)

@@ -112,6 +112,31 @@ def test_trim_residue_is_half_a_step_at_vout():
     assert model.trim_residue(params()) == pytest.approx(4.0 * 0.0073 / 2)
 
 
+def test_widest_step_in_either_direction():
+    assert model.widest_step([1.000, 1.007, 1.021, 1.028]) == pytest.approx(0.014)
+    assert model.widest_step([1.028, 1.021, 1.007, 1.000]) == pytest.approx(0.014)
+    assert model.ref_trim_residue(4.0, 0.0073) == pytest.approx(0.0146)
+
+
+def test_widest_step_needs_two_codes():
+    with pytest.raises(model.ModelError):
+        model.widest_step([1.2])
+
+
+def test_led_trim_residue_is_half_the_widest_ratio():
+    # steps of 3.5 %, one of 7.1225 % (two steps): a part in the middle of that gap is 3.5 % from either end
+    currents = [10e-3 * 1.035 ** code for code in range(8)] + [10e-3 * 1.035 ** (code + 1) for code in range(8, 16)]
+    assert model.led_trim_residue(currents) == pytest.approx(0.035, rel=1e-9)
+    assert model.led_trim_residue(currents[::-1]) == pytest.approx(0.035, rel=1e-9)
+    assert model.led_trim_residue([10e-3 * 1.035 ** code for code in range(16)]) == pytest.approx(0.01735, rel=1e-3)
+
+
+@pytest.mark.parametrize("currents", [[20e-3], [20e-3, 0.0, 21e-3], [20e-3, -21e-3]])
+def test_led_trim_residue_rejects_bad_ladders(currents):
+    with pytest.raises(model.ModelError):
+        model.led_trim_residue(currents)
+
+
 def test_noise_at_vout():
     assert model.noise_at_vout(params()) == pytest.approx(400e-6)
 
@@ -176,6 +201,27 @@ def test_amplifier_line_fails_outside_the_sweep():
         bench_model.amplifier_line((vea, -vea / 300), 0.8, 1.2)
 
 
+def test_rising_part_drops_the_flat_foot():
+    vea = np.linspace(0.2, 2.0, 10)
+    i_mt = np.array([21, 21, 21, 22, 25, 30, 36, 43, 51, 60]) * 1e-3
+    kept_vea, kept_mt, kept_ctrl = bench_model.rising_part(vea, i_mt, i_mt / 200)
+    assert kept_vea[0] == pytest.approx(vea[2]) and len(kept_mt) == 8
+    assert kept_ctrl[0] == pytest.approx(21e-3 / 200)
+
+
+def test_rising_part_starts_after_a_dip_higher_up():
+    vea = np.linspace(0.2, 2.0, 10)
+    i_mt = np.array([21, 22, 25, 30, 36, 35, 43, 51, 60, 70]) * 1e-3
+    kept_vea, kept_mt, _ = bench_model.rising_part(vea, i_mt, i_mt / 200)
+    assert kept_mt[0] == pytest.approx(35e-3) and kept_vea[0] == pytest.approx(vea[5])
+
+
+def test_rising_part_fails_without_a_ramp():
+    vea = np.linspace(0.2, 2.0, 5)
+    with pytest.raises(SimulationError):
+        bench_model.rising_part(vea, np.full(5, 21e-3), np.full(5, 1e-4))
+
+
 def test_echoed_values():
     assert bench_model.echoed({"a": 1.0, "b": 2.0}, "b", "a") == [2.0, 1.0]
     with pytest.raises(SimulationError, match="b"):
@@ -184,12 +230,11 @@ def test_echoed_values():
         bench_model.echoed({"a": float("nan")}, "a")
 
 
-def macro_vectors(vout_mean=4.75, iled=20e-3, ready=1.8):
-    time = np.linspace(0, bench_model.T_END, 15001)
+def macro_vectors(vout_mean=4.75, iled=20e-3):
+    time = np.linspace(0, bench_model.T_END, 4001)
     ripple = 0.012 * np.sin(2 * np.pi * 1e6 * time)
     return {"time": time, "v(vout)": vout_mean + ripple, "v(xdut.vea)": np.full_like(time, 1.15),
-            "v(vref)": np.full_like(time, 1.222), "v(ready)": np.full_like(time, ready),
-            "i(vled_drop)": np.full_like(time, iled)}
+            "v(vref)": np.full_like(time, 1.222), "i(vled_drop)": np.full_like(time, iled)}
 
 
 def test_macro_figures_known_answer():
@@ -198,23 +243,25 @@ def test_macro_figures_known_answer():
     assert out["ripple"] == pytest.approx(0.024, rel=1e-3)
     assert out["iled"] == pytest.approx(20e-3)
     assert out["vea"] == pytest.approx(1.15)
-    bench_model.check_macro(out, 1.8)
+    bench_model.check_macro(out)
 
 
 def test_macro_drift_in_either_direction_fails():
-    for slope in (1.0e3, -1.0e3):
+    # 0.1 V/ms moves the halves' means 1 mV apart, 0.04 V/ms only 0.4 mV
+    vectors = macro_vectors()
+    vectors["v(vout)"] = vectors["v(vout)"] + 40.0 * vectors["time"]
+    bench_model.check_macro(bench_model.macro_figures(vectors))
+    for slope in (100.0, -100.0):
         vectors = macro_vectors()
         vectors["v(vout)"] = vectors["v(vout)"] + slope * (vectors["time"] - bench_model.WINDOW[0])
         with pytest.raises(MeasureError, match="halves"):
-            bench_model.check_macro(bench_model.macro_figures(vectors), 1.8)
+            bench_model.check_macro(bench_model.macro_figures(vectors))
 
 
-def test_macro_fails_without_ready_or_led_current():
-    with pytest.raises(MeasureError, match="READY"):
-        bench_model.check_macro(bench_model.macro_figures(macro_vectors(ready=0.0)), 1.8)
+def test_macro_fails_without_led_current():
     for iled in (10e-3, 30e-3):
         with pytest.raises(MeasureError, match="LED"):
-            bench_model.check_macro(bench_model.macro_figures(macro_vectors(iled=iled)), 1.8)
+            bench_model.check_macro(bench_model.macro_figures(macro_vectors(iled=iled)))
     vectors = macro_vectors()
     del vectors["v(xdut.vea)"]
     with pytest.raises(KeyError):

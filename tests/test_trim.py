@@ -21,6 +21,7 @@ def test_ref_code_known_answer(offset, code):
     result = trim(*part(offset, 1.0), DESIGN)
     assert result["ref_code"] == code
     assert abs(result["vref"] - 1.2) <= 0.003 + 1e-12
+    assert result["vref_mid"] == pytest.approx(1.2 + offset)
 
 
 @pytest.mark.parametrize("gain, code", [(1.0, 8), (1.08, 5), (0.92, 11)])

@@ -15,6 +15,11 @@ The LED current is VSET / RS. VSET is a PTAT current from the bandgap on a res_h
 5 ohm of met1, whose temperature coefficient tracks the PTAT slope, so the current stays flat from -20 to 85 C before
 any trim.
 
+The well VWELL of MT and of the other PMOS devices on CFP is held on a 200 pF capacitor to VDD. The switch MH tops it
+up to the CFP peak at the start of every phase 2, once a small comparator sees CFP above VWELL, and the first phase 2
+after every enable is slowed so that VWELL can follow CFP up. With EN low the pump rests in phase 1 with VOUT
+disconnected, and a weak pre-bias keeps VWELL near VDD or VOUT, whichever is higher.
+
 ## Pins
 
 | pin | direction | domain | function |
@@ -31,6 +36,40 @@ any trim.
 | VOUT | analog | | 4.75 V output and LED anode, 470 nF |
 | LED | analog | | LED cathode |
 | VREF | analog output | | buffered reference, read by the production trim |
+
+## Application circuit
+
+| part | value | between | note |
+|---|---|---|---|
+| flying capacitor | 100 nF, ESR 50 mohm or less | CFP and CFN | CFP swings between VDD and 2 VDD (7.2 V at 3.6 V) |
+| output capacitor | 470 nF, ESR 20 mohm or less | VOUT and VSS | it is the loop's plant, so its value sets the crossover |
+| LED | green or IR, 3.1 to 4.0 V at 20 mA | anode on VOUT, cathode on LED | |
+| VREF pin | open in use | VREF | the production trim reads it through a 10 Mohm, 50 pF meter |
+| supply decoupling | as the chip needs | VDD and VSS | every run feeds VDD through 50 mohm |
+
+The benches model the two capacitors as ideal parts with their ESR and the LED as a diode with a 5 ohm series
+resistance and a source that sets its forward drop. Nothing else is needed outside the macro, and every bias comes
+from the bandgap.
+
+## Operating conditions
+
+| quantity | min | typ | max | unit |
+|---|---|---|---|---|
+| VDD | 3.0 | 3.3 | 3.6 | V |
+| VCCD | 1.62 | 1.8 | 1.98 | V |
+| ambient temperature | -20 | 27 | 85 | C |
+| CLK | | 2 | | MHz |
+| LED current | | 20 | | mA |
+| LED forward drop at 20 mA | 3.1 | | 4.0 | V |
+| LED pulse | | 60 | | us, as simulated; 1 ms in the held-level record |
+
+## Absolute maximum voltages
+
+No run went outside the operating conditions, so the absolute maximum ratings are those conditions themselves:
+VDD 3.6 V, VCCD 1.98 V, and -20 to 85 C. Inside them, the largest voltages that any device of the macro saw over the
+whole top bench, start-up, LED pulse and the start-up and re-enable cases are 4.89 V gate to source or drain (against
+the 5.5 V of the g5v0d10v5 devices) and 5.89 V drain to source (against 10.5 V), both at fast_hot. CFP reaches
+2 VDD, about 7.2 V, and VOUT stays under 5 V. The pins take no voltage from outside beyond their own rail.
 
 ## Start-up
 
@@ -51,24 +90,81 @@ the LED current by 3.5 % a code (1.67:1 over the range). A best code of 0 or 15 
 
 ## Results
 
-All figures come from the schematics with junction areas and estimated wire loads, with the bandgap core
-simulated from its extracted layout. Each names the bench and corner that made it.
+RESULTS_TABLE
 
-Typical values are from the top bench at tt in the same run; the README holds the worst corner of each row.
+## Curves
 
-| quantity | typical (tt) | unit |
-|---|---|---|
-| LED current, trimmed, during the pulse | 19.90 | mA |
-| VOUT at 0 mA / 20 mA (mean) | 4.813 / 4.742 | V |
-| VOUT droop on the 20 mA pulse | 89 | mV |
-| LED current rise, 10 to 90 % | 0.11 | us |
-| enable to VOUT in band | 54 | us |
-| VDD current, pump running, LED off | 0.72 | mA |
-| efficiency at 20 mA | 69.5 | % |
-| loop phase margin, 0 / 20 mA (.ac) | 76.8 / 65.6 | deg |
-| VREF, trimmed (code 8) | 1.2228 | V |
+Each curve names its run in the plot's title. The runs are recorded in doc/curves.md (`make curves`) and in
+doc/model_records.md (`make model-records`), with their times and any failures. The curves were made on the
+circuit before the last change to the well pre-bias (XPB and XRWELL in the pump stage), which acts only with EN low
+and adds about 4 uA of well bleed in RUN. The CI figures above are on the final circuit.
+
+### Start-up and LED pulse
+
+The whole macro at tt (`make main`): VDD ramps in 10 us, EN rises at 12 us, the LED pulse runs from 120 to 180 us, and
+the bottom panel shows five pump periods of CFP in RUN. Schematic, bandgap core from its extracted layout.
 
 ![Whole macro at typical](plots/top_tt.png)
 
-The plot is the top bench at tt (`make main`): VDD ramps in 10 us, EN rises at 12 us, the LED pulse runs from 120 to
-180 us, and the bottom panel shows five pump periods of CFP in RUN.
+### Load step and loop gain
+
+VOUT at the LED pulse edge in the same top bench run, next to the loop gain and phase of the loop deck with MT held
+at the two operating points that the transient settled at. The droop is mostly the proportional part of the type II
+network (gm x RZ of about 22); the slow rise after it is the tail of the 2 kHz zero. The step shows no second
+excursion above the bench's 1 mV floor, so the margin read from the ringing is a lower bound (76.3 degrees), next to
+the .ac margins of 76.8 and 65.6 degrees.
+
+![Load step and loop gain](plots/curve_load_step_tt.png)
+
+### LED current against temperature
+
+The DC trim bench at tt, ss and ff, before trim (mid codes) and after the one trim at 27 C, from -20 to 85 C.
+Untrimmed, the process moves the current from 17.0 to 23.8 mA; trimmed, it stays within 19.54 to 20.11 mA.
+
+![LED current against temperature](plots/curve_iled_temperature.png)
+
+### VOUT against load
+
+The model's mean VOUT against a stepped resistive load on the whole macro at tt, with the LED off. The LED_ON
+feed-forward is off in this run, while the model is linearised with it on, as in an LED pulse, so the two agree
+best near 20 mA. The model's agreement row is judged at 20 mA with the LED on, where the gap is 1 to 3 mV at every
+corner. The 0 mA point of the stepped run still carries the start-up tail (4.81 V, drifting down).
+
+![VOUT against load](plots/curve_vout_load_tt.png)
+
+### Efficiency against supply
+
+Power at VOUT over power from VDD during the 20 mA pulse, from the top bench at tt and 3.0, 3.3 and 3.6 V: 76.3, 69.5
+and 63.6 %. A doubler's ideal is VOUT / 2 VDD, so the loss grows with the supply.
+
+![Efficiency against supply](plots/curve_efficiency_vdd_tt.png)
+
+### Pulse train on the model
+
+A PPG-like train of LED pulses on the dynamic model (doc/model_records.md). Model figures.
+
+![Pulse train](plots/model_pulse_train.png)
+
+### Bandgap core layout
+
+The drawn core (`make layout-plot`): 3 x 3 common-centroid pnp array with a dummy ring, the interleaved R2 strings
+around R1, the TRIM_REF tree, the amplifier's pair and mirror and the guard rings.
+
+![Bandgap core layout](plots/bandgap_core_layout.png)
+
+## What was not simulated
+
+- No periodic analysis: loop margins come from .ac with MT held in its linear state, checked against the ringing of
+  the load step. The reference noise is an estimate from .noise, because ngspice has no periodic noise analysis and
+  its devices are silent in transient.
+- The blocks other than the bandgap core are schematics with junction areas and estimated wire loads; the 20 mA
+  paths carry hand-computed metal resistances. Only the bandgap core is drawn and extracted.
+- The corners are tt, ss at 3.0 V and -20 or 85 C, and ff at 3.6 V and 85 C, plus the crossings of doc/crossings.md
+  (block benches only). No whole-macro run was made at the other corners, and nothing beyond the operating
+  conditions.
+- Mismatch is run on the DC trim bench (20 seeds a corner). The whole macro runs without mismatch.
+- The longest whole-macro runs are 2.2 ms (`make hold`, 1 ms at 20 mA and 1 ms at 0 mA, fast_hot and slow_cold). Trains
+  of many pulses were run on the model only.
+- The four parallel LED channels with current balancing are not built.
+- ESD, latch-up, substrate coupling and package parasitics are outside these benches.
+

@@ -129,6 +129,14 @@ Figures are from the schematic at the typical corner unless a corner is named.
   pump, stays under 0.28 V at every corner, and CFP stays within 0.26 V of VWELL in every phase of it, with VWELL
   bled down to VOUT before the re-enable in the hardest case.
 
+- **Well floating under VDD in the EN-low rest (T1 at slow_cold).** With EN low and VOUT at 2.3 V, XPB (0.42/20,
+  gate on VOUT) sat 0.44 V under its threshold at 3.0 V and -20 C, so junction leakage floated VWELL 0.30 V under
+  VDD, and the short-PRECHARGE case read 0.320 V of forward bias on XPC at the end of PRECHARGE. A 2/2 device gave
+  0.285 V. Fix: XPB is 10/1, which holds VWELL 0.17 V under VDD in that rest, and XRWELL is three times longer
+  (about 1 Mohm), so the bleed of the held well in RUN stays near 4 uA. The case now reads 0.267 V at slow_cold and
+  0.238 V at tt, and the top bench's body figure is unchanged at fast_hot (0.273 V) and lower at slow_cold
+  (0.258 V).
+
 - **Floating stack nodes kicked over VDD.** In the series PMOS of the phase-request NORs (AN0, AN1, P2N1, P2N2)
   and of the feed-forward enable (L6P), a node isolated by an off device was kicked above VDD by the edge of the
   next input, so the drain junction forward-biased by 0.43 V at fast_hot and 0.51 V at slow_cold when EN fell.
@@ -190,6 +198,19 @@ Figures are from the schematic at the typical corner unless a corner is named.
   start, with a check that M3's gate is low.
 - **Feed-forward missing from the parameters.** The first block runs had LEDFF low while the macro runs at 20 mA with
   it high, so the model's VEA was 0.18 V off. Fix: LEDFF high in the block runs at 20 mA.
+- **Flat foot of the V-I ramp.** At slow_cold the feed-forward alone gives MT 21 mA, so MT's current stays flat
+  until VEA passes about 0.5 V, and the check that the current rises at every step stopped the bench. Fix: the
+  ramp is read from its last flat or falling step on, and the load's point must lie on that rising part.
+- **Duty run read too early.** At fast_hot the clocked-pump run's first 5 us differed from the next 5 us by 2.2 %,
+  because the flying capacitor and the well were still settling from their start. The run is now 17 us long and
+  compares 6.5 to 11.5 us with 11.5 to 16.5 us (equal to 0.01 % at fast_hot).
+- **Window not settled (slow_hot, 27.9 mV).** The transistor side of the comparison was a 150 us whole-macro run
+  with the LED on from 100 us. The type II zero (RZ x CZ, 79 us) leaves tails from the start-up and from the LED
+  step, so the window held VOUT 20 to 30 mV under its settled level (VFB 7.3 mV under VREF where DC gives 0.7 mV).
+  At tt the two tails cancelled by chance. The check on the window's halves allowed 2.5 mV, which with a 79 us tail
+  still leaves about 20 mV to come. Fix: the comparison runs the macro held in RUN (the sequencer's outputs at
+  their RUN levels), started at the model's VEA on the zero capacitor and the pump in phase 1, for 40 us, and the
+  halves may differ by 0.6 mV at most. The gap fell to 2.0 mV at slow_hot and the run from 8 to 5 CPU minutes.
 
 ## LED sink
 
@@ -232,8 +253,9 @@ Figures are from the schematic at the typical corner unless a corner is named.
 
 - **EN falling on a pump clock edge.** The first EN-low decay run dropped EN exactly on a CLK edge, so the pump's
   NOR stack node p2n1 was coupled 1.0 V above VDD at slow_cold while ENB and the phase request rose together. The
-  case now drops EN in the middle of a phase 2, clear of the clock edges. The coincidence itself is still open
-  for the pump stage.
+  re-enable case now drops EN in the middle of a phase 2, clear of the clock edges. The stack-node capacitors of
+  the phase-request NORs mended the coincidence itself: the case bench `case_en_edge` drops EN exactly on a CLK
+  rising edge at slow_cold and fast_hot, with 0.270 V of forward bias at most.
 
 ## Control logic
 
