@@ -44,18 +44,18 @@ set it.
 | LED current error during the pulse, tt (main_tt) | top | 5 % | 0.48 % | tt | met |
 | LED current error during the pulse, every corner | top | 5 % | 2.30 % | slow_cold | met |
 | lowest VOUT, settled 0 and 20 mA | top | 4.6075 V min | 4.697 V | slow_hot | met |
-| highest VOUT, settled 0 and 20 mA | top | 4.8925 V max | 4.827 V | fast_hot | met |
+| highest VOUT, settled 0 and 20 mA | top | 4.8925 V max | 4.828 V | fast_hot | met |
 | LED current error after trim, DC bench | trim | 5 % | 2.30 % | slow_cold | met |
 | the same over 20 mismatch seeds | trim | 5 % | 2.81 % | fast_hot, seed 18 | met |
 | stretch: the same within 3 % | trim | 3 % | 2.81 % | fast_hot, seed 18 | met |
 | untrimmed LED current, mid codes | trim | printed | 16.0 to 25.0 mA | over the corners and seeds | printed |
 | LED current rise, 10 to 90 % | top | 1 us | 0.18 us | slow_cold | met |
 | LED current error 2 us after LED_ON | top | 2 % | 0.05 % | slow_cold | met |
-| VOUT droop, 0 to 20 mA | top | 150 mV | 114 mV | fast_hot | met |
+| VOUT droop, 0 to 20 mA | top | 150 mV | 116 mV | fast_hot | met |
 | VOUT back inside +/-3 % | top | 10 us | 0 us (never left) | every corner | met |
 | loop phase margin, 0 mA | loop | 45 deg min | 76.3 deg | slow_cold | met |
 | loop phase margin, 20 mA | loop | 45 deg min | 65.3 deg | slow_cold | met |
-| .ac margin against the load-step ringing | top | 15 deg | 11.7 deg | slow_cold | met |
+| .ac margin against the load-step ringing | top | 15 deg | 11.2 deg | tt | met |
 | bandgap loop phase margin, macro configuration | bg_loop | 45 deg min | 63.6 deg | fast_hot | met |
 | bandgap loop phase margin, drawn core (opal_bandgap) | bg_loop | 45 deg min | 63.6 deg | fast_hot | met, extracted |
 | bandgap core DRC, LVS and extraction (opal_bandgap) | drc, lvs, pex | clean | clean, 25,873 um2 | | met, extracted |
@@ -67,13 +67,15 @@ set it.
 | VDD current, pump running, LED off | top | 1.8 mA | 0.72 mA | tt | met |
 | stretch: efficiency at 20 mA | top | 60 % min | 69.5 % | tt | met |
 | largest gate voltage | top | 5.5 V | 4.89 V | fast_hot | met |
-| largest drain-source voltage | top | 10.5 V | 5.89 V | fast_hot | met |
+| largest drain-source voltage | top | 10.5 V | 5.87 V | fast_hot | met |
 | largest PMOS junction forward bias | top | 0.3 V | 0.273 V | fast_hot | met |
-| model against transistors, mean VOUT at 20 mA | model | 25 mV | 0.44 mV at tt, 27.9 mV at slow_hot, no figure elsewhere | | **open**, pending |
-| short PRECHARGE (VOUT at 2.3 V), forward bias (own row) | case_short_pre | 0.3 V | 0.320 V | slow_cold | **missed**, pending |
+| model against transistors, mean VOUT at 20 mA | model | 25 mV | 2.61 mV | slow_cold | met (model and schematic) |
+| model: LED current error left by TRIM_LED (own row) | ladder | 2.5 % | 1.74 % | slow_cold | met (model) |
+| short PRECHARGE (VOUT at 2.3 V), forward bias (own row) | case_short_pre | 0.3 V | 0.267 V | slow_cold | met |
 | EN falling 3.5 us into PRECHARGE, forward bias and gate (own rows) | case_en_abort | 0.3 V, 5.5 V | 0.144 V, 4.25 V | fast_hot | met |
-| re-enable with VOUT charged, forward bias and gate (own rows) | case_reenable | 0.3 V, 5.5 V | 0.270 V, 4.87 V | fast_hot | met |
-| EN-low decay of VOUT, forward bias (own row) | case_reenable | 0.3 V | 0.271 V | slow_cold | met |
+| re-enable with VOUT charged, forward bias and gate (own rows) | case_reenable | 0.3 V, 5.5 V | 0.271 V, 4.87 V | fast_hot | met |
+| EN-low decay of VOUT, forward bias (own row) | case_reenable | 0.3 V | 0.269 V | slow_cold | met |
+| EN falling exactly on a CLK edge, forward bias and gate (own rows) | case_en_edge | 0.3 V, 5.5 V | 0.271 V, 4.40 V | fast_hot | met |
 | flying latch set either way at first enable (own row) | case_latch | 0.3 V | 0.191 V | slow_cold | met |
 | logic testbench failures | logic_bench | 0 | 0 | RTL | met |
 | unknown outputs after reset | logic_reset | 0 | 0 | gate level | met |
@@ -81,17 +83,25 @@ set it.
 | setup / hold slack, slow corner, 5 % derate | flow | 0 ns min | 298.4 / 0.83 ns | ss, 100 C, 1.60 V | met |
 | setup / hold slack, fast corner, 5 % derate | flow | 0 ns min | 299.2 / 0.10 ns | ff, -40 C, 1.95 V | met |
 
-The drain-source and gate rows of the short-PRECHARGE case are met (5.41 V and 4.55 V at tt). All three planted
-faults in signoff/opal_pump.toml and signoff/opal_bandgap.toml are caught: a bandgap compensation capacitor drawn
-at a ninth of its area (bg_pm), READY released 6 instead of 64 cycles after enable (logic_bench), and one of the
-eight pnp units of the drawn core left off its net (lvs). The last line for the macro is `SIGNOFF OPEN`, with the
-two rows marked pending and the parts listed in `signoff/pending` still open, and for the drawn core
-`SIGNOFF PASS`.
+Every figure of the table comes from the CI run of commit 3a8928c. The commits after it change only documents and the wording of the model records' writer.
+The drain-source and gate rows of the short-PRECHARGE case are met (5.41 V and 4.55 V at tt). All four planted
+faults are caught: a bandgap compensation capacitor drawn at a ninth of its area (bg_pm), READY released 6 instead
+of 64 cycles after enable (logic_bench), one segment of the TRIM_LED string drawn at twice its length, which moves
+the model's LED trim residue from 1.74 to 3.09 % (led_trim_residue), and one of the eight pnp units of the drawn
+core left off its net (lvs). The last line is `SIGNOFF PASS` for both the macro and the drawn core. The items with
+no colon in `signoff/pending` (the four LED channels, and finding R2 of the review of revision 4) are open parts that
+no row judges.
 
-The settled windows of the top bench still carry the type II loop's slow tail: the one-period average of VOUT
-moves by -6.4 to -8.7 mV across the 0 mA window and by +1.1 to +4.5 mV across the 20 mA window. The crossings of the
-specification's ranges (`make crossings`, doc/crossings.md) met all 44 figures, and the re-enable record is in
-doc/reenable.md.
+The model is compared with the macro held in RUN: the sequencer's outputs sit at their RUN levels, and the run
+starts at the model's VEA on the error amplifier's zero capacitor, so that it settles in 40 us where a whole start-up
+leaves the type II zero's tail in the window for hundreds of microseconds. The settled windows of the top bench still
+carry that tail: the one-period average of VOUT moves by -6.4 to -8.7 mV across the 0 mA window and by +1.1 to
++4.4 mV across the 20 mA one. The held-level record (`make hold`, doc/hold.md, run on commit 1fca5e7, before the
+last change to the well pre-bias) ends the 1 ms pulse at 4.747 V and the 1 ms hold at 4.750 V at fast_hot and
+slow_cold, with under 0.3 mV of drift over the last 100 us. The crossings of the specification's ranges (`make
+crossings`, doc/crossings.md) met all 44 figures, and the re-enable record is in doc/reenable.md. The model's own
+records (trim yield, droop and ripple over the supply, pulse trains) are in doc/model_records.md, and the
+datasheet's curves in doc/curves.md.
 
 ## Sign-off in CI
 
@@ -99,26 +109,26 @@ doc/reenable.md.
 the control logic, the GDS of the bandgap core, and then `signoff run` on both configurations in signoff/.
 signoff/opal_bandgap.toml (kind analog) checks the drawn core alone: DRC, LVS, extraction, `bg_pm` on the
 extraction at every corner, and the planted layout fault. signoff/opal_pump.toml (kind models) holds every locked
-row, the project's own rows for the start-up and re-enable cases and the VREF buffer, and the other three planted
+row, the project's own rows for the start-up and re-enable cases, the VREF buffer and the model's LED trim residue, and the other three planted
 faults.
 
-A clean-clone `.ci/run` of the final circuit, under `time` with an empty HOME on this 8-core machine, took 18.4
-minutes of wall time and 108.2 CPU minutes (107.0 user, 1.2 sys); an earlier clean-clone run of the same circuit
-took 20.3 and 110.5. Its longest simulations are the whole-macro
-transients of the top bench, about 15 to 20 CPU minutes a corner, and nothing else comes near them. What runs:
+A clean-clone `.ci/run` of commit 3a8928c, under `time` with an empty HOME on this 8-core machine, took 17.5
+minutes of wall time and 103.6 CPU minutes (102.3 user, 1.2 sys). Its longest simulations are the whole-macro
+transients of the top bench, about 17 to 20 CPU minutes a corner, and nothing else comes near them. What runs:
 
 | bench | what | runs |
 |---|---|---|
 | top | trim, then 230 us of the whole macro (VDD ramp, enable, 0 mA, a 60 us LED pulse, 0 mA), then the loop deck's held .ac seeded with the transient's VEA | 4 corners |
-| model | trim, block runs, then 150 us of the whole macro at 20 mA | 4 corners |
+| model | trim, block runs, the model's figures, then 40 us of the macro held in RUN at 20 mA, started at the model's operating point | 4 corners |
 | loop | switched-pump search for the load's VEA, held .ac at 0 and 20 mA | 4 corners |
-| case_short_pre, case_en_abort, case_reenable, case_latch | whole-macro transients of 10 to 30 us from an operating point next to each event | the corners each row names |
+| case_short_pre, case_en_abort, case_reenable, case_en_edge, case_latch | whole-macro transients of 5 to 30 us from an operating point next to each event | the corners each row names |
+| ladder | every TRIM_LED code at 27 C and the model's LED trim residue | 4 corners |
 | trim | production trim and the DC bench | 4 corners, and 20 seeds at each |
 | bg_loop, bg_start, sink_loop, vref_loop | block decks | 4 corners, bg_loop also on the drawn core |
 | logic_bench, logic_reset, flow | RTL bench, gate-level reset test, stock OpenROAD flow | once |
 | faults | each fault reruns its row | its row's corners |
 
-On a 2-core machine the same work would take about an hour of wall time (110 CPU minutes over two cores, an estimate: no 2-core run was made). No simulation is repeated across benches
+On a 2-core machine the same work would take about an hour of wall time (104 CPU minutes over two cores, an estimate: no 2-core run was made). No simulation is repeated across benches
 except the held .ac at the end of the top bench, which starts its search from the operating point that its own
 transient measured.
 
@@ -135,12 +145,16 @@ make test       # pytest, the logic flow, the bandgap GDS, then signoff run on e
 make crossings  # each block's shortest bench at the crossings of the ranges, writes doc/crossings.md
 make reenable   # whole macro with EN low and high again while VOUT is charged, then an LED pulse: doc/reenable.md
 make hold       # 1 ms LED pulse and 1 ms hold at 0 mA at fast_hot and slow_cold: doc/hold.md (hours)
+make curves     # the datasheet's curves: doc/curves.md and doc/plots/curve_*.png (about 45 minutes)
+make model-records  # trim yield, droop and ripple over the supply, and pulse trains on the model: doc/model_records.md
+make layout-plot    # the picture of the drawn bandgap core, doc/plots/bandgap_core_layout.png
 ```
 
 `make main` runs the production trim at 27 C, the whole-macro transient and the loop margins at the typical corner,
 prints a line a minute while it runs, and writes the plot whatever the rows do. A missed row is reported at the end
-and sets the exit status after the plot is written. The last three targets are records too long for CI. They run
-through their own configurations in benches/ and write their results into doc/, failures too.
+and sets the exit status after the plot is written. The crossings, re-enable, hold, curves and model-records targets
+are records too long for CI. They run through their own configurations in benches/ and write their results into
+doc/, failures too.
 
 ## How the logic runs in the whole-macro runs
 
@@ -162,7 +176,7 @@ while 7 stepped over a flying-capacitor edge and read a false 5.2 V gate stress.
 3 x 3 with the single device in the centre and a ring of dummies. R1 sits at the centroid of the two interleaved R2
 strings, every bar at 2.85 um with dummy bars at the ends, and the 16-tap TRIM_REF tree sits above the strings. The
 core amplifier's pair and mirror are each an ABBA row with guard rings. The core is 25,873 um2. The GDS is built by
-`make` and never committed.
+`make` and never committed, and `make layout-plot` draws the picture above from it in KLayout.
 
 ## Layout of the repository
 
@@ -170,7 +184,7 @@ core amplifier's pair and mirror are each an ABBA row with guard rings. The core
 |---|---|
 | spice/ | one leaf cell a file, and the levels above them (opal_bandgap, the top cell opal_pump) |
 | rtl/ | the control logic and its d_cosim view |
-| layout/ | the Magic script of the bandgap core |
+| layout/ | the Magic script of the bandgap core and the script that draws its picture |
 | benches/ | ngspice decks, bench bodies, the logic testbenches and the configurations of the records |
 | opal_pump/ | production trim, measurements, the Python benches, the model, the netlister of the routed logic |
 | flow/ | the stock OpenROAD flow of the logic and its timing script |

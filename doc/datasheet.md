@@ -67,8 +67,8 @@ from the bandgap.
 
 No run went outside the operating conditions, so the absolute maximum ratings are those conditions themselves:
 VDD 3.6 V, VCCD 1.98 V, and -20 to 85 C. Inside them, the largest voltages that any device of the macro saw over the
-whole top bench, start-up, LED pulse and the start-up and re-enable cases are 4.89 V gate to source or drain (against
-the 5.5 V of the g5v0d10v5 devices) and 5.89 V drain to source (against 10.5 V), both at fast_hot. CFP reaches
+whole top bench, start-up, LED pulse and the start-up and re-enable cases are 4.88 V gate to source or drain (against
+the 5.5 V of the g5v0d10v5 devices) and 5.87 V drain to source (against 10.5 V), both at fast_hot. CFP reaches
 2 VDD, about 7.2 V, and VOUT stays under 5 V. The pins take no voltage from outside beyond their own rail.
 
 ## Start-up
@@ -90,7 +90,45 @@ the LED current by 3.5 % a code (1.67:1 over the range). A best code of 0 or 15 
 
 ## Results
 
-RESULTS_TABLE
+The table comes from the CI run of commit 3a8928c (`signoff run`, both configurations). The typical column is the
+tt corner of that run, and the worst column the worst of tt, slow_cold, slow_hot and fast_hot, with the corner that
+set it. Schematic means the schematics with junction areas and estimated wire loads and the bandgap core from its
+extracted layout. Extracted means the drawn core alone. Model figures come from the Python model with its
+parameters from block runs at the same corner. The README gives the limit of every row.
+
+| quantity | typical (tt) | unit | worst | from |
+|---|---|---|---|---|
+| LED current, trimmed, during the pulse | 19.90 | mA | 2.30 % off 20 mA (slow_cold) | schematic |
+| LED current after trim, DC bench, over 20 mismatch seeds | 0.48 % off | | 2.81 % (fast_hot, seed 18) | schematic |
+| VOUT at 0 mA / 20 mA (mean) | 4.813 / 4.742 | V | 4.697 to 4.828 over the settled windows | schematic |
+| VOUT droop on the 20 mA pulse | 89 | mV | 116 (fast_hot) | schematic |
+| VOUT back inside 4.75 V +/-3 % after the pulse command | 0 | us | 0, never left | schematic |
+| LED current rise, 10 to 90 % | 0.11 | us | 0.18 (slow_cold) | schematic |
+| LED current error 2 us after LED_ON | 0.03 | % | 0.05 (slow_cold) | schematic |
+| enable to VOUT in band, 10 us VDD ramp | 54 | us | 70 (slow_cold) | schematic |
+| VDD current, pump running, LED off | 0.72 | mA | tt only | schematic |
+| efficiency at 20 mA | 69.5 | % | tt only | schematic |
+| loop phase margin, 0 / 20 mA (.ac) | 76.8 / 65.7 | deg | 76.3 / 65.3 (slow_cold) | schematic |
+| .ac margin against the load-step ringing | 11.2 | deg | 11.2 (tt) | schematic |
+| bandgap loop phase margin | 64.9 | deg | 63.6 (fast_hot) | extracted |
+| VREF buffer phase margin, pin open / meter | 57.6 / 87.3 | deg | 55.2 / 87.0 (fast_hot) | schematic |
+| LED sink loop phase margin | 62.0 | deg | 55.4 (slow_cold) | schematic |
+| bandgap start-up to 1 % | 8.3 | us | 8.9 (slow_hot) | schematic |
+| largest gate voltage of any device | 4.55 | V | 4.88 (fast_hot) | schematic |
+| largest drain-source voltage | 5.48 | V | 5.87 (fast_hot) | schematic |
+| largest PMOS junction forward bias | 0.259 | V | 0.273 (fast_hot) | schematic |
+| VREF, trimmed (code 8) | 1.2228 | V | | schematic |
+| model mean VOUT at 20 mA / transistors | 4.7517 / 4.7534 | V | 2.6 mV apart (slow_cold) | model / schematic |
+| model pump output impedance | 15.6 | ohm | 19.7 (slow_hot) | model |
+| model VOUT ripple at 20 mA | 25.5 | mV pp | 26.2 (slow_hot) | model |
+| model VOUT trim residue (TRIM_REF) | 14.2 | mV | 14.3 (fast_hot) | model |
+| model LED trim residue (TRIM_LED) | 1.73 | % | 1.74 (slow_cold) | model |
+| model reference noise at VOUT, 10 Hz to 100 kHz | 917 | uV rms | 981 (slow_hot) | model, an estimate from .noise |
+| bandgap core area | 25,873 | um2 | | extracted |
+
+The noise figure is an estimate from .noise: ngspice has no periodic noise analysis, and its devices are silent in
+transient. The control logic meets its self-checking bench, its reset test and the stock flow's timing (0.10 ns of
+hold slack at the fast corner is the smallest margin).
 
 ## Curves
 

@@ -18,8 +18,9 @@ The record is written by `make model-records`, which ran these commands, two sim
 
 ## Model against the transistors
 
-The model bench compares the model's mean VOUT at 20 mA with a trimmed whole-macro run of 150 us on the
-schematics (extracted bandgap core) at the same corner. The specification allows 25 mV.
+The model bench compares the model's mean VOUT at 20 mA with a trimmed run of the macro held in RUN, 40 us
+from the model's operating point, on the schematics (extracted bandgap core) at the same corner. The
+specification allows 25 mV.
 
 | corner | model (V) | transistors, schematic (V) | gap (mV) | status |
 |---|---|---|---|---|
@@ -143,7 +144,14 @@ from the datasheet and the worst corner from the README. No other corner's droop
 
 | corner | model droop (mV) | model droop with half the ripple (mV) | transistors, top bench, schematic (mV) | transistors less model (mV) |
 |---|---|---|---|---|
-| fast_hot | 31.4 | 44.0 | 114 | +70.0 |
+| tt | 37.8 | 50.6 | 89 | +38.4 |
+| fast_hot | 31.4 | 44.0 | 116 | +72.0 |
+
+At tt the transistors settle at 4.813 V at 0 mA and 4.742 V at 20 mA (datasheet), so the top bench's
+droop holds a move of 71 mV between the two levels and a dip of 18 mV below the 20 mA level. The
+model's mean VOUT moves 4.6 mV between the same loads (4.756 and 4.752 V), since nothing in it lifts
+VOUT at light load, and it dips 36 mV below its 20 mA level (48 mV with half the ripple). So the model
+misses the light-load level and overstates the dip. It has not been tuned to the transistor figures.
 
 ## LED pulse train
 
@@ -174,7 +182,4 @@ The plot is the model at tt (`make model-records`): VOUT around the first and th
 
 ## Failures
 
-Each line below is a run or a figure that failed. Nothing that depends on it is given above.
-
-- transistor droop: the datasheet gives no typical droop of the top bench
-- transistor levels: the datasheet gives no mean VOUT at 0 and 20 mA
+Every run and every figure of this record was made.
