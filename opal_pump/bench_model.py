@@ -204,9 +204,8 @@ def parameters(where, bench, codes):
     vea_load, gm_vi, ratio, vea_zero = drive_line(vea, i_mt, i_ctrl, i_out / duty)
     offset, gain = amplifier_line(loop["vfb_curve"], vea_zero, vea_load)
 
-    vref_ladder = bench.ref_ladder()[0]
     return model.Parameters(
-        vdd=where["vdd"], vref=loop["vref"], vref_step=model.widest_step(vref_ladder), divider=loop["divider"],
+        vdd=where["vdd"], vref=loop["vref"], vref_step=model.widest_step(bench.ref_ladder()), divider=loop["divider"],
         i_divider=loop["i_divider"], offset=offset, gain=gain, vea_max=loop["vea_max"],
         gm_vi=gm_vi, vea_zero=vea_zero, ratio=ratio, duty=duty,
         r_phase1=phase1_block(where), r_phase2=r_phase2, vref_noise=noise_block(where, codes))

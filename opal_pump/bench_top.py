@@ -109,9 +109,9 @@ def window_drift(smooth_time, smooth, window):
     return measure.value_at(smooth_time, smooth, stop) - measure.value_at(smooth_time, smooth, start)
 
 
-def loop_margins(where, seeds):
-    """Run the loop deck on the same cells and read its two margins. seeds maps 0ma and 20ma to the
-    VEA that the transient settled at, which replaces the first guess of the deck's own search."""
+def loop_deck(where, seeds, control=()):
+    """benches/loop.sp on the run's cells. seeds maps 0ma and 20ma to the VEA that a transient settled
+    at, which replaces the first guess of the deck's own search; control lines go in with them."""
     deck = (ROOT / "benches" / "loop.sp").read_text().splitlines()
     body = []
     for line in deck[1:]:
@@ -119,10 +119,14 @@ def loop_margins(where, seeds):
             continue
         body.append(line)
         if line.strip().lower() == ".control":
-            body += [f"set vea_seed_{load} = {vea:.6f}" for load, vea in seeds.items()]
-    text = "\n".join([deck[0], f".include {where['header']}", f".include {where['netlist']}", *levels(where), *body])
+            body += [*control, *(f"set vea_seed_{load} = {vea:.6f}" for load, vea in seeds.items())]
+    return "\n".join([deck[0], f".include {where['header']}", f".include {where['netlist']}", *levels(where), *body])
+
+
+def loop_margins(where, seeds):
+    """Run the loop deck on the same cells, seeded with the transient's VEA, and read its two margins."""
     path = where["dir"] / "loop_in_top.sp"
-    path.write_text(text)
+    path.write_text(loop_deck(where, seeds))
     log = run_batch(path, where["dir"] / "loop_in_top.log")
     found = dict(re.findall(r"(?m)^(pm_0ma_deg|pm_20ma_deg)\s*=\s*(\S+)", log))
     if set(found) != {"pm_0ma_deg", "pm_20ma_deg"}:

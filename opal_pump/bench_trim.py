@@ -16,6 +16,7 @@ def main():
     print(f"vref_trimmed_v = {codes['vref']:.6f}")
     print(f"iled_trim_ma = {codes['iled'] * 1e3:.5f}")
     print(f"vref_untrimmed_v = {codes['vref_mid']:.6f}")
+
     bench.conditions(where["temp"], where["vdd"])
     untrimmed = bench.read(MID_CODE, MID_CODE)["iled"]
     print(f"iled_untrimmed_ma = {untrimmed * 1e3:.5f}")

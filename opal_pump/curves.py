@@ -8,9 +8,9 @@ from pathlib import Path
 
 import numpy as np
 
-from . import macro, measure, model
+from . import bench_top, macro, measure, model
 from .bench_top import PUMP_PERIOD
-from .dc_bench import ROOT, DcBench, corner, levels
+from .dc_bench import ROOT, DcBench, corner
 from .ngspice import SimulationError, run_batch
 from .trim import ILED_TARGET, MID_CODE
 
@@ -162,20 +162,14 @@ def run_trim():
 def loop_deck(where, seeds):
     """benches/loop.sp on the corner's cells, seeded with the transient's VEA as the top bench
     seeds it, and writing the loop gain and phase at each load."""
-    lines = (ROOT / "benches" / "loop.sp").read_text().splitlines()
-    body = []
-    for line in lines[1:]:
-        if line.lower().startswith(".include"):
-            continue
-        body.append(line)
-        if line.strip().lower() == ".control":
-            body += ["set wr_singlescale", "set wr_vecnames"]
-            body += [f"set vea_seed_{load} = {vea:.6f}" for load, vea in seeds.items()]
+    lines = []
+    for line in bench_top.loop_deck(where, seeds, ["set wr_singlescale", "set wr_vecnames"]).splitlines():
+        lines.append(line)
         if line.strip().startswith("let gph ="):
-            body.append("wrdata curve_loop_{$load}.txt gdb gph")
-    if sum(line.startswith("wrdata") for line in body) != 1:
+            lines.append("wrdata curve_loop_{$load}.txt gdb gph")
+    if sum(line.startswith("wrdata") for line in lines) != 1:
         raise CurveError("the loop deck no longer computes its phase as `let gph =` once")
-    return "\n".join([lines[0], f".include {where['header']}", f".include {where['netlist']}", *levels(where), *body])
+    return "\n".join(lines)
 
 
 def run_loop(top_log):

@@ -73,11 +73,9 @@ class DcBench:
         return {"vref": self.session.value("vref_meter"), "iled": self.session.value("vled_drop#branch")}
 
     def ref_ladder(self):
-        """VREF at every TRIM_REF code, TRIM_LED at mid code, at the trim conditions, and the divider
-        ratio VOUT / VFB there."""
+        """VREF at every TRIM_REF code, TRIM_LED at mid code, at the trim conditions."""
         self.conditions(TRIM_TEMP, TRIM_VDD)
-        vref = [self.read(code, MID_CODE)["vref"] for code in range(CODES)]
-        return vref, self.session.value("v(vout)") / self.session.value("v(xerror.vfb)")
+        return [self.read(code, MID_CODE)["vref"] for code in range(CODES)]
 
     def led_ladder(self):
         """LED current at every TRIM_LED code, TRIM_REF at mid code, at the trim conditions."""

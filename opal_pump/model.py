@@ -120,12 +120,8 @@ def ripple_pp(p, i_load):
 
 
 def trim_residue(p):
-    return ref_trim_residue(p.divider, p.vref_step)
-
-
-def ref_trim_residue(divider, vref_step):
     """Largest VOUT error left by TRIM_REF: half a step through the divider."""
-    return divider * vref_step / 2.0
+    return p.divider * p.vref_step / 2.0
 
 
 def widest_step(readings):

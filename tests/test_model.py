@@ -115,7 +115,7 @@ def test_trim_residue_is_half_a_step_at_vout():
 def test_widest_step_in_either_direction():
     assert model.widest_step([1.000, 1.007, 1.021, 1.028]) == pytest.approx(0.014)
     assert model.widest_step([1.028, 1.021, 1.007, 1.000]) == pytest.approx(0.014)
-    assert model.ref_trim_residue(4.0, 0.0073) == pytest.approx(0.0146)
+    assert model.trim_residue(params(divider=4.0, vref_step=0.0073)) == pytest.approx(0.0146)
 
 
 def test_widest_step_needs_two_codes():
