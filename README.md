@@ -83,7 +83,8 @@ set it.
 | setup / hold slack, slow corner, 5 % derate | flow | 0 ns min | 298.4 / 0.83 ns | ss, 100 C, 1.60 V | met |
 | setup / hold slack, fast corner, 5 % derate | flow | 0 ns min | 299.2 / 0.10 ns | ff, -40 C, 1.95 V | met |
 
-Every figure of the table comes from the CI run of commit 3a8928c. The commits after it change only documents and the wording of the model records' writer.
+Every figure of the table comes from the CI run of commit 3a8928c, and the clean-clone run of e985e20 (which
+shares one copy of the loop deck between the top bench and the curves) gave the same figures.
 The drain-source and gate rows of the short-PRECHARGE case are met (5.41 V and 4.55 V at tt). All four planted
 faults are caught: a bandgap compensation capacitor drawn at a ninth of its area (bg_pm), READY released 6 instead
 of 64 cycles after enable (logic_bench), one segment of the TRIM_LED string drawn at twice its length, which moves
@@ -112,8 +113,9 @@ extraction at every corner, and the planted layout fault. signoff/opal_pump.toml
 row, the project's own rows for the start-up and re-enable cases, the VREF buffer and the model's LED trim residue, and the other three planted
 faults.
 
-A clean-clone `.ci/run` of commit 3a8928c, under `time` with an empty HOME on this 8-core machine, took 17.5
-minutes of wall time and 103.6 CPU minutes (102.3 user, 1.2 sys). Its longest simulations are the whole-macro
+A clean-clone `.ci/run` of commit e985e20, under `time` with an empty HOME on this 8-core machine, took 17.6
+minutes of wall time and 102.7 CPU minutes (101.5 user, 1.2 sys), with every figure equal to the run of 3a8928c
+(17.5 minutes, 103.6 CPU minutes). Its longest simulations are the whole-macro
 transients of the top bench, about 17 to 20 CPU minutes a corner, and nothing else comes near them. What runs:
 
 | bench | what | runs |
@@ -128,7 +130,7 @@ transients of the top bench, about 17 to 20 CPU minutes a corner, and nothing el
 | logic_bench, logic_reset, flow | RTL bench, gate-level reset test, stock OpenROAD flow | once |
 | faults | each fault reruns its row | its row's corners |
 
-On a 2-core machine the same work would take about an hour of wall time (104 CPU minutes over two cores, an estimate: no 2-core run was made). No simulation is repeated across benches
+On a 2-core machine the same work would take about an hour of wall time (103 CPU minutes over two cores, an estimate: no 2-core run was made). No simulation is repeated across benches
 except the held .ac at the end of the top bench, which starts its search from the operating point that its own
 transient measured.
 
