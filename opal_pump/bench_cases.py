@@ -41,7 +41,7 @@ EN_OFF_IN_RUN = 4.25e-6
 # EN falling on a CLK edge: both cross half of VCCD within this of each other
 ON_EDGE_TOLERANCE = 1e-9
 
-LIMITS = {"body_fwd_max_v": 0.3, "vgs_max_v": 5.5, "vds_max_v": 10.5}
+LIMITS = {"body_fwd_max_v": 0.3, "nmos_fwd_max_v": 0.3, "vgs_max_v": 5.5, "vds_max_v": 10.5}
 
 # the make target's run: start-up, 20 us of EN low with VOUT charged, then an LED pulse that
 # starts as READY rises. EN switches half a CLK period away from the rising clock edges.
@@ -136,12 +136,14 @@ def series(nets, device, kind):
         return np.maximum(np.abs(gate - source), np.abs(gate - drain))
     if kind == "vds":
         return np.abs(drain - source)
+    if kind == "nbody":
+        return np.maximum(body - source, body - drain)
     return np.maximum(source - body, drain - body)
 
 
 def stress(vectors, devices, start, stop):
-    """Largest gate, drain-source and PMOS junction forward voltages between start and stop, and for
-    each the device and the time."""
+    """Largest gate, drain-source, PMOS and NMOS junction forward voltages between start and stop,
+    and for each the device and the time."""
     part = window(vectors, start, stop)
     nets = {name[2:-1]: value for name, value in part.items() if name.startswith("v(")}
     nets["0"] = np.zeros_like(part["time"])
@@ -149,7 +151,8 @@ def stress(vectors, devices, start, stop):
     named = {device[0]: device for device in devices}
     located = {kind: (value, name, float(part["time"][np.argmax(series(nets, named[name], kind))]))
                for kind, (value, name) in worst.items()}
-    return {"vgs_max_v": worst["vgs"][0], "vds_max_v": worst["vds"][0], "body_fwd_max_v": worst["body"][0]}, located
+    return {"vgs_max_v": worst["vgs"][0], "vds_max_v": worst["vds"][0], "body_fwd_max_v": worst["body"][0],
+            "nmos_fwd_max_v": worst["nbody"][0]}, located
 
 
 def first_phase2(time, cfn, vdd, after):

@@ -181,12 +181,13 @@ def ring_ratio(time, value, start, stop, settle_start, settle_stop, floor, direc
 
 
 def stress(nets, devices, limit_of=None):
-    """Largest gate, drain-source and PMOS junction voltages over a run.
+    """Largest gate, drain-source and junction voltages over a run.
 
     `nets` maps a net to its sampled waveform (all on one time axis); `devices` lists
     (name, kind, drain, gate, source, body) with kind 'n' or 'p'. Returns a dict of the
-    three worst figures with the device that sets each."""
-    worst = {"vgs": (-math.inf, ""), "vds": (-math.inf, ""), "body": (-math.inf, "")}
+    four worst figures with the device that sets each: body is the forward bias of a PMOS
+    source or drain against its well, nbody that of an NMOS source or drain against its body."""
+    worst = {"vgs": (-math.inf, ""), "vds": (-math.inf, ""), "body": (-math.inf, ""), "nbody": (-math.inf, "")}
     if not devices:
         raise MeasureError("no devices to judge")
     for name, kind, drain, gate, source, body in devices:
@@ -201,9 +202,13 @@ def stress(nets, devices, limit_of=None):
         if vds > worst["vds"][0]:
             worst["vds"] = (float(vds), name)
         if kind == "p":
-            forward = max((s - b).max(), (d - b).max())
-            if forward > worst["body"][0]:
-                worst["body"] = (float(forward), name)
-        elif kind != "n":
+            forward, key = max((s - b).max(), (d - b).max()), "body"
+        elif kind == "n":
+            forward, key = max((b - s).max(), (b - d).max()), "nbody"
+        else:
             raise MeasureError(f"device {name} is of unknown kind {kind}")
+        if forward > worst[key][0]:
+            worst[key] = (float(forward), name)
+    if worst["nbody"][1] == "" or worst["body"][1] == "":
+        raise MeasureError("the device list needs both an NMOS and a PMOS device")
     return worst

@@ -67,14 +67,14 @@ def test_edge_figures_need_the_mt_current():
 
 def stress_case(first=1.0, second=0.5):
     """Two PMOS, each with one forward-biased spike on its source: `first` at 1 us on xa and
-    `second` at 3 us on xb."""
+    `second` at 3 us on xb, and one NMOS whose source dips 0.2 V under its body at 2 us."""
     time = np.arange(0, 4e-6 + STEP / 2, STEP)
     well = np.full_like(time, 3.0)
     source_a = np.where(np.abs(time - 1e-6) < STEP / 2, 3.0 + first, 3.0)
     source_b = np.where(np.abs(time - 3e-6) < STEP / 2, 3.0 + second, 3.0)
     vectors = {"time": time, "v(w)": well, "v(sa)": source_a, "v(sb)": source_b, "v(g)": np.full_like(time, 1.0),
-               "v(d)": np.full_like(time, 0.5)}
-    devices = [("xa", "p", "d", "g", "sa", "w"), ("xb", "p", "d", "g", "sb", "w")]
+               "v(d)": np.full_like(time, 0.5), "v(sn)": np.where(np.abs(time - 2e-6) < STEP / 2, -0.2, 0.0)}
+    devices = [("xa", "p", "d", "g", "sa", "w"), ("xb", "p", "d", "g", "sb", "w"), ("xn", "n", "d", "g", "sn", "0")]
     return vectors, devices
 
 
@@ -88,6 +88,9 @@ def test_stress_picks_the_worst_device_and_its_time(first, second, device, when)
     # gate 1 V, drain 0.5 V, source 3 to 4 V
     assert out["vgs_max_v"] == pytest.approx(3.0)
     assert out["vds_max_v"] == pytest.approx(3.5)
+    assert out["nmos_fwd_max_v"] == pytest.approx(0.2)
+    assert worst["nbody"][1] == "xn"
+    assert worst["nbody"][2] == pytest.approx(2e-6, abs=STEP / 2)
 
 
 def test_stress_reads_its_window_alone():
@@ -124,9 +127,11 @@ def test_well_margin_is_taken_from_the_higher_of_vout_and_vdd():
 def test_worst_of_takes_the_larger_of_two_runs(low, high):
     figures = {}
     for prefix, value in (("a_", low), ("b_", high)):
-        figures |= {f"{prefix}body_fwd_max_v": value, f"{prefix}vgs_max_v": 5 + value, f"{prefix}vds_max_v": 7 - value}
+        figures |= {f"{prefix}body_fwd_max_v": value, f"{prefix}vgs_max_v": 5 + value, f"{prefix}vds_max_v": 7 - value,
+                    f"{prefix}nmos_fwd_max_v": 1 - value}
     worst = bench_cases.worst_of(figures, ["a_", "b_"])
     assert worst["body_fwd_max_v"] == pytest.approx(0.9)
+    assert worst["nmos_fwd_max_v"] == pytest.approx(0.8)
     assert worst["vgs_max_v"] == pytest.approx(5.9)
     assert worst["vds_max_v"] == pytest.approx(6.8)
     del figures["b_vgs_max_v"]
@@ -178,7 +183,7 @@ def record_run(iled_level=19.5e-3):
                "v(vout)": np.full_like(time, 4.75), "v(vdd)": np.full_like(time, 3.3), "v(cfn)": cfn,
                "v(cfp)": cfn + 3.3, "v(xdut.vwell)": cfn + 3.4, bench_cases.MT_CURRENT: cfn * 0.01,
                "v(a)": np.full_like(time, 4.75), "v(b)": np.full_like(time, 4.8)}
-    return vectors, [("xdut.xm1", "p", "a", "0", "a", "b")]
+    return vectors, [("xdut.xm1", "p", "a", "0", "a", "b"), ("xdut.xm2", "n", "a", "0", "0", "0")]
 
 
 def test_record_figures_of_the_first_pulse():

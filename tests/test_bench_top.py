@@ -21,7 +21,7 @@ def synthetic(iled_final=19.0e-3, droop=0.06):
         "v(a)": vout, "v(b)": np.full_like(time, 3.3),
         "v(xdut.vea)": np.where(on, 0.9, 0.7),
     }
-    devices = [("xdut.xm1", "p", "a", "0", "b", "b")]
+    devices = [("xdut.xm1", "p", "a", "0", "b", "b"), ("xdut.xm2", "n", "a", "0", "0", "0")]
     return vectors, devices
 
 

@@ -105,9 +105,30 @@ def test_stress_picks_worst_in_either_order():
 
 
 def test_stress_body_sign():
-    nets = {"s": np.array([3.0]), "b": np.array([3.5]), "g": np.array([0.0])}
-    worst = measure.stress(nets, [("mp", "p", "s", "g", "s", "b")])
+    nets = {"s": np.array([3.0]), "b": np.array([3.5]), "g": np.array([0.0]), "0": np.array([0.0])}
+    worst = measure.stress(nets, [("mp", "p", "s", "g", "s", "b"), ("mn", "n", "g", "g", "0", "0")])
     assert worst["body"][0] == pytest.approx(-0.5)
+
+
+def test_stress_nmos_junction_in_either_order():
+    # CFN 0.3 V under the substrate on one drain, 0.1 V on another's source
+    nets = {"0": np.zeros(3), "cfn": np.array([0.0, -0.3, 3.3]), "x": np.array([0.5, -0.1, 0.2]),
+            "g": np.full(3, 3.0), "w": np.full(3, 3.3)}
+    first = ("m1", "n", "cfn", "g", "0", "0")
+    second = ("m2", "n", "g", "g", "x", "0")
+    pmos = ("mp", "p", "g", "g", "w", "w")
+    for devices in ([first, second, pmos], [pmos, second, first]):
+        worst = measure.stress(nets, devices)
+        assert worst["nbody"] == (pytest.approx(0.3), "m1")
+        assert worst["body"] == (pytest.approx(0.0), "mp")
+    worst = measure.stress({**nets, "cfn": np.array([0.0, 0.3, 3.3])}, [first, second, pmos])
+    assert worst["nbody"] == (pytest.approx(0.1), "m2")
+
+
+def test_stress_needs_both_kinds():
+    nets = {"s": np.array([3.0]), "b": np.array([3.5]), "g": np.array([0.0])}
+    with pytest.raises(MeasureError):
+        measure.stress(nets, [("mp", "p", "s", "g", "s", "b")])
 
 
 def test_garbled_inputs_fail():
