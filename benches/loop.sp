@@ -226,6 +226,31 @@ alter rclksb 1k
 alter rfly 1e12
 alter rhold 1e12
 
+* A transient that has measured the pump's gain at this load (the top bench's loop-only steps)
+* sets gsw_seed_0ma and gsw_seed_20ma, and its settled VEA then stands for the search's result.
+set have_gsw = 0
+if $load = 0ma
+  if $?gsw_seed_0ma
+    set have_gsw = 1
+    set gsw_s = "$gsw_seed_0ma"
+  end
+else
+  if $?gsw_seed_20ma
+    set have_gsw = 1
+    set gsw_s = "$gsw_seed_20ma"
+  end
+end
+if $have_gsw = 1
+  set vea_sw_s = "$vc_s"
+  set found_s = "1"
+  set round_s = "0"
+  set isw_s = "$itarget_s"
+  let vlo = $vea_sw_s - $span
+  let vhi = $vea_sw_s + $span
+  set vlo_s = "$&vlo"
+  set vhi_s = "$&vhi"
+else
+
 * Search for the VEA whose average MT current is within 2 % of the load and 2 mV of the
 * crossing. Each run lasts 5 us and averages over the last three periods. The window ends
 * on clock edges, where the simulator places time points. A window that ends inside phase 1
@@ -328,6 +353,7 @@ let gsw = (isw - $ilo_s)/(2*$span)
 let isw_mid = (isw + $ilo_s)/2
 set gsw_s = "$&gsw"
 set isw_s = "$&isw_mid"
+end
 
 * held current and slope at the same VEA
 alter rclkh 1k

@@ -1,5 +1,6 @@
-"""Whole-macro bench: production trim at 27 C, then the transient from the VDD ramp through
-enable, 0 mA, a 20 mA LED pulse and back, with the loop's .ac margin for comparison."""
+"""Whole-macro bench: production trim at 27 C, then the transient from the VDD ramp through enable,
+0 mA, a loop-only load step, a 20 mA LED pulse and a second loop-only step, then the loop's held .ac
+at the operating points and pump gains that the transient measured."""
 
 import re
 import sys
@@ -13,15 +14,29 @@ from .ngspice import SimulationError, run_batch
 from .trim import ILED_TARGET
 
 T_EN = 12e-6
-T_LED_ON = 120e-6
-T_LED_OFF = 180e-6
-T_END = 230e-6
-SETTLED = 20e-6
+# The whole-macro run is about 170 us: enable to a settled 0 mA window, a loop-only bench load step
+# on and off, the LED pulse, and a second loop-only step on top of the 20 mA load.
+T_STEP0 = 98e-6
+T_STEP0_OFF = 118e-6
+T_LED_ON = 123e-6
+T_STEP20 = 148e-6
+T_END = 168e-6
+T_LED_OFF = T_END + 10e-6
+WINDOW = 9e-6
 VOUT_LOW, VOUT_HIGH = 4.6075, 4.8925
 VLED = 4.0
 PUMP_PERIOD = 1e-6
+C_OUT = 470e-9
+# the loop-only step: about a tenth of the LED load, so it stays small-signal at 20 mA
+I_STEP = 2e-3
+# the type II zero's time constant, RZ x CZ of the error amplifier, where the tail fit starts
+TAIL_TAU = 79e-6
 # ten times the ripple left after the one-period average (under 0.1 mV)
-RING_FLOOR = 1e-3
+RING_FLOOR = 1e-4
+# the ring fit starts once the step's edge and the first period average have passed it
+RING_SKIP = 1.5e-6
+# VEA settles with the fast part of the response, so its last 5 us give the new operating point
+VEA_AFTER = 5e-6
 
 TOP_PORTS = ["vdd", "0", "vccd", "clk", "en", "led_on", "trim_ref0", "trim_ref1", "trim_ref2", "trim_ref3",
              "trim_led0", "trim_led1", "trim_led2", "trim_led3", "ready", "cfp", "cfn", "vout", "led", "vref"]
@@ -41,8 +56,16 @@ def top_deck(where, codes, devices):
     nets = sorted({net for device in devices for net in device[2:]} - {"0"} | {"xdut.vea"})
     saves = "v(vout) v(vdd) v(led) v(ready) v(en) v(led_on) i(vdd_source) i(vled_drop) "
     saves += " ".join(f"v({net})" for net in nets) + " " + " ".join(f"v({name})" for name in STATES)
-    timeline = {"t_en": T_EN, "t_led_on": T_LED_ON, "t_led_off": T_LED_OFF, "t_end": T_END, "vled": VLED}
+    timeline = {"t_en": T_EN, "t_led_on": T_LED_ON, "t_led_off": T_LED_OFF, "t_end": T_END, "vled": VLED,
+                "i_step": I_STEP, "t_step_on": T_STEP0, "t_step_off": T_STEP0_OFF, "t_step2_on": T_STEP20,
+                "t_step2_off": T_END + 20e-6}
     return macro.deck(where, codes, "opal-pump whole-macro transient", timeline, saves, where["dir"] / "top.raw")
+
+
+def windows():
+    """The settled windows: 0 mA before the first step, 20 mA before the second. Each ends 1 us
+    ahead of the next command."""
+    return (T_STEP0 - 1e-6 - WINDOW, T_STEP0 - 1e-6), (T_STEP20 - 1e-6 - WINDOW, T_STEP20 - 1e-6)
 
 
 def figures(vectors, devices):
@@ -50,12 +73,10 @@ def figures(vectors, devices):
     vout, iled = vectors["v(vout)"], vectors["i(vled_drop)"]
     idd = -vectors["i(vdd_source)"]
     vdd = vectors["v(vdd)"]
+    vea = vectors["v(xdut.vea)"]
     t_cmd = measure.crossing(time, vectors["v(led_on)"], 0.5 * vectors["v(led_on)"].max(), True, T_LED_ON - 1e-6)
     t_en = measure.crossing(time, vectors["v(en)"], 0.5 * vectors["v(en)"].max(), True, T_EN - 1e-6)
-    # settled windows end 1 us ahead of the next command
-    zero = (T_LED_ON - SETTLED, T_LED_ON - 1e-6)
-    loaded = (T_LED_OFF - SETTLED, T_LED_OFF - 1e-6)
-    after = (T_END - SETTLED, T_END)
+    zero, loaded = windows()
 
     out = {}
     iled_mean = measure.average(time, iled, *loaded)
@@ -65,31 +86,62 @@ def figures(vectors, devices):
     out["vout_max_v"] = max(measure.window_extreme(time, vout, *window, True) for window in (zero, loaded))
     out["vout_0ma_v"] = measure.average(time, vout, *zero)
     out["vout_20ma_v"] = measure.average(time, vout, *loaded)
-    out["vea_0ma_v"] = measure.average(time, vectors["v(xdut.vea)"], *zero)
-    out["vea_20ma_v"] = measure.average(time, vectors["v(xdut.vea)"], *loaded)
+    out["vea_0ma_v"] = measure.average(time, vea, *zero)
+    out["vea_20ma_v"] = measure.average(time, vea, *loaded)
     out["iled_rise_us"] = measure.rise_time(time, iled, t_cmd, *loaded) * 1e6
     out["iled_settle_err_pct"] = measure.settle_error_pct(time, iled, t_cmd + 2e-6, *loaded)
-    out["droop_mv"] = (out["vout_0ma_v"] - measure.window_extreme(time, vout, t_cmd, t_cmd + 20e-6, False)) * 1e3
-    out["t_recover_us"] = time_in_band(time, vout, t_cmd, T_LED_OFF) * 1e6
-    out["t_inband_us"] = time_in_band(time, vout, t_en, T_LED_ON) * 1e6
+    # droop from the one-period average just before the command, which still carries the first step's tail
+    before = measure.average(time, vout, t_cmd - PUMP_PERIOD, t_cmd)
+    out["droop_mv"] = (before - measure.window_extreme(time, vout, t_cmd, t_cmd + 20e-6, False)) * 1e3
+    out["t_recover_us"] = time_in_band(time, vout, t_cmd, T_STEP20) * 1e6
+    out["t_inband_us"] = time_in_band(time, vout, t_en, T_STEP0) * 1e6
     out["iq_ma"] = measure.average(time, idd, *zero) * 1e3
     out["eff_pct"] = (measure.average(time, vout * iled, *loaded) / measure.average(time, vdd * idd, *loaded)) * 100
 
-    # margins read from the ringing, pump ripple averaged out
+    # pump ripple averaged out
     smooth_time, smooth = measure.moving_average(time, vout, PUMP_PERIOD)
-    for name, window in (("0ma", zero), ("20ma", loaded), ("after", after)):
+    for name, window in (("0ma", zero), ("20ma", loaded)):
         out[f"drift_{name}_mv"] = window_drift(smooth_time, smooth, window) * 1e3
-    for name, step, stop, window, direction in (("20ma", t_cmd, T_LED_OFF - 1e-6, loaded, -1),
-                                                ("0ma", T_LED_OFF, T_END - 1e-6, after, 1)):
-        # the end of the window stands for the final value, so a slow tail is no excursion
-        ratio = measure.ring_ratio(smooth_time, smooth, step, stop, window[1] - 3e-6, window[1] - 1e-6, RING_FLOOR, direction)
-        out[f"pm_ring_{name}_deg"] = measure.phase_margin_from_damping(measure.damping_from_overshoot(ratio))
+    rings = {}
+    for name, step, stop, window in (("0ma", T_STEP0, T_STEP0_OFF, zero), ("20ma", T_STEP20, T_END, loaded)):
+        rings[name] = ring_margin(smooth_time, smooth, step, stop)
+        out |= {f"{key}_{name}{unit}": value for key, unit, value in ring_figures(rings[name])}
+        out[f"gsw_{name}_ma_per_v"] = pump_gain(time, vea, smooth_time, smooth, window, stop) * 1e3
 
     nets = {name[2:-1]: value for name, value in vectors.items() if name.startswith("v(")}
     nets["0"] = np.zeros_like(time)
     worst = measure.stress(nets, devices)
-    out["vgs_max_v"], out["vds_max_v"], out["body_fwd_max_v"] = worst["vgs"][0], worst["vds"][0], worst["body"][0]
-    return out, worst
+    out["vgs_max_v"], out["vds_max_v"] = worst["vgs"][0], worst["vds"][0]
+    out["body_fwd_max_v"], out["nmos_fwd_max_v"] = worst["body"][0], worst["nbody"][0]
+    return out, worst, rings
+
+
+def ring_margin(smooth_time, smooth, step, stop):
+    """The loop's margin read from the ringing after a loop-only step, against a fit that carries
+    the type II tail."""
+    return measure.step_margin(smooth_time, smooth, step + RING_SKIP, stop - 0.5e-6, TAIL_TAU, RING_FLOOR)
+
+
+def ring_figures(ring):
+    """(name, unit, value) of a ring reading: a margin, or its lower bound where nothing rang."""
+    name = "pm_ring_min" if ring.bound else "pm_ring"
+    return [(name, "_deg", ring.margin_deg), ("ring_zeta", "", ring.zeta), ("ring_khz", "", ring.freq_hz / 1e3)]
+
+
+def pump_gain(time, vea, smooth_time, smooth, window, stop):
+    """Slope of the pump's average current against VEA across a loop-only step: the step's current,
+    corrected for what the output capacitor still takes in each window, over the move of VEA."""
+    after = (stop - VEA_AFTER, stop - 0.5e-6)
+
+    def slope(span):
+        start, end = span[0] + PUMP_PERIOD / 2, span[1] - PUMP_PERIOD / 2
+        return (measure.value_at(smooth_time, smooth, end) - measure.value_at(smooth_time, smooth, start)) / (end - start)
+
+    current = I_STEP + C_OUT * (slope(after) - slope(window))
+    move = measure.average(time, vea, *after) - measure.average(time, vea, *window)
+    if move <= 0:
+        raise measure.MeasureError("VEA did not rise with the load step")
+    return current / move
 
 
 def time_in_band(time, vout, start, stop):
@@ -111,23 +163,30 @@ def window_drift(smooth_time, smooth, window):
 
 def loop_deck(where, seeds, control=()):
     """benches/loop.sp on the run's cells. seeds maps 0ma and 20ma to the VEA that a transient settled
-    at, which replaces the first guess of the deck's own search; control lines go in with them."""
+    at and, where known, the pump's gain there, which replace the deck's own switched search; control
+    lines go in with them."""
     deck = (ROOT / "benches" / "loop.sp").read_text().splitlines()
+    lines = []
+    for load, (vea, gain) in seeds.items():
+        lines.append(f"set vea_seed_{load} = {vea:.6f}")
+        if gain is not None:
+            lines.append(f"set gsw_seed_{load} = {gain:.6e}")
     body = []
     for line in deck[1:]:
         if line.lower().startswith(".include"):
             continue
         body.append(line)
         if line.strip().lower() == ".control":
-            body += [*control, *(f"set vea_seed_{load} = {vea:.6f}" for load, vea in seeds.items())]
+            body += [*control, *lines]
     return "\n".join([deck[0], f".include {where['header']}", f".include {where['netlist']}", *levels(where), *body])
 
 
 def loop_margins(where, seeds):
-    """Run the loop deck on the same cells, seeded with the transient's VEA, and read its two margins."""
+    """Run the held loop deck on the same cells at the transient's operating points and read its two
+    margins."""
     path = where["dir"] / "loop_in_top.sp"
     path.write_text(loop_deck(where, seeds))
-    log = run_batch(path, where["dir"] / "loop_in_top.log")
+    log = run_batch(path, where["dir"] / "loop_in_top.log", minutes=20)
     found = dict(re.findall(r"(?m)^(pm_0ma_deg|pm_20ma_deg)\s*=\s*(\S+)", log))
     if set(found) != {"pm_0ma_deg", "pm_20ma_deg"}:
         raise SimulationError("the loop deck printed no margin")
@@ -142,25 +201,37 @@ def save_plot_data(vectors, path):
     np.savez_compressed(path, time=grid, **{name: np.interp(grid, time, vectors[name]) for name in names})
 
 
+def report(out):
+    for name, value in out.items():
+        print(f"{name} = {value:.6g}")
+
+
 def main():
     where = corner()
     codes = macro.trimmed(where)
     devices = analog_devices(where)
     vectors = macro.run(where, "top", top_deck(where, codes, devices), minutes=90)[0]
     save_plot_data(vectors, where["dir"] / "top_plot.npz")
-    out, worst = figures(vectors, devices)
-    pm_0ma, pm_20ma = loop_margins(where, {"0ma": out["vea_0ma_v"], "20ma": out["vea_20ma_v"]})
-    out["pm_ac_0ma_deg"], out["pm_ac_20ma_deg"] = pm_0ma, pm_20ma
-    out["pm_gap_deg"] = max(abs(pm_0ma - out["pm_ring_0ma_deg"]), abs(pm_20ma - out["pm_ring_20ma_deg"]))
-    for name, value in out.items():
-        print(f"{name} = {value:.6g}")
+    out, worst, rings = figures(vectors, devices)
+    report(out)
     for kind, (value, device) in worst.items():
         print(f"* worst {kind}: {value:.3f} V at {device}")
+
+    # a loop deck that fails leaves its own rows without a figure, and every transient figure stands
+    seeds = {load: (out[f"vea_{load}_v"], out[f"gsw_{load}_ma_per_v"] * 1e-3) for load in ("0ma", "20ma")}
+    try:
+        margins = dict(zip(("0ma", "20ma"), loop_margins(where, seeds)))
+    except (SimulationError, ValueError) as error:
+        print(f"* held loop deck failed, so pm_ac and pm_gap have no figure: {error}")
+        return 0
+    report({f"pm_ac_{load}_deg": margin for load, margin in margins.items()})
+    report({"pm_gap_deg": max(measure.margin_gap(margins[load], rings[load]) for load in margins)})
+    return 0
 
 
 if __name__ == "__main__":
     try:
-        main()
+        sys.exit(main())
     except Exception as error:
         print(f"top bench failed: {error}", file=sys.stderr)
         raise

@@ -22,9 +22,11 @@ def control_logic(where):
 
 def deck(where, codes, title, timeline, saves, raw, body="top.spice", extra=(), max_step=20e-9, logic=True):
     """timeline holds t_end and the parameters that the bench body reads (benches/top.spice: t_en,
-    t_led_on, t_led_off and vled); saves is the text of the save line; extra lines (.ic, say) follow
+    t_led_on, t_led_off, vled and the optional load steps); saves is the text of the save line; extra lines (.ic, say) follow
     the body. Without logic the body brings its own opal_ctrl."""
-    params = {name: value for name, value in timeline.items() if name != "t_end"}
+    # the load steps of benches/top.spice stay off unless the timeline sets them
+    params = {"i_step": 0, "t_step_on": 1, "t_step_off": 2, "t_step2_on": 3, "t_step2_off": 4} if body == "top.spice" else {}
+    params |= {name: value for name, value in timeline.items() if name != "t_end"}
     params |= {f"ref{index}": bit for index, bit in enumerate(bits(codes["ref_code"]))}
     params |= {f"led{index}": bit for index, bit in enumerate(bits(codes["led_code"]))}
     return "\n".join([

@@ -49,6 +49,19 @@ XRPU CFP pug VWELL sky130_fd_pr__res_high_po w=0.35 l=1000
 * holds MTG at VWELL while MH is on, so MT stays off until VWELL has taken the CFP peak
 XPU2 MTG nh VWELL VWELL sky130_fd_pr__pfet_g5v0d10v5 w=60 l=0.5 ad=17.4 as=17.4 pd=121 ps=121
 
+* MTG return at the end of PRECHARGE
+* PRECHARGE leaves MTG about 1.5 V under VWELL, and with CFP near VWELL XPU cannot lift it, so MT
+* went on drawing from CFP through RAMP's first phase 1 and dragged the flying pair, CFN under VSS,
+* in the dead time. XPR ties MTG to VWELL while fsk is high (PRE or EN released, no PH2 yet).
+* The 20 uA sink across XRRG (150 kohm) limits XPR's gate drive to about 3 V.
+XPR MTG rg VWELL VWELL sky130_fd_pr__pfet_g5v0d10v5 w=60 l=0.5 ad=17.4 as=17.4 pd=121 ps=121
+XRRG VWELL rg VWELL sky130_fd_pr__res_high_po w=1 l=450
+* ties RG to VWELL against the phase edges
+XCRG rg VWELL sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XNRC rg VDD nrc VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XNRS nrc fsk nrs VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XNRI nrs IB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=16 l=1 nf=2 ad=2.32 as=2.32 pd=18.3 ps=18.3
+
 * VWELL charge from CFP in phase 2
 * VWELL holds the CFP peak. A 1 mA pulse at the start of phase 2 turns MH on while CFP is at its
 * peak, and NHU2 takes NH back to VWELL within about 20 ns, so VWELL does not follow CFP's sag.

@@ -98,8 +98,10 @@ CPF pf VSS 5f
 XI3AP lai la cfpp cfpp sky130_fd_pr__pfet_g5v0d10v5 w=16 l=0.5 ad=4.64 as=4.64 pd=32.6 ps=32.6
 XI3AN lai la cfnp VSS sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5 ad=2.32 as=2.32 pd=16.6 ps=16.6
 * 1200 um in two halves, so that FL follows CFP down at the phase-1 edge
-XI3BP fl lai cfpp cfpp sky130_fd_pr__pfet_g5v0d10v5 w=600 l=0.5 nf=12 ad=87 as=87 pd=603 ps=603
-XI3BP2 fl lai cfpp cfpp sky130_fd_pr__pfet_g5v0d10v5 w=600 l=0.5 nf=12 ad=87 as=87 pd=603 ps=603
+* Their well is VWELL, not CFP. M3's gate lags CFP by a few tenths of a volt as CFP falls at the
+* phase-1 edge, which forward-biased the drain junction of a well on CFP (0.27 V at fast_hot).
+XI3BP fl lai cfpp VWELL sky130_fd_pr__pfet_g5v0d10v5 w=600 l=0.5 nf=12 ad=87 as=87 pd=603 ps=603
+XI3BP2 fl lai cfpp VWELL sky130_fd_pr__pfet_g5v0d10v5 w=600 l=0.5 nf=12 ad=87 as=87 pd=603 ps=603
 XI3BN fl lai cfnp VSS sky130_fd_pr__nfet_g5v0d10v5 w=100 l=0.5 nf=2 ad=14.5 as=14.5 pd=101 ps=101
 
 * Holds M3 on during precharge and while EN is low, when the flying capacitor may be empty
