@@ -40,9 +40,9 @@ rled led_a led_b 5
 dled led_b led led_junction
 .model led_junction d is=1e-14 n=1
 
-* loop-only load step on VOUT: i_step from t_step_on to t_step_off, 50 ns edges, no feed-forward
-iload_step vout 0 pwl(0 0 {t_step_on} 0 {t_step_on + 50n} {i_step} {t_step_off} {i_step} {t_step_off + 50n} 0
-+ {t_step2_on} 0 {t_step2_on + 50n} {i_step} {t_step2_off} {i_step} {t_step2_off + 50n} 0)
+* loop-only load steps on VOUT, 50 ns edges, no feed-forward
+iload_step vout 0 pwl(0 0 {t_step_on} 0 {t_step_on + 50n} {i_step} {t_step_off} {i_step} {t_step_off + 50n} 0)
+iload_step2 vout 0 pwl(0 0 {t_step2_on} 0 {t_step2_on + 50n} {i_step2} {t_step2_off} {i_step2} {t_step2_off + 50n} 0)
 
 * production meter left on the VREF pin
 rmeter vref vref_meter 10meg

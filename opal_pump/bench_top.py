@@ -14,27 +14,25 @@ from .ngspice import SimulationError, run_batch
 from .trim import ILED_TARGET
 
 T_EN = 12e-6
-# The whole-macro run is about 170 us: enable to a settled 0 mA window, a loop-only bench load step
-# on and off, the LED pulse, and a second loop-only step on top of the 20 mA load.
-T_STEP0 = 98e-6
-T_STEP0_OFF = 118e-6
-T_LED_ON = 123e-6
-T_STEP20 = 148e-6
-T_END = 168e-6
-T_LED_OFF = T_END + 10e-6
+# The whole-macro run is about 170 us: enable to a settled 0 mA window, the LED pulse, a loop-only
+# bench load step on top of the 20 mA load, the LED off, and a smaller loop-only step at 0 mA.
+T_LED_ON = 98e-6
+T_STEP20 = 121e-6
+T_LED_OFF = 141e-6
+T_STEP0 = 151e-6
+T_END = 171e-6
 WINDOW = 9e-6
 VOUT_LOW, VOUT_HIGH = 4.6075, 4.8925
 VLED = 4.0
 PUMP_PERIOD = 1e-6
 C_OUT = 470e-9
-# the loop-only step: about a tenth of the LED load, so it stays small-signal at 20 mA
-I_STEP = 2e-3
+# the loop-only steps: a tenth of the LED load at 20 mA, and at 0 mA about twice the divider's
+# current, where the pump's gain is lowest and a larger step would slew
+I_STEP = {"20ma": 2e-3, "0ma": 0.5e-3}
 # the type II zero's time constant, RZ x CZ of the error amplifier, where the tail fit starts
 TAIL_TAU = 79e-6
 # ten times the ripple left after the one-period average (under 0.1 mV)
 RING_FLOOR = 1e-4
-# the ring fit starts once the step's edge and the first period average have passed it
-RING_SKIP = 1.5e-6
 # VEA settles with the fast part of the response, so its last 5 us give the new operating point
 VEA_AFTER = 5e-6
 
@@ -57,15 +55,15 @@ def top_deck(where, codes, devices):
     saves = "v(vout) v(vdd) v(led) v(ready) v(en) v(led_on) i(vdd_source) i(vled_drop) "
     saves += " ".join(f"v({net})" for net in nets) + " " + " ".join(f"v({name})" for name in STATES)
     timeline = {"t_en": T_EN, "t_led_on": T_LED_ON, "t_led_off": T_LED_OFF, "t_end": T_END, "vled": VLED,
-                "i_step": I_STEP, "t_step_on": T_STEP0, "t_step_off": T_STEP0_OFF, "t_step2_on": T_STEP20,
-                "t_step2_off": T_END + 20e-6}
+                "i_step": I_STEP["20ma"], "t_step_on": T_STEP20, "t_step_off": T_LED_OFF,
+                "i_step2": I_STEP["0ma"], "t_step2_on": T_STEP0, "t_step2_off": T_END + 20e-6}
     return macro.deck(where, codes, "opal-pump whole-macro transient", timeline, saves, where["dir"] / "top.raw")
 
 
 def windows():
-    """The settled windows: 0 mA before the first step, 20 mA before the second. Each ends 1 us
-    ahead of the next command."""
-    return (T_STEP0 - 1e-6 - WINDOW, T_STEP0 - 1e-6), (T_STEP20 - 1e-6 - WINDOW, T_STEP20 - 1e-6)
+    """The settled windows: 0 mA before the LED pulse, 20 mA before the loop-only step on top of it.
+    Each ends 1 us ahead of the next command."""
+    return (T_LED_ON - 1e-6 - WINDOW, T_LED_ON - 1e-6), (T_STEP20 - 1e-6 - WINDOW, T_STEP20 - 1e-6)
 
 
 def figures(vectors, devices):
@@ -90,11 +88,9 @@ def figures(vectors, devices):
     out["vea_20ma_v"] = measure.average(time, vea, *loaded)
     out["iled_rise_us"] = measure.rise_time(time, iled, t_cmd, *loaded) * 1e6
     out["iled_settle_err_pct"] = measure.settle_error_pct(time, iled, t_cmd + 2e-6, *loaded)
-    # droop from the one-period average just before the command, which still carries the first step's tail
-    before = measure.average(time, vout, t_cmd - PUMP_PERIOD, t_cmd)
-    out["droop_mv"] = (before - measure.window_extreme(time, vout, t_cmd, t_cmd + 20e-6, False)) * 1e3
+    out["droop_mv"] = (out["vout_0ma_v"] - measure.window_extreme(time, vout, t_cmd, t_cmd + 20e-6, False)) * 1e3
     out["t_recover_us"] = time_in_band(time, vout, t_cmd, T_STEP20) * 1e6
-    out["t_inband_us"] = time_in_band(time, vout, t_en, T_STEP0) * 1e6
+    out["t_inband_us"] = time_in_band(time, vout, t_en, T_LED_ON) * 1e6
     out["iq_ma"] = measure.average(time, idd, *zero) * 1e3
     out["eff_pct"] = (measure.average(time, vout * iled, *loaded) / measure.average(time, vdd * idd, *loaded)) * 100
 
@@ -102,11 +98,12 @@ def figures(vectors, devices):
     smooth_time, smooth = measure.moving_average(time, vout, PUMP_PERIOD)
     for name, window in (("0ma", zero), ("20ma", loaded)):
         out[f"drift_{name}_mv"] = window_drift(smooth_time, smooth, window) * 1e3
+    # the 0 mA step starts 10 us after the LED turns off, so its gain compares the 5 us before it
     rings = {}
-    for name, step, stop, window in (("0ma", T_STEP0, T_STEP0_OFF, zero), ("20ma", T_STEP20, T_END, loaded)):
+    for name, step, stop, before in (("20ma", T_STEP20, T_LED_OFF, loaded), ("0ma", T_STEP0, T_END, (T_STEP0 - 5e-6, T_STEP0 - 0.2e-6))):
         rings[name] = ring_margin(smooth_time, smooth, step, stop)
         out |= {f"{key}_{name}{unit}": value for key, unit, value in ring_figures(rings[name])}
-        out[f"gsw_{name}_ma_per_v"] = pump_gain(time, vea, smooth_time, smooth, window, stop) * 1e3
+        out[f"gsw_{name}_ma_per_v"] = pump_gain(time, vea, smooth_time, smooth, before, stop, I_STEP[name]) * 1e3
 
     nets = {name[2:-1]: value for name, value in vectors.items() if name.startswith("v(")}
     nets["0"] = np.zeros_like(time)
@@ -119,16 +116,17 @@ def figures(vectors, devices):
 def ring_margin(smooth_time, smooth, step, stop):
     """The loop's margin read from the ringing after a loop-only step, against a fit that carries
     the type II tail."""
-    return measure.step_margin(smooth_time, smooth, step + RING_SKIP, stop - 0.5e-6, TAIL_TAU, RING_FLOOR)
+    return measure.ring_margin(smooth_time, smooth, step - PUMP_PERIOD / 2, stop - 0.5e-6, TAIL_TAU, RING_FLOOR)
 
 
 def ring_figures(ring):
     """(name, unit, value) of a ring reading: a margin, or its lower bound where nothing rang."""
     name = "pm_ring_min" if ring.bound else "pm_ring"
-    return [(name, "_deg", ring.margin_deg), ("ring_zeta", "", ring.zeta), ("ring_khz", "", ring.freq_hz / 1e3)]
+    return [(name, "_deg", ring.margin_deg), ("ring_zeta", "", ring.zeta), ("ring_khz", "", ring.ring_hz / 1e3),
+            ("ring_drop_mv", "", ring.drop_v * 1e3)]
 
 
-def pump_gain(time, vea, smooth_time, smooth, window, stop):
+def pump_gain(time, vea, smooth_time, smooth, window, stop, step):
     """Slope of the pump's average current against VEA across a loop-only step: the step's current,
     corrected for what the output capacitor still takes in each window, over the move of VEA."""
     after = (stop - VEA_AFTER, stop - 0.5e-6)
@@ -137,7 +135,7 @@ def pump_gain(time, vea, smooth_time, smooth, window, stop):
         start, end = span[0] + PUMP_PERIOD / 2, span[1] - PUMP_PERIOD / 2
         return (measure.value_at(smooth_time, smooth, end) - measure.value_at(smooth_time, smooth, start)) / (end - start)
 
-    current = I_STEP + C_OUT * (slope(after) - slope(window))
+    current = step + C_OUT * (slope(after) - slope(window))
     move = measure.average(time, vea, *after) - measure.average(time, vea, *window)
     if move <= 0:
         raise measure.MeasureError("VEA did not rise with the load step")

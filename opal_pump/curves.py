@@ -160,8 +160,8 @@ def run_trim():
 # Loop gain and phase
 
 def loop_deck(where, seeds):
-    """benches/loop.sp on the corner's cells, seeded with the transient's VEA as the top bench
-    seeds it, and writing the loop gain and phase at each load."""
+    """benches/loop.sp on the corner's cells, seeded with the transient's VEA and pump gain as the
+    top bench seeds it, and writing the loop gain and phase at each load."""
     lines = []
     for line in bench_top.loop_deck(where, seeds, ["set wr_singlescale", "set wr_vecnames"]).splitlines():
         lines.append(line)
@@ -175,7 +175,8 @@ def loop_deck(where, seeds):
 def run_loop(top_log):
     where = corner()
     found = read_figures(top_log)
-    seeds = {load: figure(found, f"vea_{load}_v", top_log) for load in LOADS}
+    seeds = {load: (figure(found, f"vea_{load}_v", top_log), figure(found, f"gsw_{load}_ma_per_v", top_log) * 1e-3)
+             for load in LOADS}
     deck = where["dir"] / "curve_loop.sp"
     deck.write_text(loop_deck(where, seeds))
     log = run_batch(deck, where["dir"] / "curve_loop.log", minutes=40)

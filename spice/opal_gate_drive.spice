@@ -56,8 +56,9 @@ XPU2 MTG nh VWELL VWELL sky130_fd_pr__pfet_g5v0d10v5 w=60 l=0.5 ad=17.4 as=17.4 
 * The 20 uA sink across XRRG (150 kohm) limits XPR's gate drive to about 3 V.
 XPR MTG rg VWELL VWELL sky130_fd_pr__pfet_g5v0d10v5 w=60 l=0.5 ad=17.4 as=17.4 pd=121 ps=121
 XRRG VWELL rg VWELL sky130_fd_pr__res_high_po w=1 l=450
-* ties RG to VWELL against the phase edges
+* ties RG to VWELL against the phase edges, and clamps XPR's gate when VWELL steps up under it
 XCRG rg VWELL sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XRGD rg rg VWELL VWELL sky130_fd_pr__pfet_g5v0d10v5 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XNRC rg VDD nrc VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XNRS nrc fsk nrs VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XNRI nrs IB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=16 l=1 nf=2 ad=2.32 as=2.32 pd=18.3 ps=18.3
@@ -93,6 +94,8 @@ XFSP1 firstb PH2B VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58
 XFSP2 firstb first VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XFSN1 firstb PH2B fsn1 VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XFSN2 fsn1 first VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* 50 fF on each NMOS stack node: gate edges coupled them 0.3 to 0.44 V under VSS while they floated
+XCFS fsn1 VSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 * frs = NOR(ENB, PRE)
 XSRP1 srn ENB VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XSRP2 frs PRE srn VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -104,6 +107,8 @@ XFKP3 fskb PREB VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 p
 XFKN1 fskb first fkn1 VSS sky130_fd_pr__nfet_g5v0d10v5 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XFKN2 fkn1 EN fkn2 VSS sky130_fd_pr__nfet_g5v0d10v5 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XFKN3 fkn2 PREB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XCFK1 fkn1 VSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+XCFK2 fkn2 VSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 XFKI fsk fskb VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XFKJ fsk fskb VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
@@ -132,6 +137,7 @@ XCXP1 fskxb fsk VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 p
 XCXP2 fskxb cs VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XCXN1 fskxb fsk cxn VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XCXN2 cxn cs VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XCCX cxn VSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 XCXI fskx fskxb VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XCXJ fskx fskxb VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
@@ -191,7 +197,8 @@ XL2P2 phenb orph VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 
 XL2N1 phenb EN l2n VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XL2N2 l2n orph VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XL3P phen phenb VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XL3N phen phenb VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* 4 um holds PHEN at VSS against XPE1's gate-drain coupling
+XL3N phen phenb VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * vienb = NAND(EN, SOFTB, PREB)
 XL4P1 vienb EN VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XL4P2 vienb SOFTB VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -199,6 +206,8 @@ XL4P3 vienb PREB VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 
 XL4N1 vienb EN l4n1 VSS sky130_fd_pr__nfet_g5v0d10v5 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XL4N2 l4n1 SOFTB l4n2 VSS sky130_fd_pr__nfet_g5v0d10v5 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XL4N3 l4n2 PREB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XCL41 l4n1 VSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+XCL42 l4n2 VSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 * strong enough that the steering edges coupled through XVS1 do not lift VIEN past VDD
 XL5P vien vienb VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 ad=2.32 as=2.32 pd=16.6 ps=16.6
 XL5N vien vienb VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58

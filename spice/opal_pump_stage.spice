@@ -61,9 +61,10 @@ XPB wpb VOUT VWELL VWELL sky130_fd_pr__pfet_g5v0d10v5 w=10 l=1 ad=2.9 as=2.9 pd=
 * dragged them down, and M3's gate rode up with its well. XRCFN holds CFN at VSS and XRFL holds
 * M3's gate at CFN. XRFL draws about 60 uA from the flying capacitor in phase 2.
 XRCFN cfnp VSS VSS sky130_fd_pr__res_high_po w=1 l=600
-* 20 pF: with no load current M2's gate-drain capacitance kicked the floating pair 0.4 V up when
-* M2 turned off, past VDD and VWELL
-XCFN cfnp VSS sky130_fd_pr__cap_mim_m3_1 w=100 l=100
+* 60 pF: with no load current M2's gate-drain capacitance kicked the floating pair 0.4 V up when
+* M2 turned off, past VDD and VWELL, and in the dead time before phase 2 M3's gate charge, drawn
+* from the floating pair, pulled CFN 0.3 V under VSS with 20 pF
+XCFN cfnp VSS sky130_fd_pr__cap_mim_m3_1 w=173 l=173
 XRFL fl cfnp VSS sky130_fd_pr__res_high_po w=1 l=150
 
 * Flying latch, supplied across the flying capacitor
@@ -95,7 +96,8 @@ CKC kc VSS 5f
 CPF pf VSS 5f
 
 * M3 gate driver across the flying capacitor
-XI3AP lai la cfpp cfpp sky130_fd_pr__pfet_g5v0d10v5 w=16 l=0.5 ad=4.64 as=4.64 pd=32.6 ps=32.6
+* well on VWELL too: XI3BP's gate-drain capacitance lifts LAI with M3's gate during the VDD ramp
+XI3AP lai la cfpp VWELL sky130_fd_pr__pfet_g5v0d10v5 w=16 l=0.5 ad=4.64 as=4.64 pd=32.6 ps=32.6
 XI3AN lai la cfnp VSS sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5 ad=2.32 as=2.32 pd=16.6 ps=16.6
 * 1200 um in two halves, so that FL follows CFP down at the phase-1 edge
 * Their well is VWELL, not CFP. M3's gate lags CFP by a few tenths of a volt as CFP falls at the
@@ -110,6 +112,8 @@ XPF1 fl VDD pf VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 ad=2.9 as=2.9 pd=20.6
 XPF2 pf PRE pf2 VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 ad=2.9 as=2.9 pd=20.6 ps=20.6
 XPF4 pf ENB pf2 VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 ad=2.9 as=2.9 pd=20.6 ps=20.6
 XPF3 pf2 s3 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 ad=2.9 as=2.9 pd=20.6 ps=20.6
+* 50 fF on the NMOS stack nodes here and below: gate edges coupled them 0.3 to 0.42 V under VSS
+XCPF2 pf2 VSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 
 * Phase requests
 * a = NOR(CLKPB, PRE, ENB)
@@ -130,6 +134,7 @@ XBP1 ab CLKP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4
 XBP2 ab PREB VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XBN1 ab CLKP bn1 VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XBN2 bn1 PREB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XCBN bn1 VSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 
 * Non-overlap
 * p1 = NOR(a, f2)
@@ -186,6 +191,7 @@ XFSP1 firstb PH2B VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58
 XFSP2 firstb first VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XFSN1 firstb PH2B fsn1 VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XFSN2 fsn1 first VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XCFS fsn1 VSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 * frs = NOR(ENB, PRE)
 XSRP1 srn ENB VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XSRP2 frs PRE srn VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -200,7 +206,8 @@ XF2BN f2b f2a VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.
 * 50 fF against the fast F2A edge coupled past VDD
 XCF2B f2b VSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 XF2CP f2 f2b VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XF2CN f2 f2b VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* 2 um holds F2 at VSS against the coupling of its load's edges
+XF2CN f2 f2b VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * Latch set timing, taken after M1's gate so that M3 turns on only once CFN is low
 XS3AP s3b m1g VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58

@@ -9,7 +9,7 @@ from opal_pump.ngspice import SimulationError
 
 
 def fixed_ring(*_):
-    return SimpleNamespace(bound=False, margin_deg=65.0, zeta=0.7, freq_hz=60e3)
+    return SimpleNamespace(bound=False, margin_deg=65.0, zeta=0.7, ring_hz=60e3, drop_v=-0.01)
 
 
 @pytest.fixture(autouse=True)
@@ -18,25 +18,29 @@ def ring(monkeypatch):
 
 
 def synthetic(iled_final=19.0e-3, droop=0.06, vea_steps=(0.05, 0.02)):
+    """VOUT ramps to 4.78 V, droops on the LED pulse to 4.74 V, steps 5 mV down on the 20 mA load
+    step, returns to 4.78 V with the LED off and 2 mV down on the 0 mA step; VEA moves by
+    vea_steps (20 mA, 0 mA) on the two loop-only steps."""
     time = np.arange(0, bench_top.T_END + 1e-9, 20e-9)
     vout = np.clip((time - 20e-6) / 30e-6, 0, 1) * 4.78
-    first = (time >= bench_top.T_STEP0) & (time < bench_top.T_STEP0_OFF)
-    vout = np.where(first, 4.77, vout)
-    on = time >= bench_top.T_LED_ON
+    on = (time >= bench_top.T_LED_ON) & (time < bench_top.T_LED_OFF)
     after_on = time - bench_top.T_LED_ON
-    vout = np.where(on, 4.74 - droop * np.exp(-np.maximum(after_on, 0) / 3e-6), vout)
-    second = time >= bench_top.T_STEP20
-    vout = np.where(second, vout - 0.005, vout)
+    vout = np.where(on, 4.74 - droop * np.exp(-np.maximum(after_on, 0) / 1e-6), vout)
+    step20 = (time >= bench_top.T_STEP20) & (time < bench_top.T_LED_OFF)
+    step0 = time >= bench_top.T_STEP0
+    vout = np.where(step20, vout - 0.005, vout)
+    vout = np.where(step0, vout - 0.002, vout)
     iled = np.where(on, iled_final * (1 - np.exp(-np.maximum(after_on, 0) / 0.2e-6)), 0.0)
-    vea = np.where(first, 0.7 + vea_steps[0], 0.7)
-    vea = np.where(on, 0.9, vea)
-    vea = np.where(second, 0.9 + vea_steps[1], vea)
+    vea = np.where(on, 0.9, 0.7)
+    vea = np.where(step20, 0.9 + vea_steps[0], vea)
+    vea = np.where(step0, 0.7 + vea_steps[1], vea)
     vectors = {
         "time": time, "v(vout)": vout, "i(vled_drop)": iled,
         "i(vdd_source)": -np.where(on, 2 * iled_final + 0.6e-3, 0.6e-3), "v(vdd)": np.full_like(time, 3.3),
         "v(en)": np.where(time >= bench_top.T_EN, 1.8, 0.0), "v(led_on)": np.where(on, 1.8, 0.0),
         "v(a)": vout, "v(b)": np.full_like(time, 3.3), "v(c)": np.where(time > 60e-6, -0.12, 0.0),
-        "v(xdut.vea)": vea,
+        "v(xdut.vea)": vea, "v(cfp)": np.full_like(time, 6.5),
+        **{f"v({name})": np.zeros_like(time) for name in bench_top.STATES},
     }
     devices = [("xdut.xm1", "p", "a", "0", "b", "b"), ("xdut.xm2", "n", "b", "0", "c", "0")]
     return vectors, devices
@@ -46,7 +50,7 @@ def test_known_figures():
     out, worst, rings = bench_top.figures(*synthetic())
     assert out["iled_err_pct"] == pytest.approx(5.0, rel=1e-3)
     assert out["iq_ma"] == pytest.approx(0.6, rel=1e-3)
-    # from 4.78 V just before the command down to 4.74 - 0.06 V
+    # from the 4.78 V of the 0 mA window down to 4.74 - 0.06 V
     assert out["droop_mv"] == pytest.approx(40 + 60, rel=0.02)
     assert out["t_recover_us"] == pytest.approx(0.0, abs=1e-3)
     # VOUT crosses 4.6075 V on its ramp at 20 + 30 * 4.6075 / 4.78 us, 12 us after enable
@@ -64,18 +68,18 @@ def test_known_figures():
 @pytest.mark.parametrize("first, second", [(0.05, 0.02), (0.02, 0.05)])
 def test_pump_gain_of_each_step(first, second):
     out, _, _ = bench_top.figures(*synthetic(vea_steps=(first, second)))
-    assert out["gsw_0ma_ma_per_v"] == pytest.approx(2.0 / first, rel=1e-3)
-    assert out["gsw_20ma_ma_per_v"] == pytest.approx(2.0 / second, rel=1e-3)
+    assert out["gsw_20ma_ma_per_v"] == pytest.approx(2.0 / first, rel=1e-3)
+    assert out["gsw_0ma_ma_per_v"] == pytest.approx(0.5 / second, rel=1e-3)
 
 
 def test_pump_gain_counts_the_output_capacitor():
     vectors, devices = synthetic()
     time = vectors["time"]
-    # VOUT still rising 100 V/s after the second step: the capacitor takes 47 uA more than the load
-    after = time >= bench_top.T_STEP20
+    # VOUT still rising 100 V/s after the 20 mA step: the capacitor takes 47 uA more than the load
+    after = (time >= bench_top.T_STEP20) & (time < bench_top.T_LED_OFF)
     vectors["v(vout)"] = vectors["v(vout)"] + np.where(after, 100.0 * (time - bench_top.T_STEP20), 0)
     out, _, _ = bench_top.figures(vectors, devices)
-    assert out["gsw_20ma_ma_per_v"] == pytest.approx((2.0 + 470e-9 * 100 * 1e3) / 0.02, rel=2e-3)
+    assert out["gsw_20ma_ma_per_v"] == pytest.approx((2.0 + 470e-9 * 100 * 1e3) / 0.05, rel=2e-3)
 
 
 def test_pump_gain_needs_vea_to_rise():
@@ -100,16 +104,17 @@ def test_vout_out_of_band_at_the_end_reads_the_whole_window():
     vectors, devices = synthetic()
     time = vectors["time"]
     # VOUT climbs out of the band through the pulse and stays there
-    rising = time >= bench_top.T_LED_ON
-    vectors["v(vout)"] = np.where(rising, 4.74 + 0.2 * (time - bench_top.T_LED_ON) / 25e-6, vectors["v(vout)"])
+    rising = (time >= bench_top.T_LED_ON) & (time < bench_top.T_LED_OFF)
+    vectors["v(vout)"] = np.where(rising, 4.74 + 0.2 * (time - bench_top.T_LED_ON) / 20e-6, vectors["v(vout)"])
     out, _, _ = bench_top.figures(vectors, devices)
     assert out["t_recover_us"] == pytest.approx((bench_top.T_STEP20 - bench_top.T_LED_ON) * 1e6, rel=1e-3)
 
 
 def test_deep_droop_counts_recovery():
     out, _, _ = bench_top.figures(*synthetic(droop=0.3))
-    # 4.74 - 0.3 exp(-t/3u) reaches 4.6075 V at 3 ln(0.3 / 0.1325) us
-    assert out["t_recover_us"] == pytest.approx(3 * math.log(0.3 / 0.1325), rel=0.01)
+    # 4.74 - 0.3 exp(-t/1u) reaches 4.6075 V at ln(0.3 / 0.1325) us
+    # the command is read half a sample ahead of the step, 10 ns
+    assert out["t_recover_us"] == pytest.approx(math.log(0.3 / 0.1325), abs=0.02)
 
 
 def test_missing_vector_fails():
@@ -157,5 +162,5 @@ def test_loop_margins_and_gap(monkeypatch, tmp_path, capsys):
     assert "pm_ac_0ma_deg = 70" in printed and "pm_ac_20ma_deg = 58" in printed
     # the ring reads 65 at both loads: 5 and 7 degrees apart, the larger printed
     assert "pm_gap_deg = 7" in printed
-    assert seen["0ma"] == (pytest.approx(0.7), pytest.approx(0.04))
-    assert seen["20ma"] == (pytest.approx(0.9), pytest.approx(0.1))
+    assert seen["20ma"] == (pytest.approx(0.9), pytest.approx(0.04, rel=1e-4))
+    assert seen["0ma"] == (pytest.approx(0.7), pytest.approx(0.025, rel=1e-4))

@@ -83,7 +83,7 @@ def test_phase_is_read_on_a_log_axis():
 
 def test_loop_copy_writes_the_bode_data_once_per_load():
     where = {"header": "/x/header.spice", "netlist": __file__}
-    lines = curves.loop_deck(where, {"0ma": 0.75, "20ma": 1.1}).splitlines()
+    lines = curves.loop_deck(where, {"0ma": (0.75, 8e-3), "20ma": (1.1, 50e-3)}).splitlines()
     assert lines[0].startswith("opal-pump regulation loop margin")
     assert sum(line.startswith("wrdata curve_loop_{$load}.txt gdb gph") for line in lines) == 1
     assert lines[lines.index("wrdata curve_loop_{$load}.txt gdb gph") - 1].startswith("let gph =")
