@@ -14,13 +14,14 @@ from .ngspice import SimulationError, run_batch
 from .trim import ILED_TARGET
 
 T_EN = 12e-6
-# The whole-macro run is about 170 us: enable to a settled 0 mA window, the LED pulse, a loop-only
+# The whole-macro run is about 190 us: enable to a settled 0 mA window, the LED pulse, a loop-only
 # bench load step on top of the 20 mA load, the LED off, and a smaller loop-only step at 0 mA.
 T_LED_ON = 98e-6
 T_STEP20 = 121e-6
 T_LED_OFF = 141e-6
 T_STEP0 = 151e-6
-T_END = 171e-6
+# the 0 mA loop crosses over near 25 kHz, so its step needs a 40 us window
+T_END = 191e-6
 WINDOW = 9e-6
 VOUT_LOW, VOUT_HIGH = 4.6075, 4.8925
 VLED = 4.0
@@ -98,12 +99,17 @@ def figures(vectors, devices):
     smooth_time, smooth = measure.moving_average(time, vout, PUMP_PERIOD)
     for name, window in (("0ma", zero), ("20ma", loaded)):
         out[f"drift_{name}_mv"] = window_drift(smooth_time, smooth, window) * 1e3
-    # the 0 mA step starts 10 us after the LED turns off, so its gain compares the 5 us before it
+    # The 0 mA step starts 10 us after the LED turns off, so its gain compares the 5 us before it.
+    # A step that cannot be read leaves its own figures out, and the rows that need them fail.
     rings = {}
     for name, step, stop, before in (("20ma", T_STEP20, T_LED_OFF, loaded), ("0ma", T_STEP0, T_END, (T_STEP0 - 5e-6, T_STEP0 - 0.2e-6))):
-        rings[name] = ring_margin(smooth_time, smooth, step, stop)
-        out |= {f"{key}_{name}{unit}": value for key, unit, value in ring_figures(rings[name])}
-        out[f"gsw_{name}_ma_per_v"] = pump_gain(time, vea, smooth_time, smooth, before, stop, I_STEP[name]) * 1e3
+        try:
+            rings[name] = ring_margin(smooth_time, smooth, step, stop)
+            out |= {f"{key}_{name}{unit}": value for key, unit, value in ring_figures(rings[name])}
+            out[f"gsw_{name}_ma_per_v"] = pump_gain(time, vea, smooth_time, smooth, before, stop, I_STEP[name]) * 1e3
+        except measure.MeasureError as error:
+            rings.pop(name, None)
+            print(f"* the loop-only step at {name} gave no margin or pump gain: {error}")
 
     nets = {name[2:-1]: value for name, value in vectors.items() if name.startswith("v(")}
     nets["0"] = np.zeros_like(time)
@@ -215,15 +221,20 @@ def main():
     for kind, (value, device) in worst.items():
         print(f"* worst {kind}: {value:.3f} V at {device}")
 
-    # a loop deck that fails leaves its own rows without a figure, and every transient figure stands
-    seeds = {load: (out[f"vea_{load}_v"], out[f"gsw_{load}_ma_per_v"] * 1e-3) for load in ("0ma", "20ma")}
+    # a loop deck that fails leaves its own rows without a figure, and every transient figure stands;
+    # a load whose step gave no pump gain lets the deck search for it
+    seeds = {load: (out[f"vea_{load}_v"], out[f"gsw_{load}_ma_per_v"] * 1e-3 if f"gsw_{load}_ma_per_v" in out else None)
+             for load in ("0ma", "20ma")}
     try:
         margins = dict(zip(("0ma", "20ma"), loop_margins(where, seeds)))
     except (SimulationError, ValueError) as error:
         print(f"* held loop deck failed, so pm_ac and pm_gap have no figure: {error}")
         return 0
     report({f"pm_ac_{load}_deg": margin for load, margin in margins.items()})
-    report({"pm_gap_deg": max(measure.margin_gap(margins[load], rings[load]) for load in margins)})
+    if set(rings) == set(margins):
+        report({"pm_gap_deg": max(measure.margin_gap(margins[load], rings[load]) for load in margins)})
+    else:
+        print("* pm_gap has no figure: a loop-only step gave no ring reading")
     return 0
 
 

@@ -82,9 +82,12 @@ def test_pump_gain_counts_the_output_capacitor():
     assert out["gsw_20ma_ma_per_v"] == pytest.approx((2.0 + 470e-9 * 100 * 1e3) / 0.05, rel=2e-3)
 
 
-def test_pump_gain_needs_vea_to_rise():
-    with pytest.raises(bench_top.measure.MeasureError):
-        bench_top.figures(*synthetic(vea_steps=(-0.01, 0.02)))
+def test_pump_gain_needs_vea_to_rise(capsys):
+    out, _, rings = bench_top.figures(*synthetic(vea_steps=(-0.01, 0.02)))
+    # the 20 mA step's figures are left out, the 0 mA step's and the transient's stand
+    assert "gsw_20ma_ma_per_v" not in out and "20ma" not in rings
+    assert out["gsw_0ma_ma_per_v"] == pytest.approx(25.0, rel=1e-3) and "droop_mv" in out
+    assert "the loop-only step at 20ma gave no margin" in capsys.readouterr().out
 
 
 def test_seeds_and_drift():
