@@ -1,12 +1,12 @@
 bandgap start-up from zero current
 .include $ROOT/spice/opal_bandgap.spice
 
-* 10 us supply ramp, EN at 15 us from a level-shifter-like driver
+* 10 us supply ramp, EN at 15 us with the 1 ns edges of the level shifter's output buffer
 VDD vdd 0 pwl(0 0 10u {vdd})
-VEN en_src 0 pwl(0 0 15u 0 15.005u {vdd})
-REN en_src en 5k
-VENB enb_src 0 pwl(0 0 10u {vdd} 15u {vdd} 15.005u 0)
-RENB enb_src enb 5k
+VEN en_src 0 pwl(0 0 15u 0 15.001u {vdd})
+REN en_src en 500
+VENB enb_src 0 pwl(0 0 10u {vdd} 15u {vdd} 15.001u 0)
+RENB enb_src enb 500
 CEN en 0 20f
 CENB enb 0 20f
 
@@ -46,6 +46,8 @@ meas tran tin when err=0 cross=last
 let ts = (tin - ten)*1e6
 echo "vref_final_v = $&vfin"
 echo "t_settle_us = $&ts"
+meas tran su_min min v(xbg.su)
+echo "su_min_v = $&su_min"
 meas tran idd_off avg i(vdd) from=12u to=14u
 let ioff = -idd_off*1e9
 echo "idd_disabled_na = $&ioff"

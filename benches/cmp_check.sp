@@ -42,6 +42,7 @@ CPG pg 0 10f
 .control
 set num_threads=1
 save v(vout) v(pre_ok) v(pg) v(vref) v(vpg) v(vpre) i(vddc) i(vccdc) v(en) v(vccd)
+save v(xpre.ha) v(xpg.ha) v(xpre.ho) v(xpg.ho)
 tran 0.2u 5.3m 0 0.5u
 let half = v(vccd)[0]/2
 set hv = $&half
@@ -78,5 +79,13 @@ meas tran out_hi max v(pg) from=2.7m to=2.8m
 meas tran out_lo min v(pg) from=4.0m to=5.3m
 echo "out_high_v = $&out_hi"
 echo "out_low_v = $&out_lo"
+
+* hysteresis sources under VSS
+meas tran ha_pre_min min v(xpre.ha)
+meas tran ha_pg_min min v(xpg.ha)
+meas tran ho_pre_min min v(xpre.ho)
+meas tran ho_pg_min min v(xpg.ho)
+let cmp_hyst_min_v = min(min(ha_pre_min, ha_pg_min), min(ho_pre_min, ho_pg_min))
+echo "cmp_hyst_min_v = $&cmp_hyst_min_v"
 .endc
 .end

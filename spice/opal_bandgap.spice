@@ -25,12 +25,17 @@ RBRK VO VX sky130_fd_pr__res_generic_m1 w=0.5 l=1
 XMN3 VG VX VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=24 l=4 ad=6.96 as=6.96 pd=48.58 ps=48.58
 
 * start-up charges VO and TAIL while VBG is low
-XMP13 SU ENB VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* L=10 rather than 20 halves the channel charge that SU takes when XMP13 turns on, and charges XC3 in
+* time, for about 2 uA more in operation.
+XMP13 SU ENB VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=10 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMN4 SU VBG VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMN5 VDD SU VO VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * TAIL is the pair's well and XMP9 is still off. Without XMN11, VO passes TAIL by about 0.5 V and
 * forward-biases XMP12's drain before the mirror turns on.
 XMN11 VDD SU TAIL VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* About 100 fF. ENB falling at enable pulls SU down through XMP13's gate while XMN7 lets go, which
+* forward-biased XMN4 and XMN7 by 0.45 to 0.6 V.
+XC3 SU VSS sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 
 * enable
 XMP14 VG EN VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -14,6 +14,12 @@ xmnr x inb VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=6 l=0.5 ad=1.74 as=1.74 pd=12.
 xmpl xb x VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.75 l=1 ad=0.22 as=0.22 pd=2.08 ps=2.08
 xmpr x xb VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.75 l=1 ad=0.22 as=0.22 pd=2.08 ps=2.08
 
+* latch node caps, about 35 fF each
+* A falling IN releases xb before inb turns xmnr on, and the floating xb was coupled 0.3 V under VSS.
+* x needs the same cap because a slower xb leaves x floating at a rising IN. They add 1 to 2 ns of delay.
+xcl xb VSS sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+xcr x VSS sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+
 * OUT buffer
 xmp1 x1 x VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmn1 x1 x VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58

@@ -36,6 +36,12 @@ Figures are from the schematic at the typical corner unless a corner is named.
   bias in the bandgap is now under 7 mV at every corner in the start-up testbench (body_fwd_max_v, printed with
   its device), and settling takes 7.2 to 8.9 us. XMN11 is off in operation, so the loop margin, offset and trim
   codes did not move.
+- **Start-up node under VSS at enable.** ENB falls from VDD in about 1 ns when EN rises, and XMP13's 8.4 um2 gate
+  pulls its channel charge out of SU while XMN7 lets go, so SU fell 0.45 V under VSS in the start-up testbench
+  (0.64 to 0.70 V in whole-macro runs) and forward-biased the drains of XMN4 and XMN7. Fix: about 100 fF of MIM
+  (XC3) from SU to VSS, and XMP13 at L=10 instead of 20, which halves that charge and lets SU rise as fast as
+  before. SU now stays within 0.08 V of VSS at the four corners (su_min_v), 0.10 V with a 0.3 ns ENB edge.
+  Settling is unchanged at 7.2 to 9.0 us, and XMP13 draws about 2 uA more in operation.
 
 ## Error amplifier
 
@@ -234,6 +240,16 @@ Figures are from the schematic at the typical corner unless a corner is named.
 - **TRIM_LED range too narrow.** With 2.7 % steps (1.49:1) the production trim picked code 0 for one fast_hot seed,
   which counts as a failure of the range, because met1's sheet resistance moves against res_high_po's by about
   +/-18 % over the corners. Fix: 3.5 % steps (1.67:1), so every corner and seed lands between codes 1 and 14.
+
+## Level shifter
+
+- **Latch node under VSS at a falling input.** A falling IN turns xmnl off before the input inverter turns xmnr
+  on, so xb floats low for that delay. The IN edge through xmnl's gate and then x falling through the keepers
+  coupled it 0.26 V (fast_hot) to 0.31 V (slow_cold) under VSS in the delay testbench with the logic's 1 ns edges
+  through 2 kohm, and by as much in whole-macro runs. Fix: about 35 fF of MIM on xb and on x. The cap on x is
+  needed because a slower xb leaves x floating in the same way at a rising IN (0.15 V with the cap on xb alone).
+  Both nodes now stay within 0.12 V of VSS (ls_latch_min_v), and the delay at VCCD 1.62 V against VDD 3.6 V went
+  from 3.0 to 4.5 ns at slow_cold.
 
 ## Whole macro
 
