@@ -46,6 +46,9 @@ XPU MTG pug VWELL VWELL sky130_fd_pr__pfet_g5v0d10v5 w=240 l=0.5 nf=4 ad=35 as=3
 XPC pug nh CFP VWELL sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 ad=2.32 as=2.32 pd=16.6 ps=16.6
 XPD CFP CFP pug VWELL sky130_fd_pr__pfet_g5v0d10v5 w=16 l=0.5 ad=4.64 as=4.64 pd=32.6 ps=32.6
 XRPU CFP pug VWELL sky130_fd_pr__res_high_po w=0.35 l=1000
+* 0.4 pF holds PUG to VWELL when XPR lifts MTG at the end of PRECHARGE (XPU's gate-drain
+* capacitance kicked it 0.27 V above VWELL)
+XCPU pug VWELL sky130_fd_pr__cap_mim_m3_1 w=14 l=14
 * holds MTG at VWELL while MH is on, so MT stays off until VWELL has taken the CFP peak
 XPU2 MTG nh VWELL VWELL sky130_fd_pr__pfet_g5v0d10v5 w=60 l=0.5 ad=17.4 as=17.4 pd=121 ps=121
 
@@ -109,6 +112,8 @@ XFKN2 fkn1 EN fkn2 VSS sky130_fd_pr__nfet_g5v0d10v5 w=3 l=0.5 ad=0.87 as=0.87 pd
 XFKN3 fkn2 PREB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XCFK1 fkn1 VSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 XCFK2 fkn2 VSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+* PREB's edge through XFKP3 kicked FSKB 0.27 V above VDD
+XCFKB fskb VSS sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 XFKI fsk fskb VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XFKJ fsk fskb VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 

@@ -68,10 +68,11 @@ XCFN cfnp VSS sky130_fd_pr__cap_mim_m3_1 w=173 l=173
 XRFL fl cfnp VSS sky130_fd_pr__res_high_po w=1 l=150
 
 * Flying latch, supplied across the flying capacitor
-* LB1 is weak so that the level set below wins in a static phase 2.
-XLA1 la lb cfpp cfpp sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* LB1 is weak so that the level set below wins in a static phase 2. The latch's PMOS wells are on
+* VWELL, which is never below CFP: during the VDD ramp M3's gate drags LAI and LA above CFP.
+XLA1 la lb cfpp VWELL sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XLA2 la lb cfnp VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XLB1 lb la cfpp cfpp sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XLB1 lb la cfpp VWELL sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XLB2 lb la cfnp VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * Latch set, cascoded to VSS because the latch rides up to 2 VDD
@@ -176,10 +177,10 @@ XD2DN d2d d2c VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=54 l=0.5 nf=2 ad=7.8 as=7.8
 XD2EP m2g d2d VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=320 l=0.5 nf=8 ad=46 as=46 pd=322 ps=322
 XD2EN m2g d2d d2s VSS sky130_fd_pr__nfet_g5v0d10v5 w=160 l=0.5 nf=4 ad=23 as=23 pd=161 ps=161
 XD2ES d2s firstb VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=320 l=0.5 nf=8 ad=46 as=46 pd=322 ps=322
-* about 100 uA: on the first edge M2's gate crosses its Miller plateau slowly, so CFN rises in
-* about 50 ns and MH can carry VWELL up with CFP. Much weaker, and M2's gate does not reach PH2's
+* about 80 uA: on the first edge M2's gate crosses its Miller plateau slowly, so CFN rises in
+* about 60 ns and MH can carry VWELL up with CFP. Much weaker, and M2's gate does not reach PH2's
 * threshold within the phase at slow_hot.
-XD2W m2g d2d VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XD2W m2g d2d VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=2.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * First phase 2 after EN or PRE, cleared once PH2 rises
 * NAND latch: first = NAND(frs, firstb), firstb = NAND(PH2B, first)
