@@ -61,3 +61,13 @@ xgd_load ib_gd ib_gd 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd
 * production meter on the VREF pin
 rmeter vref vref_meter 10meg
 cmeter vref_meter 0 50p
+
+* start-up nodesets, typical at 27 C and 3.3 V
+* The bandgap and the sink loop are the nodes that ngspice's first op can miss: from its
+* own guess one mismatch seed at sf, 3.6 V, reached the bandgap only by the transient fallback.
+.nodeset v(xbandgap.vg)=1.91 v(xbandgap.vbg)=1.28 v(xbandgap.vo)=0.96 v(xbandgap.vx)=0.96
+.nodeset v(xbandgap.tail)=1.88 v(xbandgap.su)=0.01 v(xbandgap.ba)=1.24 v(xbandgap.bt)=2.54
+.nodeset v(xbandgap.vfb)=1.22 v(xbandgap.vtap)=1.22
+.nodeset v(xsink.drv)=1.33 v(xsink.gms)=1.33 v(xsink.ncg)=1.26 v(xsink.n1)=0.88 v(xsink.n1d)=0.88
+.nodeset v(xsink.nbp)=2.04 v(xsink.tail)=1.29 v(xsink.nz)=0.88 v(xsink.drvp)=1.57 v(xsink.ncs)=0.23
+.nodeset v(xsink.nx)=0.25 v(xsink.nd)=1.24 v(xsink.ns)=0.105 v(xsink.vpb)=0.15

@@ -7,9 +7,15 @@ from .dc_bench import DcBench, corner
 from .trim import ILED_TARGET, MID_CODE
 
 
-def main():
-    where = corner()
-    bench = DcBench(where)
+def print_ops(methods):
+    """How the operating points were reached. A fallback has already failed the run."""
+    print(f"op_count = {sum(methods.values())}")
+    print(f"op_stepped = {methods['gmin'] + methods['source']}")
+    print(f"op_fallbacks = {methods['transient']}", flush=True)
+
+
+def main(bench):
+    where = bench.where
     codes = bench.trim()
     print(f"ref_code = {codes['ref_code']}")
     print(f"led_code = {codes['led_code']}")
@@ -33,8 +39,13 @@ def main():
 
 
 if __name__ == "__main__":
+    bench = None
     try:
-        main()
+        bench = DcBench(corner())
+        main(bench)
     except Exception as error:
+        if bench is not None:
+            print_ops(bench.session.methods)
         print(f"trim bench failed: {error}", file=sys.stderr)
         sys.exit(1)
+    print_ops(bench.session.methods)

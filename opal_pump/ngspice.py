@@ -4,6 +4,7 @@ import ctypes
 import os
 import re
 import subprocess
+from collections import Counter
 from pathlib import Path
 
 ERROR = re.compile(r"(?im)^(?:stderr )?(error[: ].*|.*simulation interrupted.*|.*singular matrix.*|.*timestep too small.*)$")
@@ -11,6 +12,22 @@ ERROR = re.compile(r"(?im)^(?:stderr )?(error[: ].*|.*simulation interrupted.*|.
 
 class SimulationError(RuntimeError):
     pass
+
+
+def op_method(lines):
+    """How ngspice reached one operating point, from its output for that op: direct, gmin,
+    source or transient. Gmin stepping that fails and then gives way to true gmin or source
+    stepping still ends in a true operating point; the transient fallback does not."""
+    text = "\n".join(lines).lower()
+    if "no. of data rows" not in text:
+        raise SimulationError("the operating point gave no data")
+    if "transient op" in text:
+        return "transient"
+    if "source stepping" in text:
+        return "source"
+    if "gmin stepping" in text:
+        return "gmin"
+    return "direct"
 
 
 class _VectorInfo(ctypes.Structure):
@@ -39,10 +56,17 @@ class Session:
         self.lib = Session._library
         self.lines = []
         self.log = Path(log) if log else None
+        self.methods = Counter()
         self._callbacks = (_OUTPUT(self._on_output), _STATUS(lambda *a: 0), _EXIT(self._on_exit))
         self.lib.ngSpice_Init(self._callbacks[0], self._callbacks[1], self._callbacks[2], None, None, None, None)
         self.lib.ngGet_Vec_Info.restype = ctypes.POINTER(_VectorInfo)
+        self.lib.ngSpice_CurPlot.restype = ctypes.c_char_p
+        self.lib.ngSpice_AllVecs.restype = ctypes.POINTER(ctypes.c_char_p)
         self.command("set num_threads=1")
+        self.load(deck)
+
+    def load(self, deck):
+        """Put deck in place of the loaded circuit. The log and the count of operating points go on."""
         self.command("destroy all")
         self.command("remcirc")
         lines = [line for line in deck.splitlines() if line.strip()]
@@ -82,16 +106,32 @@ class Session:
     def value(self, name):
         return self.vector(name)[-1]
 
+    def node_voltages(self):
+        """Every circuit node of the last analysis with its last value; device-internal nodes
+        and branch currents (their names hold a #) are left out."""
+        plot = self.lib.ngSpice_CurPlot()
+        names = self.lib.ngSpice_AllVecs(plot)
+        voltages = {}
+        index = 0
+        while names and names[index]:
+            name = names[index].decode()
+            index += 1
+            if "#" not in name and name not in ("time", "v-sweep", "temp-sweep"):
+                voltages[name] = self.value(name)
+        if not voltages:
+            raise SimulationError(f"plot {plot.decode() if plot else None} holds no node voltages")
+        return voltages
+
     def op(self):
+        """One operating point; returns how ngspice reached it and counts that in methods."""
         start = len(self.lines)
         self.lib.ngSpice_Command(b"op")
         self._raise_on_error(start)
-        # gmin stepping that fails and then gives way to true gmin stepping still converges;
-        # only ngspice's transient fallback leaves a node unsettled
-        if any("transient op" in line.lower() for line in self.lines[start:]):
+        method = op_method(self.lines[start:])
+        self.methods[method] += 1
+        if method == "transient":
             raise SimulationError("the operating point converged only by ngspice's transient fallback")
-        if not any("no. of data rows" in line.lower() for line in self.lines[start:]):
-            raise SimulationError("the operating point gave no data")
+        return method
 
 
 def run_batch(deck_path, log_path, minutes=30):

@@ -257,6 +257,20 @@ Figures are from the schematic at the typical corner unless a corner is named.
   the phase-request NORs mended the coincidence itself: the case bench `case_en_edge` drops EN exactly on a CLK
   rising edge at slow_cold and fast_hot, with 0.270 V of forward bias at most.
 
+## DC trim bench
+
+- **A seed reached only by the transient fallback.** ngspice starts every .op from its own device guesses and
+  forgets the previous solution, and from there Newton never converged directly on the trim deck: every op of the
+  bench went through gmin stepping, some through source stepping. At sf, 3.6 V and 85 C one mismatch seed (sample
+  9) failed both and took the transient fallback at its very first op (27 C, mid codes), and at sf, 3.6 V and
+  -20 C samples 9 and 18 did the same, at the first op and at the droop-bottom read. The session refuses a
+  transient operating point, so those seeds had no figure. Fix: the trim deck carries nodesets at the typical
+  operating point for the bandgap and the sink loop (the two groups that Newton missed, found by leaving groups
+  out), and after the first op at each temperature and supply the circuit is loaded again with that solution as
+  the nodeset of every block node. The mismatch is drawn again from the run's seed on loading, and the bench checks
+  that the same op reads the same VREF and LED current. Ops now converge directly, the bench prints how many needed
+  stepping or fell back (op_stepped, op_fallbacks), and a run takes about half its former CPU time.
+
 ## Control logic
 
 - **Hold race at transistor level.** The synthesised netlist, with no clock tree, miscounted at transistor level
