@@ -63,8 +63,8 @@ rmeter vref vref_meter 10meg
 cmeter vref_meter 0 50p
 
 * start-up nodesets, typical at 27 C and 3.3 V
-* The bandgap and the sink loop are the nodes that ngspice's first op can miss: from its
-* own guess one mismatch seed at sf, 3.6 V, reached the bandgap only by the transient fallback.
+* From its own device guesses ngspice's first op misses the bandgap and the sink loop, and at a
+* skewed corner one mismatch seed then reached them only through the transient fallback.
 .nodeset v(xbandgap.vg)=1.91 v(xbandgap.vbg)=1.28 v(xbandgap.vo)=0.96 v(xbandgap.vx)=0.96
 .nodeset v(xbandgap.tail)=1.88 v(xbandgap.su)=0.01 v(xbandgap.ba)=1.24 v(xbandgap.bt)=2.54
 .nodeset v(xbandgap.vfb)=1.22 v(xbandgap.vtap)=1.22

@@ -268,8 +268,11 @@ Figures are from the schematic at the typical corner unless a corner is named.
   operating point for the bandgap and the sink loop (the two groups that Newton missed, found by leaving groups
   out), and after the first op at each temperature and supply the circuit is loaded again with that solution as
   the nodeset of every block node. The mismatch is drawn again from the run's seed on loading, and the bench checks
-  that the same op reads the same VREF and LED current. Ops now converge directly, the bench prints how many needed
-  stepping or fell back (op_stepped, op_fallbacks), and a run takes about half its former CPU time.
+  that the same op reads the same VREF and LED current. Every figure at the four CI corners moved by less than
+  0.00022 mA, and the codes did not move. At 27 C and 85 C every op converged directly in 221 of 225 runs. At
+  -20 C the first op at the corner, started from the 27 C solution, still takes gmin stepping in most seeds, which
+  ends in a true operating point. The bench prints op_count, op_stepped and op_fallbacks, and a run takes about half its former
+  CPU time.
 
 ## Control logic
 
