@@ -127,8 +127,9 @@ def ring_margin(smooth_time, smooth, step, stop):
 
 def ring_figures(ring):
     """(name, unit, value) of a ring reading: a margin, or its lower bound where nothing rang."""
-    name = "pm_ring_min" if ring.bound else "pm_ring"
-    return [(name, "_deg", ring.margin_deg), ("ring_zeta", "", ring.zeta), ("ring_khz", "", ring.ring_hz / 1e3),
+    if ring.bound:
+        return [("pm_ring_min", "_deg", ring.margin_deg), ("ring_drop_mv", "", ring.drop_v * 1e3)]
+    return [("pm_ring", "_deg", ring.margin_deg), ("ring_zeta", "", ring.zeta), ("ring_khz", "", ring.ring_hz / 1e3),
             ("ring_drop_mv", "", ring.drop_v * 1e3)]
 
 
