@@ -36,9 +36,9 @@ rfly_esr cfly_esr cfn 0.05
 cout vout cout_esr 470n
 rout_esr cout_esr 0 0.02
 
-* LED bench model: {vled} at 20 mA and 27 C
+* LED bench model: {vled} at 20 mA and 27 C, or open with led_open = 1
 vled_drop vout led_a dc {vled - 0.7295 - 0.1}
-rled led_a led_b 5
+rled led_a led_b {5 + led_open*1e12}
 dled led_b led led_junction
 .model led_junction d is=1e-14 n=1
 

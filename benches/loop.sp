@@ -65,10 +65,18 @@ CWVREF vref 0 200f
 CWVEA vea 0 100f
 CWVPRE vpre 0 50f
 CWVPG vpg 0 50f
+CWVOV vov 0 50f
+
+* The sink's sense node: the LED current through copies of RS and its return metal, set with
+* the feed-forward
+ISENSE 0 ledsense dc 0
+RSENSE ledsense ledsense_b sky130_fd_pr__res_generic_m1 w=12 l=484
+RSENSE_RETURN ledsense_b 0 sky130_fd_pr__res_generic_m4 w=20 l=120
 
 * Loop
-XEA vdd 0 en enb ib_ea vref vsense vea vpre vpg opal_error_amp
-XGD vdd 0 en enb ib_gd vref vea soft softb ledff ledffb pre preb cfp vout mtg vwell ph2 ph2b opal_gate_drive
+XEA vdd 0 en enb ib_ea vref vsense vea vpre vpg vov opal_error_amp
+XGD vdd 0 en enb ib_gd vref vea soft softb ledff ledffb pre preb cfp vout mtg vwell ph2 ph2b
++ ledsense vov opal_gate_drive
 XPS vdd 0 en enb clkp clkpb pre preb cfp cfn vout_mt mtg vwell ph2 ph2b opal_pump_stage
 VMT vout_mt vout 0
 
@@ -166,6 +174,7 @@ if $?vea_seed_20ma
 else
   alter vledff dc=$vdd_on
   alter vledffb dc=0
+  alter isense dc=20m
   let ithr = 2*($idiv_s + 0.02)
   set ithr_s = "$&ithr"
   set lo_s = "0.4"
@@ -188,6 +197,7 @@ else
   set first_20ma = "$hi_s"
   alter vledff dc=0
   alter vledffb dc=$vdd_on
+  alter isense dc=0
 end
 
 foreach load 0ma 20ma
@@ -205,6 +215,7 @@ if $load = 0ma
 else
   alter vledff dc=$vdd_on
   alter vledffb dc=0
+  alter isense dc=20m
   let itarget = $idiv_s + 0.02
   set vc_s = "$first_20ma"
   set slope0 = 2

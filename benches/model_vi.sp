@@ -46,7 +46,14 @@ vout_hold vout_h 0 pwl(0 4.75 105u 4.75 110u {2*vdd - 0.15} 130u {2*vdd - 0.15})
 rout_hold vout_h vout 0.02
 
 xpump vdd 0 en enb clkp clkpb pre preb cfp cfn vout mtg vwell ph2 ph2b opal_pump_stage
-xgate vdd 0 en enb ib vref vea soft softb ledff ledffb pre preb cfp vout mtg vwell ph2 ph2b opal_gate_drive
+* the sink's sense node at 20 mA, through copies of RS and its return metal
+isense 0 sense dc 20m
+rsense sense sense_b sky130_fd_pr__res_generic_m1 w=12 l=484
+rsense_return sense_b 0 sky130_fd_pr__res_generic_m4 w=20 l=120
+* over-voltage tap of the divider at VOUT = 4.75 V, 2 % under VREF
+vov_source vov_s 0 1.198
+rov vov_s vov 1k
+xgate vdd 0 en enb ib vref vea soft softb ledff ledffb pre preb cfp vout mtg vwell ph2 ph2b sense vov opal_gate_drive
 
 * phase-2 state of the flying latch
 .nodeset v(xpump.la)={2*vdd - 0.05} v(xpump.lb)={vdd} v(xpump.fl)={2*vdd - 0.05} v(xpump.lai)={vdd}

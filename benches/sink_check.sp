@@ -54,11 +54,11 @@ dled anode ldi dled
 rled ldi lds 5
 bled lds led v = vf - 8.617333e-5*(temper+273.15)*ln(0.02/1e-6 + 1) - 0.1
 
-xdut vdd 0 en enb ib iptat led t0 t1 t2 t3 t0b t1b t2b t3b opal_led_sink
+xdut vdd 0 en enb ib iptat led t0 t1 t2 t3 t0b t1b t2b t3b sense opal_led_sink
 
 .control
 set num_threads=1
-save i(viled) led xdut.gms xdut.ns xdut.nx xdut.vset iptat i(vdd)
+save i(viled) led xdut.gms sense xdut.nx xdut.vset iptat i(vdd)
 
 * trim law at VOUT 4.75 V, LED 3.1 V
 foreach c 0 15 8
@@ -68,7 +68,7 @@ foreach c 0 15 8
   let tmp = i(viled)
   set iled_c$c = "$&tmp"
 end
-let vds_ms = v(xdut.nx) - v(xdut.ns)
+let vds_ms = v(xdut.nx) - v(sense)
 let ivdd_on = -i(vdd)
 print v(xdut.vset) v(xdut.gms) vds_ms v(iptat) ivdd_on
 let iled_ma = 1e3*$iled_c8

@@ -32,7 +32,7 @@ routv voutvq voutv 20m
 dledv voutv ldv1 dled
 rledv ldv1 ldv2 5
 bledv ldv2 ledv v = vf - 8.617333e-5*(temper+273.15)*ln(0.02/1e-6 + 1) - 0.1
-xv vdd 0 en enb ibv iptatv ledv tl tl tl tx tx tx tx tl opal_led_sink
+xv vdd 0 en enb ibv iptatv ledv tl tl tl tx tx tx tx tl sensev opal_led_sink
 iinjv xv.drv xv.gms dc 0 ac 1
 
 * copy for the current injection
@@ -43,7 +43,7 @@ routi voutiq vouti 20m
 dledi vouti ldi1 dled
 rledi ldi1 ldi2 5
 bledi ldi2 ledi v = vf - 8.617333e-5*(temper+273.15)*ln(0.02/1e-6 + 1) - 0.1
-xi vdd 0 en enb ibi iptati ledi tl tl tl tx tx tx tx tl opal_led_sink
+xi vdd 0 en enb ibi iptati ledi tl tl tl tx tx tx tx tl sensei opal_led_sink
 iinji 0 xi.drv dc 0 ac 1
 
 .model dled d is=1e-6 n=1 eg=1e-3 xti=0

@@ -40,6 +40,10 @@ EN_OFF_TOLERANCE = 0.3e-6
 EN_OFF_IN_RUN = 4.25e-6
 # EN falling on a CLK edge: both cross half of VCCD within this of each other
 ON_EDGE_TOLERANCE = 1e-9
+# LED open: LED_ON rises half a CLK period after READY, so the whole pulse reaches the sink
+OPEN_LED_PULSE = 100e-6
+OPEN_LED_AFTER = 10e-6
+VOUT_BAND = (4.6075, 4.8925)
 
 LIMITS = {"body_fwd_max_v": 0.3, "nmos_fwd_max_v": 0.3, "vgs_max_v": 5.5, "vds_max_v": 10.5}
 
@@ -51,7 +55,7 @@ ILED_LIMIT_PCT = 5.0
 SETTLE = 2e-6
 
 VOLTAGES = ["v(vout)", "v(vdd)", "v(cfp)", "v(cfn)", "v(en)", "v(led_on)", "v(ready)", "v(xdut.vwell)",
-            "v(xdut.mtg)", "v(xdut.pre)"]
+            "v(xdut.mtg)", "v(xdut.pre)", "v(xdut.xgate.ov)"]
 # MT's drain current, through its metal into VOUT
 MT_CURRENT = "i(@r.xdut.xpump.rmout[i])"
 CURRENTS = {MT_CURRENT: "@r.xdut.xpump.rmout[i]", "i(vled_drop)": "i(vled_drop)"}
@@ -67,6 +71,7 @@ module probe;
   initial #{pg} pg = 1;
   always @(posedge pre) $display("pre %0.3f", $realtime);
   always @(posedge clkp) $display("clkp %0.3f", $realtime);
+  always @(posedge ready) $display("ready %0.3f", $realtime);
   initial #{stop} $finish;
 endmodule
 """
@@ -102,7 +107,7 @@ def first_edges(text):
     edges = {}
     for line in text.splitlines():
         words = line.split()
-        if len(words) == 2 and words[0] in ("pre", "clkp"):
+        if len(words) == 2 and words[0] in ("pre", "clkp", "ready"):
             try:
                 edges.setdefault(words[0], float(words[1]) * 1e-9)
             except ValueError:
@@ -194,13 +199,14 @@ class Case:
     name: str
     timeline: dict
     initial: list = field(default_factory=list)
+    minutes: float = 5
 
 
 def timeline(t_end, vout_start=0.0, **times):
     """The bench's parameters: EN rises at T_EN and stays high, LED_ON and the load stay off."""
     values = {"vdd_start": "{vdd}", "v_charge": vout_start + CHARGER_DROP if vout_start else 0.0,
               "t_en_on": T_EN, "t_en_off": NEVER, "t_en_on2": 2 * NEVER, "t_led_on": NEVER, "t_led_off": 2 * NEVER,
-              "t_load": NEVER, "vled": VLED, "t_end": t_end}
+              "t_load": NEVER, "vled": VLED, "led_open": 0, "t_end": t_end}
     return values | times
 
 
@@ -243,6 +249,13 @@ def plan(name, where):
             initial = [f".ic v(xdut.xpump.la)={la} v(xdut.xpump.lb)={lb} v(cfp)={vdd} v(cfn)=0"]
             runs.append((f"{label}_", Case(f"latch_{label}", timeline(stop), initial), latch_figures))
         return runs
+    if name == "open_led":
+        edges = sequencer_times(folder, T_EN, pre_ok_at=0.0, pg_at=0.0)
+        t_on = edge(edges, "ready") + CLOCK_PERIOD / 2
+        t_off = t_on + OPEN_LED_PULSE
+        case = Case("open_led", timeline(t_off + OPEN_LED_AFTER, VOUT_CHARGED, t_led_on=t_on, t_led_off=t_off, led_open=1),
+                    minutes=30)
+        return [("", case, open_led_figures)]
     raise CaseError(f"there is no case {name}")
 
 
@@ -266,6 +279,32 @@ def en_abort_figures(vectors, devices):
     out, worst = stress(vectors, devices, rising(time, vectors["v(en)"], 0.0), time[-1])
     out["en_off_in_precharge_us"] = (t_off - t_pre) * 1e6
     out["vout_at_en_off_v"] = measure.value_at(time, vectors["v(vout)"], t_off)
+    return out, worst
+
+
+def open_led_figures(vectors, devices):
+    """VOUT's extremes and the stress figures from LED_ON rising to the end of the run, which
+    ends OPEN_LED_AFTER after LED_ON falls."""
+    time = vectors["time"]
+    t_ready = rising(time, vectors["v(ready)"], 0.0)
+    t_on = rising(time, vectors["v(led_on)"], 0.0)
+    t_off = falling(time, vectors["v(led_on)"], t_on)
+    if t_on < t_ready:
+        raise CaseError(f"LED_ON rose {(t_ready - t_on) * 1e6:.2f} us before READY")
+    if time[-1] < t_off + OPEN_LED_AFTER - 0.1e-6:
+        raise CaseError(f"the run ends {(time[-1] - t_off) * 1e6:.2f} us after LED_ON falls")
+    vout, ov = vectors["v(vout)"], vectors["v(xdut.xgate.ov)"]
+    out, worst = stress(vectors, devices, t_on, time[-1])
+    out["vout_max_v"] = measure.window_extreme(time, vout, t_on, time[-1], True)
+    out["vout_min_v"] = measure.window_extreme(time, vout, t_on, time[-1], False)
+    out["vout_at_led_on_v"] = measure.value_at(time, vout, t_on)
+    out["vout_at_led_off_v"] = measure.value_at(time, vout, t_off)
+    out["iled_max_ma"] = measure.window_extreme(time, vectors["i(vled_drop)"], t_on, time[-1], True) * 1e3
+    out["pulse_us"] = (t_off - t_on) * 1e6
+    # time with the feed-forward removed by the over-voltage comparator
+    high = ov > 0.5 * vectors["v(vdd)"]
+    mask = (time >= t_on) & (time <= time[-1])
+    out["over_voltage_us"] = float(np.sum(np.diff(time[mask]) * high[mask][:-1])) * 1e6
     return out, worst
 
 
@@ -338,7 +377,7 @@ def simulate(where, codes, devices, case, minutes=5):
     saves = " ".join(dict.fromkeys([*VOLTAGES, *CURRENTS.values(), *(f"v({net})" for net in nets)]))
     text = macro.deck(where, codes, f"opal-pump whole-macro case {case.name}", case.timeline, saves,
                       where["dir"] / f"{case.name}.raw", body="case_sequence.spice", extra=case.initial)
-    # each case takes one or two CPU minutes, so a run that stalls in tiny time steps is cut short
+    # most cases take one or two CPU minutes, so a run that stalls in tiny time steps is cut short
     vectors, log = macro.run(where, case.name, text, minutes)
     # the transient fallback drops every .ic and can leave a latch metastable
     if "transient op started" in log.lower():
@@ -361,7 +400,7 @@ def run_case(name):
     runs = plan(name, where)
     out, located = {}, {}
     for prefix, case, figures in runs:
-        found, worst = figures(simulate(where, codes, devices, case), devices)
+        found, worst = figures(simulate(where, codes, devices, case, case.minutes), devices)
         out |= {f"{prefix}{key}": value for key, value in found.items()}
         located |= {f"{prefix}{kind}": value for kind, value in worst.items()}
     if len(runs) > 1:

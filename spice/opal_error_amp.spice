@@ -1,4 +1,4 @@
-.subckt opal_error_amp VDD VSS EN ENB IB VREF VOUT VEA VPRE VPG
+.subckt opal_error_amp VDD VSS EN ENB IB VREF VOUT VEA VPRE VPG VOV
 
 * bias
 XMN1 IB IB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
@@ -37,6 +37,10 @@ XRD4 D3 VPRE VSS sky130_fd_pr__res_high_po w=2 l=16.686
 XRD5 VPRE D5 VSS sky130_fd_pr__res_high_po w=2 l=16.582
 XRD6 D5 VPG VSS sky130_fd_pr__res_high_po w=2 l=16.582
 XRD7 VPG VFB VSS sky130_fd_pr__res_high_po w=4 l=1.051
-XRD8 VFB D8 VSS sky130_fd_pr__res_high_po w=2 l=17.554
+* VOV sits 1.5 % under VFB, so the over-voltage comparator's centre is at VOUT = 4.82 V and it
+* trips near 4.85 V. XRD8A is wide because two heads of a narrower resistor would already take
+* more than 1.5 %, and XRD8B is shortened so that VFB stays put.
+XRD8A VFB VOV VSS sky130_fd_pr__res_high_po w=8 l=1.003
+XRD8B VOV D8 VSS sky130_fd_pr__res_high_po w=2 l=16.980
 XRD9 D8 VSS VSS sky130_fd_pr__res_high_po w=2 l=17.554
 .ends opal_error_amp

@@ -1,5 +1,6 @@
 * opal_gate_drive: phase-2 current control of the transfer switch MT
 .subckt opal_gate_drive VDD VSS EN ENB IB VREF VEA SOFT SOFTB LEDFF LEDFFB PRE PREB CFP VOUT MTG VWELL PH2 PH2B
++ LEDSNS VOV
 
 * Bias
 XB0 IB IB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -16,17 +17,26 @@ XRVI vis VSS VSS sky130_fd_pr__res_high_po w=4 l=8
 XVS1 isum vien vid VSS sky130_fd_pr__nfet_g5v0d10v5 w=20 l=0.5 ad=5.8 as=5.8 pd=40.6 ps=40.6
 XVS2 VDD vienb vid VSS sky130_fd_pr__nfet_g5v0d10v5 w=20 l=0.5 ad=5.8 as=5.8 pd=40.6 ps=40.6
 
-* LED feed-forward, VREF across RFF
+* LED feed-forward, the sink's sense voltage across RFF
+* LEDSNS is the top of the sink's RS, about 0.1 to 0.15 V at 20 mA and zero with the LED open, so
+* the feed-forward follows the LED current that flows. The PMOS pair keeps about 0.6 V of drain
+* headroom at that common mode, with its wells on VDD.
 XFT ftail pb VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=16 l=1 ad=4.64 as=4.64 pd=32.6 ps=32.6
-XFPA fa VREF ftail VDD sky130_fd_pr__pfet_g5v0d10v5 w=20 l=2 ad=5.8 as=5.8 pd=40.6 ps=40.6
-XFPB fo fr ftail VDD sky130_fd_pr__pfet_g5v0d10v5 w=20 l=2 ad=5.8 as=5.8 pd=40.6 ps=40.6
-XFNA fa fa VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XFNB fo fa VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* 160 um2 pair and 64 um2 mirror for an offset of about 1.3 mV sigma
+XFPA fa LEDSNS ftail VDD sky130_fd_pr__pfet_g5v0d10v5 w=40 l=4 ad=11.6 as=11.6 pd=80.6 ps=80.6
+XFPB fo fr ftail VDD sky130_fd_pr__pfet_g5v0d10v5 w=40 l=4 ad=11.6 as=11.6 pd=80.6 ps=80.6
+XFNA fa fa VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=16 l=4 ad=4.64 as=4.64 pd=32.6 ps=32.6
+XFNB fo fa VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=16 l=4 ad=4.64 as=4.64 pd=32.6 ps=32.6
 XCFF fo VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20
-XFF ffd fo fr VSS sky130_fd_pr__nfet_g5v0d10v5 w=40 l=1 nf=2 ad=5.8 as=5.8 pd=41 ps=41
-* about 70 % of the 20.2 mA need at fast_hot, where it is largest, and 40 % at the slow corners, so the
-* loop always adds current through the V-I converter, which cannot subtract
-XRFF fr VSS VSS sky130_fd_pr__res_high_po w=2 l=56
+* wide and short, so its gate stays about 0.8 V under the pair's tail
+XFF ffd fo fr VSS sky130_fd_pr__nfet_g5v0d10v5 w=80 l=0.5 nf=2 ad=11.6 as=11.6 pd=81 ps=81
+* about 140 uA at 20 mA, 70 % of the 20.2 mA need at fast_hot, where it is largest, and 40 to 57 %
+* elsewhere, so the loop always adds current through the V-I converter, which cannot subtract
+XRFF fr VSS VSS sky130_fd_pr__res_high_po w=8 l=18.5
+* 10 uA into RFF holds FR about 8 mV up, so the pair's offset cannot turn XFF on with no LED current
+XFO fr pb VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=16 l=1 ad=4.64 as=4.64 pd=32.6 ps=32.6
+* the over-voltage comparator takes it all away
+XFOV fo ov VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XFS1 isum ffen ffd VSS sky130_fd_pr__nfet_g5v0d10v5 w=20 l=0.5 ad=5.8 as=5.8 pd=40.6 ps=40.6
 XFS2 VDD ffenb ffd VSS sky130_fd_pr__nfet_g5v0d10v5 w=20 l=0.5 ad=5.8 as=5.8 pd=40.6 ps=40.6
 
@@ -210,5 +220,10 @@ XL9N2 l9n orss VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd
 * the same for SSEN and XSSW
 XL10P ssen ssenb VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 ad=2.32 as=2.32 pd=16.6 ps=16.6
 XL10N ssen ssenb VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* Over-voltage comparator
+* OV rises once the divider's VOV tap passes VREF (VOUT about 4.845 V) and removes the feed-forward.
+XOB ibov pb VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=8 l=1 ad=2.32 as=2.32 pd=16.6 ps=16.6
+XOV VDD VSS VDD EN ENB ibov VOV VREF ov opal_comparator
 
 .ends opal_gate_drive

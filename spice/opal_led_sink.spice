@@ -1,6 +1,6 @@
 * opal_led_sink
 
-.subckt opal_led_sink VDD VSS EN ENB IB IPTAT LED T0 T1 T2 T3 T0B T1B T2B T3B
+.subckt opal_led_sink VDD VSS EN ENB IB IPTAT LED T0 T1 T2 T3 T0B T1B T2B T3B NS
 
 * bias mirrors from IB
 xmb0 IB IB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58

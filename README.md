@@ -124,6 +124,7 @@ transients of the top bench, about 17 to 20 CPU minutes a corner, and nothing el
 | model | trim, block runs, the model's figures, then 40 us of the macro held in RUN at 20 mA, started at the model's operating point | 4 corners |
 | loop | switched-pump search for the load's VEA, held .ac at 0 and 20 mA | 4 corners |
 | case_short_pre, case_en_abort, case_reenable, case_en_edge, case_latch | whole-macro transients of 5 to 30 us from an operating point next to each event | the corners each row names |
+| case_open_led | whole macro charged and enabled with the LED open, through a 100 us LED_ON from READY and 10 us after it (about 144 us) | fast_hot, slow_cold |
 | ladder | every TRIM_LED code at 27 C and the model's LED trim residue | 4 corners |
 | trim | production trim and the DC bench | 4 corners, and 20 seeds at each |
 | bg_loop, bg_start, sink_loop, vref_loop | block decks | 4 corners, bg_loop also on the drawn core |

@@ -190,6 +190,10 @@ Figures are from the schematic at the typical corner unless a corner is named.
   average of -3.6 mA, gsw came out at -174 mA/V and the scale at -0.19, and pm_0ma read 218 degrees, which the row
   accepted. Fix: the deck prints no margin unless the search converged and both gsw and the scale are positive. The
   reverse pulse itself is a gate-drive matter and is still open.
+- **Over-voltage tap at 2 %.** The first VOV tap sat 2 % under VFB, which puts the comparator's centre at 4.845 V.
+  opal_comparator's hysteresis is centred on its threshold (43 to 68 mV at VOUT over the corners), so it tripped
+  only at 4.866 to 4.877 V, 15 mV from the band's edge. Fix: the tap sits 1.5 % under VFB, so the feed-forward is
+  removed from 4.845 to 4.855 V and comes back under 4.787 to 4.802 V.
 
 ## Behavioural model
 
@@ -256,6 +260,11 @@ Figures are from the schematic at the typical corner unless a corner is named.
   re-enable case now drops EN in the middle of a phase 2, clear of the clock edges. The stack-node capacitors of
   the phase-request NORs mended the coincidence itself: the case bench `case_en_edge` drops EN exactly on a CLK
   rising edge at slow_cold and fast_hot, with 0.270 V of forward bias at most.
+
+- **Open-LED case cut short.** The first open-LED runs kept the other cases' 5-minute cut, then a 15-minute one,
+  and slow_cold was stopped both times, because the case switches for about 130 us (READY comes 64 CLK cycles after
+  enable, then the 100 us pulse and 10 us after it) at about 6 CPU seconds a microsecond. Fix: each case carries
+  its own cut, 30 minutes for this one.
 
 ## Control logic
 
