@@ -267,3 +267,27 @@ well pre-bias change that followed (XPB and XRWELL) was not part of what it read
        instances for its own runs.
      - every whole-macro bench
 
+
+Review of revision 5
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 32 20
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - U2
+     - fast_hot, 3.6 V, LED open or missing while LED_ON is high. The feed-forward followed the command, so it put
+       about 14 mA into VOUT against the divider's 0.2 mA, and VOUT rose about 29 mV/us out of the band.
+     - major
+     - The feed-forward amplifier forces the sink's sense voltage (the top of RS, brought out as a port) across RFF,
+       so it follows the LED current that flows, and 10 uA into RFF keeps it at zero with no LED current over the
+       pair's offset (1.4 mV sigma). At 20 mA it gives the same ICTRL as before at fast_hot (138.5 against
+       139.1 uA), and 105 to 143 uA elsewhere (38 to 57 % of the need). A comparator on a new divider tap 1.5 %
+       under VFB removes all of it above 4.845 to 4.855 V and gives it back under 4.787 to 4.802 V, about 0.2 us
+       after the crossing.
+     - ``case_open_led`` (LED open through a 100 us LED_ON) at fast_hot and slow_cold; top bench at fast_hot

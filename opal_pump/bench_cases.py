@@ -254,7 +254,7 @@ def plan(name, where):
         t_on = edge(edges, "ready") + CLOCK_PERIOD / 2
         t_off = t_on + OPEN_LED_PULSE
         case = Case("open_led", timeline(t_off + OPEN_LED_AFTER, VOUT_CHARGED, t_led_on=t_on, t_led_off=t_off, led_open=1),
-                    minutes=30)
+                    minutes=40)
         return [("", case, open_led_figures)]
     raise CaseError(f"there is no case {name}")
 

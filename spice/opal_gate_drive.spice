@@ -30,7 +30,7 @@ XFNB fo fa VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=16 l=4 ad=4.64 as=4.64 pd=32.6
 XCFF fo VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 * wide and short, so its gate stays about 0.8 V under the pair's tail
 XFF ffd fo fr VSS sky130_fd_pr__nfet_g5v0d10v5 w=80 l=0.5 nf=2 ad=11.6 as=11.6 pd=81 ps=81
-* about 140 uA at 20 mA, 70 % of the 20.2 mA need at fast_hot, where it is largest, and 40 to 57 %
+* about 140 uA at 20 mA, 70 % of the 20.2 mA need at fast_hot, where it is largest, and 38 to 57 %
 * elsewhere, so the loop always adds current through the V-I converter, which cannot subtract
 XRFF fr VSS VSS sky130_fd_pr__res_high_po w=8 l=18.5
 * 10 uA into RFF holds FR about 8 mV up, so the pair's offset cannot turn XFF on with no LED current

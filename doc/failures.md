@@ -262,9 +262,9 @@ Figures are from the schematic at the typical corner unless a corner is named.
   rising edge at slow_cold and fast_hot, with 0.270 V of forward bias at most.
 
 - **Open-LED case cut short.** The first open-LED runs kept the other cases' 5-minute cut, then a 15-minute one,
-  and slow_cold was stopped both times, because the case switches for about 130 us (READY comes 64 CLK cycles after
-  enable, then the 100 us pulse and 10 us after it) at about 6 CPU seconds a microsecond. Fix: each case carries
-  its own cut, 30 minutes for this one.
+  then signoff's 20-minute bench limit, and slow_cold was stopped each time, because the case switches for about
+  130 us (READY comes 64 CLK cycles after enable, then the 100 us pulse and 10 us after it) at 6 to 9 CPU seconds a
+  microsecond on a loaded machine. Fix: each case carries its own cut, 40 minutes for this one, and the bench 45.
 
 ## Control logic
 
