@@ -6,7 +6,7 @@ run=build/signoff/opal_pump.sim.top/spec/top/tt
 plot=doc/plots/top_tt.png
 
 echo "main: production trim at 27 C, then the whole-macro transient and its loop margins at tt"
-echo "main: this takes about 20 to 30 minutes on one core; a line every minute says where it is"
+echo "main: this takes about MAIN_MINUTES minutes on one core; a line every minute says where it is"
 signoff sim signoff/opal_pump.toml top --corner tt > build/main.log 2>&1 &
 pid=$!
 start=$(date +%s)
@@ -14,7 +14,7 @@ while kill -0 "$pid" 2>/dev/null; do
   sleep 60
   kill -0 "$pid" 2>/dev/null || break
   if [ -f "$run/loop_in_top.sp" ]; then stage="loop margins at the transient's operating points"
-  elif [ -f "$run/top.sp" ]; then stage="whole-macro transient, 230 us of simulated time"
+  elif [ -f "$run/top.sp" ]; then stage="whole-macro transient, 191 us of simulated time"
   else stage="production trim"; fi
   echo "main: $(( ($(date +%s) - start) / 60 )) min, $stage"
 done

@@ -249,8 +249,8 @@ well pre-bias change that followed (XPB and XRWELL) was not part of what it read
        CFP through RAMP's first phase 1, and CFN falls 0.22 to 0.47 V under VSS, forward-biasing M1's drain to the
        substrate.
      - minor
-     - Not fixed. The project's case benches show -0.22 to -0.31 V on CFN. No row covers NMOS junctions to the
-       substrate, and the item stands in ``signoff/pending``.
+     - Fixed in revision 5 (R2 of its table): MT's gate is returned to VWELL when PRECHARGE ends, and the NMOS
+       junction figure is a row of the top bench and of every start-up and re-enable case.
      - case benches ``case_short_pre`` (tt, slow_cold) and ``case_en_edge`` (fast_hot), CFN minimum
    * - R3
      - ss, 85 C. With its well on VWELL, M3 is 1.86 ohm (1.94 ohm with metal), against the plan's 1.5 ohm a switch.
@@ -271,6 +271,12 @@ well pre-bias change that followed (XPB and XRWELL) was not part of what it read
 Review of revision 5
 --------------------
 
+A reader with no part in the design took the signed-off circuit of revision 4, its netlists, the control logic, the
+top bench's measurement code and the saved waveforms of a clean-clone CI run, and worked cases by hand. The same
+review measured a clean-clone CI run and ran corners inside the specification's ranges that CI does not run. The
+four-channel findings (U4, U5) wait for the channels, which are not built yet. Figures below come from the top
+bench on the schematic (extracted bandgap core) unless a row says otherwise.
+
 .. list-table::
    :header-rows: 1
    :widths: 5 35 8 32 20
@@ -280,6 +286,20 @@ Review of revision 5
      - Severity
      - Fix
      - Covered by
+   * - U1
+     - Every corner. The ring figure of the load step read 76.35 degrees everywhere: the feed-forward answers the LED
+       step, nothing crosses the final value, and damping 1 was printed. A loop-only step alone would not cure it,
+       because the type II tail (RZ x CZ, 79 us) hides a 1.5 to 4.6 % overshoot.
+     - major
+     - The top bench adds loop-only bench load steps with 50 ns edges and no feed-forward: 2 mA on top of the 20 mA
+       load, and 0.5 mA at 0 mA after the LED turns off, read over 20 and 40 us. The margin comes from a fit that
+       carries the slow tail (a slow exponential plus a damped cosine, variable projection) and is a number only
+       where the damped cosine stands above a 0.1 mV floor; otherwise it is printed as a lower bound. Known-answer
+       tests: zeta 0.7 and 0.5 with a 79 us tail read 65.0 to 65.4 and 51.8 to 51.9 degrees, zeta 1 a bound. At
+       20 mA the transient reads 66.4 to 67.7 degrees (zeta 0.72 to 0.75, ring 79 to 102 kHz) against 64.4 to
+       68.4 degrees of .ac; at 0 mA nothing rings above the floor, a bound of 71.9 to 72.3 degrees against 72.2 to
+       75.6 degrees of .ac. pm_gap is 1.0 to 2.8 degrees.
+     - top bench ``pm_agreement``; tests of ``measure.ring_margin``
    * - U2
      - fast_hot, 3.6 V, LED open or missing while LED_ON is high. The feed-forward followed the command, so it put
        about 14 mA into VOUT against the divider's 0.2 mA, and VOUT rose about 29 mV/us out of the band.
@@ -291,3 +311,69 @@ Review of revision 5
        under VFB removes all of it above 4.845 to 4.855 V and gives it back under 4.787 to 4.802 V, about 0.2 us
        after the crossing.
      - ``case_open_led`` (LED open through a 100 us LED_ON) at fast_hot and slow_cold; top bench at fast_hot
+   * - U3
+     - The CI budget cannot come from fewer time points at the edges, where body_bias and the NMOS junction events
+       last tens of nanoseconds.
+     - major
+     - xtrtol 5 and the 20 ns largest step are kept, so edge resolution is as before. The cut comes from the loop
+       bench, now gone (pm_0ma and pm_20ma read the top bench's held .ac), from the held deck's switched search,
+       which the transient's own loop-only steps replace (VEA from the settled windows, the pump's gain from the
+       move of VEA across each step), and from a whole-macro run of 191 instead of 230 us. The held deck fell from
+       about 2.5 CPU minutes a corner to under one.
+     - CI cost in the README, each bench's share
+   * - U4
+     - slow_hot, 4.0 V LED, full 150 mV droop. The channel compliance budget took 0.1 V for RS_i where the trimmed
+       VSET is 0.137 V.
+     - minor
+     - Open with the four channels, which are not built yet (``signoff/pending``).
+     - none yet
+   * - U5
+     - The kit's metal resistors carry no mismatch, so a balance bench over seeds cannot see RS_i matching.
+     - minor
+     - Open with the four channels, which are not built yet.
+     - none yet
+   * - U6
+     - A clean clone of the signed-off commit took 57 minutes and 354 CPU minutes (1,100 yardsticks) on a slower
+       8-core machine, about three hours on 2 such cores.
+     - blocker
+     - As U3. The README gives the yardstick figure of the machine that ran CI, the run's CPU seconds and
+       yardsticks, and each bench's share.
+     - clean-clone ``.ci/run`` under ``time``
+   * - U7
+     - A corner that CI does not run. The held deck's 0 mA search never bracketed its point, the bench raised an
+       error, and every figure of the transient was lost.
+     - major
+     - The held deck no longer searches where the transient measured the pump's gain. The top bench prints every
+       transient figure before the held deck runs; a deck that fails, or a loop-only step that cannot be read,
+       leaves only its own figures out, so only pm_0ma, pm_20ma and pm_agreement fail.
+     - tests ``test_failed_loop_deck_keeps_the_transient_figures`` and ``test_pump_gain_needs_vea_to_rise``
+   * - U8
+     - sf, 3.6 V, 85 C and -20 C. One mismatch seed of the trim bench converged only through ngspice's transient
+       fallback, so it had no figure.
+     - minor
+     - The trim deck carries nodesets at the typical operating point for the bandgap and the sink loop, and after
+       the first operating point at each temperature and supply it is loaded again with that solution as its
+       nodeset, with the same mismatch draw (checked by repeating the operating point). 20 seeds at the four CI
+       corners, twelve skewed or crossed corners and the four crossings of the ranges all converged as true
+       operating points; cold corners still take gmin stepping, which the bench prints as op_stepped. The bench
+       takes about half its former CPU time.
+     - trim bench ``op_fallbacks`` and ``op_stepped`` at every corner
+   * - U9
+     - Every CI corner. body_bias reached 0.258 to 0.273 V, the worst device XI3BP, M3's gate driver, whose well was
+       CFP; 0.293 V at an unseen corner.
+     - major
+     - The PMOS of the flying latch and of M3's driver have their wells on VWELL, which is never below CFP (M3's gate
+       lags CFP at the phase-1 edge and rides up with VWELL in the VDD ramp), and the first phase-2 edge is about
+       20 % slower. body_bias is 0.216 to 0.249 V at slow_hot, fast_hot and slow_cold, the worst now M3 itself at
+       the first phase-2 edge at slow_cold.
+     - top bench ``body_bias`` at every corner
+   * - R2
+     - Review of revision 4. After PRECHARGE MT's gate was left low, MT drew from CFP through RAMP's first phase 1, and
+       CFN fell 0.22 to 0.47 V under VSS. No row judged NMOS junctions.
+     - minor
+     - XPR returns MT's gate to VWELL from the end of PRECHARGE until the first PH2, its gate clamped by a diode to
+       VWELL. The stress measurement gained the NMOS junction figure, held at 0.3 V in the top bench and in every
+       start-up and re-enable case. Measuring it found larger events than R2: the bandgap's start-up node (0.64 to
+       0.70 V), the level shifters' latch nodes, NMOS stack nodes, and CFN at every phase-2 edge of RUN, drawn down by
+       M3's gate charge in the dead time (0.31 V). Each has its fix in the design failures.
+     - top bench ``nmos_junction``; ``case_*_nmos`` rows

@@ -42,6 +42,9 @@ XMP14 VG EN VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.
 XMN6 VX ENB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMN7 SU ENB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMN8 VREF ENB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* holds VBG and the R2 strings at VSS while disabled: the turn-off left them floating 0.31 V under VSS
+* at slow_cold, which forward-biased every tap switch of the trim tree
+XMN12 VBG ENB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * VREF buffer, 10 uA, for the pin meter and the block inputs
 XMP15 BA VTAP BT VDD sky130_fd_pr__pfet_g5v0d10v5 w=100 l=4 ad=29 as=29 pd=200.6 ps=200.6

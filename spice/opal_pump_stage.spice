@@ -177,6 +177,8 @@ XD2DN d2d d2c VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=54 l=0.5 nf=2 ad=7.8 as=7.8
 XD2EP m2g d2d VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=320 l=0.5 nf=8 ad=46 as=46 pd=322 ps=322
 XD2EN m2g d2d d2s VSS sky130_fd_pr__nfet_g5v0d10v5 w=160 l=0.5 nf=4 ad=23 as=23 pd=161 ps=161
 XD2ES d2s firstb VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=320 l=0.5 nf=8 ad=46 as=46 pd=322 ps=322
+* 1 pF: with XD2ES off, the falling M2 drive coupled D2S 0.44 V under VSS through XD2EN when EN fell
+XCD2S d2s VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 * about 80 uA: on the first edge M2's gate crosses its Miller plateau slowly, so CFN rises in
 * about 60 ns and MH can carry VWELL up with CFP. Much weaker, and M2's gate does not reach PH2's
 * threshold within the phase at slow_hot.
@@ -188,6 +190,9 @@ XFRP1 first frs VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 p
 XFRP2 first firstb VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XFRN1 first frs frn1 VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XFRN2 frn1 firstb VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* 50 fF on FRN1 and FIRSTB: EN's fall coupled FRN1 0.35 V under VSS and FIRSTB 0.3 V over VDD
+XCFR frn1 VSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+XCFB firstb VSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 XFSP1 firstb PH2B VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XFSP2 firstb first VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XFSN1 firstb PH2B fsn1 VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58

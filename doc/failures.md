@@ -148,6 +148,32 @@ Figures are from the schematic at the typical corner unless a corner is named.
   next input, so the drain junction forward-biased by 0.43 V at fast_hot and 0.51 V at slow_cold when EN fell.
   Fix: about 70 fF of MIM on each such node, which took the EN-abort case to 0.14 V and the EN-low decay to 0.27 V.
 
+- **MT left on after PRECHARGE (review of revision 4, R2).** PRECHARGE ends with MT's gate about 1.5 V under VWELL,
+  and with CFP near VWELL XPU cannot lift it, so MT kept drawing from the flying pair through RAMP's first phase 1.
+  Fix: XPR ties MTG to VWELL while the first-phase latch says that PRE or EN has been released and no PH2 has come
+  yet. Its first form drove XPR's gate from a 20 uA sink across 150 kohm alone, and at the first phase-2 edge VWELL
+  stepped up under the held gate: 5.62 V gate to source at fast_hot. A diode-connected PMOS (XRGD) now clamps the
+  gate to VWELL, and the figure fell to 4.82 V (XCSP, as before the change).
+- **MTG's return kicked PUG above VWELL.** XPU's gate-drain capacitance lifted PUG 0.27 V above VWELL as XPR raised
+  MTG at fast_hot, forward-biasing XPC's and XPD's sources. Fix: 0.4 pF from PUG to VWELL (XCPU).
+- **M3's gate charge drawn from the floating pair.** In the dead time before phase 2, with M1 off and M2 not yet on,
+  the latch charges M3's 7,520 um gate from CFP, so the floating pair fell and CFN sat 0.28 to 0.32 V under VSS for
+  about 8 ns at every phase-2 edge (M1's drain junction and every flying-latch NMOS with it). Fix: the CFN capacitor
+  went from 20 to 60 pF (XCFN 173 x 173 um), which costs about 0.13 mA of switching current, and CFN now stays
+  within 0.22 V of VSS.
+- **M3's gate driver forward-biased on a well at CFP (review of revision 5, U9).** XI3BP's drain (M3's gate) lags
+  CFP at the phase-1 edge and is dragged up with VWELL through M3's gate during the VDD ramp: 0.26 to 0.27 V on
+  XI3BP at every corner. Its well on VWELL cured that, and then LAI and LA rose above CFP in the ramp instead, through
+  XI3BP's gate-drain capacitance (0.41 to 0.59 V on XI3AP, then 0.33 V on XLA1 at slow_cold). Fix: every PMOS of
+  the flying latch and the M3 driver has its well on VWELL, which is never below CFP. With the slower first edge
+  below, body_bias went from 0.273 to 0.249 V at worst (slow_cold).
+- **First phase-2 edge after RAMP starts.** With MT off through the first phase 1, CFP overshot VWELL by 0.275 V at
+  slow_cold before the CFP-over-VWELL comparator turned MH on. Fix: XD2W 1/2.5 instead of 1/2, so CFN rises about
+  20 % more slowly on that edge alone; 0.249 V after it.
+- **NMOS stack nodes under VSS.** Floating nodes between series NMOS were coupled 0.3 to 0.44 V under VSS by their
+  gates' falling edges (the first-phase latches, the phase-request NAND, the enable NANDs, the precharge hold of M3's
+  gate). Fix: 50 fF on each, as on the PMOS stack nodes before, and stronger pull-downs on PHEN and F2.
+
 ## Regulation loop
 
 - **Held phase 2 fell into M2 and M3 both on.** The operating point of the held loop deck lost its nodesets in gmin
@@ -200,6 +226,14 @@ Figures are from the schematic at the typical corner unless a corner is named.
   opal_comparator's hysteresis is centred on its threshold (43 to 68 mV at VOUT over the corners), so it tripped
   only at 4.866 to 4.877 V, 15 mV from the band's edge. Fix: the tap sits 1.5 % under VFB, so the feed-forward is
   removed from 4.845 to 4.855 V and comes back under 4.787 to 4.802 V.
+
+- **A 2 mA loop-only step at 0 mA slewed.** The first top run with a loop-only step put 2 mA on VOUT from 0 mA ahead
+  of the LED pulse. The pump's gain there is low, so VOUT fell 75 mV over 20 us with no ring to read, and the LED
+  pulse then started from a disturbed VOUT, which read a 42 mV droop where the settled run gives 96 mV. Fix: the LED
+  pulse follows the settled 0 mA window as before, a 2 mA step is added on top of the 20 mA load, and the 0 mA step
+  (0.5 mA) comes 10 us after the LED turns off.
+- **A 20 us window is too short at 0 mA.** The 0 mA loop crosses over near 25 kHz, and 20 us after a 0.5 mA step VOUT
+  was still falling, so the ring fit had no tail to carry. Fix: a 40 us window for that step.
 
 ## Behavioural model
 
