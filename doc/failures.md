@@ -264,7 +264,11 @@ Figures are from the schematic at the typical corner unless a corner is named.
 - **Open-LED case cut short.** The first open-LED runs kept the other cases' 5-minute cut, then a 15-minute one,
   then signoff's 20-minute bench limit, and slow_cold was stopped each time, because the case switches for about
   130 us (READY comes 64 CLK cycles after enable, then the 100 us pulse and 10 us after it) at 6 to 9 CPU seconds a
-  microsecond on a loaded machine. Fix: each case carries its own cut, 40 minutes for this one, and the bench 45.
+  microsecond on a loaded machine. Each case now carries its own cut, 40 minutes for this one, and the bench 45.
+  At slow_cold the run still did not finish in 40 CPU minutes, where fast_hot took 14.8, so something in the open
+  state (the LED node held only by 1e12 ohm and a diode with no capacitance is the first suspect) slows the
+  steps there. Not fixed yet: an open LED made by shifting the bench model's source 10 V down, so that the diode is
+  reverse-biased and no node floats, is the next attempt.
 
 ## Control logic
 
