@@ -4,6 +4,9 @@
 
 * bias mirrors from IB
 xmb0 IB IB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* 0.4 pF: the bandgap's mirror gate, falling as it starts, coupled IB 0.34 V under VSS before the
+* diode conducted
+xcib IB VSS sky130_fd_pr__cap_mim_m3_1 w=14 l=14
 xmb1 nbp IB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmpb nbp nbp VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xmpt tail nbp VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ 10 uA tail

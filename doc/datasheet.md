@@ -8,16 +8,18 @@ sink holds the current. The reference and the LED current are trimmed once, at 2
 We regulate by running MT as the output of a 1:200 current mirror. Its diode-connected replica shares MT's source on
 CFP, and the error amplifier sets the replica's current through a V-I converter, so every phase 2 delivers a
 commanded charge. During phase 1 and the first part of phase 2, MT's gate is held at its well (VWELL), which is kept
-at or above both CFP and VOUT. When LED_ON rises, a current derived from VREF is added to the command, so the pump
-carries most of the new load before the loop has moved.
+at or above both CFP and VOUT. While the LED conducts, a current that follows the sink's own sense voltage is added to the command, so the pump
+carries most of the new load before the loop has moved. An open or missing LED adds nothing, and a comparator on the
+VOUT divider removes the whole of this feed-forward above about 4.85 V and gives it back below about 4.79 V.
 
 The LED current is VSET / RS. VSET is a PTAT current from the bandgap on a res_high_po string, and RS is about
 5 ohm of met1, whose temperature coefficient tracks the PTAT slope, so the current stays flat from -20 to 85 C before
 any trim.
 
-The well VWELL of MT and of the other PMOS devices on CFP is held on a 200 pF capacitor to VDD. The switch MH tops it
+The well VWELL of MT, of the flying latch and of the other PMOS devices on CFP is held on a 200 pF capacitor to VDD. The switch MH tops it
 up to the CFP peak at the start of every phase 2, once a small comparator sees CFP above VWELL, and the first phase 2
-after every enable is slowed so that VWELL can follow CFP up. With EN low the pump rests in phase 1 with VOUT
+after every enable is slowed so that VWELL can follow CFP up. When PRECHARGE ends, MT's gate is returned to VWELL
+until the first phase 2, so MT draws nothing from the flying capacitor in the first phase 1. With EN low the pump rests in phase 1 with VOUT
 disconnected, and a weak pre-bias keeps VWELL near VDD or VOUT, whichever is higher.
 
 ## Pins
