@@ -14,7 +14,7 @@ while kill -0 "$pid" 2>/dev/null; do
   sleep 60
   kill -0 "$pid" 2>/dev/null || break
   if [ -f "$run/loop_in_top.sp" ]; then stage="loop margins at the transient's operating points"
-  elif [ -f "$run/top.sp" ]; then stage="whole-macro transient, 173 us of simulated time"
+  elif [ -f "$run/top.sp" ]; then stage="whole-macro transient, 191 us of simulated time"
   else stage="production trim"; fi
   echo "main: $(( ($(date +%s) - start) / 60 )) min, $stage"
 done

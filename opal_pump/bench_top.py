@@ -14,14 +14,14 @@ from .ngspice import SimulationError, run_batch
 from .trim import ILED_TARGET
 
 T_EN = 12e-6
-# The whole-macro run is about 170 us: enable to a settled 0 mA window, the LED pulse, a loop-only
+# The whole-macro run is about 190 us: enable to a settled 0 mA window, the LED pulse, a loop-only
 # bench load step on top of the 20 mA load, the LED off, and a smaller loop-only step at 0 mA.
 T_LED_ON = 98e-6
 T_STEP20 = 121e-6
-T_LED_OFF = 137e-6
-T_STEP0 = 143e-6
-# the 0 mA loop crosses over near 25 kHz, so its step needs a 30 us window
-T_END = 173e-6
+T_LED_OFF = 141e-6
+T_STEP0 = 151e-6
+# the 0 mA loop crosses over near 25 kHz, so its step needs a 40 us window
+T_END = 191e-6
 WINDOW = 9e-6
 VOUT_LOW, VOUT_HIGH = 4.6075, 4.8925
 VLED = 4.0
@@ -99,7 +99,7 @@ def figures(vectors, devices):
     smooth_time, smooth = measure.moving_average(time, vout, PUMP_PERIOD)
     for name, window in (("0ma", zero), ("20ma", loaded)):
         out[f"drift_{name}_mv"] = window_drift(smooth_time, smooth, window) * 1e3
-    # The 0 mA step starts 6 us after the LED turns off, so its gain compares the 5 us before it.
+    # The 0 mA step starts 10 us after the LED turns off, so its gain compares the 5 us before it.
     # A step that cannot be read leaves its own figures out, and the rows that need them fail.
     rings = {}
     for name, step, stop, before in (("20ma", T_STEP20, T_LED_OFF, loaded), ("0ma", T_STEP0, T_END, (T_STEP0 - 5e-6, T_STEP0 - 0.2e-6))):

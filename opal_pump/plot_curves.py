@@ -50,12 +50,18 @@ def phase_at(frequency, phase, at):
     return float(np.interp(np.log10(at), np.log10(frequency), phase))
 
 
-def ring_text(margin):
-    """The top bench reads a step that settles with no second excursion above its floor as a damping
-    ratio of one, so that margin is a floor of the reading rather than a measured value."""
-    if abs(margin - measure.phase_margin_from_damping(1.0)) < 0.01:
+def ring_text(margin, bound):
+    """The top bench prints a step that shows no ring above its floor as a lower bound of the margin."""
+    if bound:
         return f"{margin:.1f} deg or more (no ringing)"
     return f"{margin:.1f} deg"
+
+
+def ring_reading(top, load):
+    """(margin, bound) of the top run's loop-only step at this load."""
+    if f"pm_ring_{load}_deg" in top:
+        return figure(top, f"pm_ring_{load}_deg", "the top run"), False
+    return figure(top, f"pm_ring_min_{load}_deg", "the top run"), True
 
 
 # Figures
@@ -70,7 +76,7 @@ def load_step(records, output):
 
     facts = {}
     for load in LOADS:
-        facts[f"ring_{load}"] = figure(top, f"pm_ring_{load}_deg", "the top run")
+        facts[f"ring_{load}"] = ring_reading(top, load)
         facts[f"ac_{load}"] = figure(top, f"pm_ac_{load}_deg", "the top run")
         facts[f"bode_{load}"] = figure(loop, f"pm_{load}_deg", "the curve_loop run")
         facts[f"fc_{load}"] = figure(loop, f"fc_{load}_khz", "the curve_loop run")
@@ -87,10 +93,10 @@ def load_step(records, output):
     step.axvline(T_LED_ON * 1e6, color="grey", lw=0.8, ls="--")
     step.set_xlabel("time (us)")
     step.set_ylabel("VOUT (V)")
-    step.set_title("LED pulse, 0 to 20 mA at 120 us")
+    step.set_title(f"LED pulse, 0 to 20 mA at {T_LED_ON * 1e6:.0f} us")
     step.text(0.97, 0.04, "\n".join(
-        f"{load.replace('ma', ' mA')}: ring {ring_text(facts[f'ring_{load}'])}, .ac {facts[f'ac_{load}']:.1f} deg"
-        for load in LOADS) + "\n(0 mA ring from the falling edge at 180 us)",
+        f"{load.replace('ma', ' mA')}: ring {ring_text(*facts[f'ring_{load}'])}, .ac {facts[f'ac_{load}']:.1f} deg"
+        for load in LOADS) + "\n(rings from the loop-only bench steps after the pulse)",
         transform=step.transAxes, ha="right", va="bottom", fontsize=8,
         bbox={"facecolor": "white", "edgecolor": "grey", "alpha": 0.9})
     step.legend(loc="upper right", fontsize=8)
@@ -311,7 +317,7 @@ def figures_text(made):
                   "settles with no second excursion above the bench's 1 mV floor reads as a damping ratio of one",
                   "(76.3 deg), which the table gives as a lower bound.", "",
                   *table(["load", "margin from the ringing", ".ac margin (deg)", "crossover (kHz)"],
-                         [(load.replace("ma", " mA"), ring_text(facts[f'ring_{load}']), f"{facts[f'ac_{load}']:.1f}",
+                         [(load.replace("ma", " mA"), ring_text(*facts[f'ring_{load}']), f"{facts[f'ac_{load}']:.1f}",
                            f"{facts[f'fc_{load}']:.1f}") for load in LOADS]), "",
                   "![Load step and loop gain](plots/curve_load_step_tt.png)", ""]
     status, facts = made["curve_iled_temperature.png"]

@@ -233,6 +233,9 @@ def test_netlist_source(tmp_path):
 
 
 def test_a_step_with_no_ringing_is_a_floor_of_the_margin():
-    assert plot_curves.ring_text(76.3454) == "76.3 deg or more (no ringing)"
-    assert plot_curves.ring_text(70.1) == "70.1 deg"
-    assert plot_curves.ring_text(76.5) == "76.5 deg"
+    assert plot_curves.ring_text(71.9, True) == "71.9 deg or more (no ringing)"
+    assert plot_curves.ring_text(70.1, False) == "70.1 deg"
+    assert plot_curves.ring_reading({"pm_ring_min_0ma_deg": 71.9}, "0ma") == (71.9, True)
+    assert plot_curves.ring_reading({"pm_ring_20ma_deg": 66.0}, "20ma") == (66.0, False)
+    with pytest.raises(curves.CurveError):
+        plot_curves.ring_reading({}, "0ma")

@@ -234,6 +234,9 @@ Figures are from the schematic at the typical corner unless a corner is named.
   (0.5 mA) comes 10 us after the LED turns off.
 - **A 20 us window is too short at 0 mA.** The 0 mA loop crosses over near 25 kHz, and 20 us after a 0.5 mA step VOUT
   was still falling, so the ring fit had no tail to carry. Fix: a 40 us window for that step.
+- **Shorter step windows to save CPU.** A run with 16 us after the 20 mA step and 30 us after the 0 mA step (173 us
+  in all) left the ring fit too little after the first drop at both loads, so neither step gave a margin or a pump
+  gain and the held deck fell back to its switched search. Fix: back to 20 and 40 us (191 us in all).
 
 ## Behavioural model
 
