@@ -47,9 +47,11 @@ logic:
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-# every configuration in signoff/, whole
+# every configuration in signoff/, whole. At most four runs at once: eight whole-macro transients side
+# by side on eight cores took about a third more CPU each than three or four side by side.
+SIGNOFF_JOBS ?= $(shell n=$$(nproc); [ $$n -gt 4 ] && n=4; echo $$n)
 signoff: ctrl build/gds/opal_bandgap_core.gds
-	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
+	@status=0; for config in $(CONFIGS); do signoff run -j $(SIGNOFF_JOBS) $$config || status=1; done; exit $$status
 
 test: setup pytest signoff
 
