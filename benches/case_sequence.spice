@@ -38,7 +38,7 @@ rout_esr cout_esr 0 0.02
 
 * LED bench model: {vled} at 20 mA and 27 C, or open with led_open = 1
 * The open LED is the same model held 20 V in reverse, so no node of it floats.
-vled_drop vout led_a dc {vled - 0.7295 - 0.1 - led_open*20}
+vled_drop vout led_a dc {vled - 0.7295 - 0.1 + led_open*20}
 rled led_a led_b 5
 dled led_b led led_junction
 .model led_junction d is=1e-14 n=1

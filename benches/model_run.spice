@@ -40,8 +40,7 @@ cout vout cout_esr 470n
 rout_esr cout_esr 0 0.02
 
 * LED bench model: {vled} at 20 mA and 27 C
-* led_open = 1 holds the same model 20 V in reverse: an open LED with no floating node
-vled_drop vout led_a dc {vled - 0.7295 - 0.1 - led_open*20}
+vled_drop vout led_a dc {vled - 0.7295 - 0.1}
 rled led_a led_b 5
 dled led_b led led_junction
 .model led_junction d is=1e-14 n=1
@@ -64,9 +63,6 @@ rpump high pump_en 2k
 rpre VSS pre 2k
 rclkp clkp_o clkp 2k
 rsoft VSS soft_start 2k
-* LED_ON as the sequencer passes it: high from the start, or a pulse from t_led_on to t_led_off
-vled_en led_o VSS pwl(0 {vccd*led_start} {t_led_on} {vccd*led_start} {t_led_on + 1n} {vccd} {t_led_off} {vccd}
-+ {t_led_off + 1n} 0)
-rled led_o led_en 2k
+rled high led_en 2k
 rready high ready 2k
 .ends opal_ctrl

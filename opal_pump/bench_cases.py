@@ -40,14 +40,9 @@ EN_OFF_TOLERANCE = 0.3e-6
 EN_OFF_IN_RUN = 4.25e-6
 # EN falling on a CLK edge: both cross half of VCCD within this of each other
 ON_EDGE_TOLERANCE = 1e-9
-# LED open: the macro held in RUN (benches/model_run.spice), VOUT charged, the sequencer's LED
-# enable pulsed for 100 us after 2 us of the pump running
-OPEN_LED_START = 2e-6
+# LED open: LED_ON rises half a CLK period after READY, so the whole pulse reaches the sink
 OPEN_LED_PULSE = 100e-6
 OPEN_LED_AFTER = 10e-6
-# VEA started near the middle of its 0 mA values over the corners (0.42 to 0.84 V); a start that is
-# off moves VOUT by tens of mV through the type II tail, inside the band
-OPEN_LED_VEA = 0.6
 VOUT_BAND = (4.6075, 4.8925)
 
 LIMITS = {"body_fwd_max_v": 0.3, "nmos_fwd_max_v": 0.3, "vgs_max_v": 5.5, "vds_max_v": 10.5}
@@ -205,8 +200,6 @@ class Case:
     timeline: dict
     initial: list = field(default_factory=list)
     minutes: float = 5
-    body: str = "case_sequence.spice"
-    logic: bool = True
 
 
 def timeline(t_end, vout_start=0.0, **times):
@@ -257,18 +250,11 @@ def plan(name, where):
             runs.append((f"{label}_", Case(f"latch_{label}", timeline(stop), initial), latch_figures))
         return runs
     if name == "open_led":
-        # No sequencer wait: READY would come 64 CLK cycles after enable, a third more switching time.
-        # trtol 5 as in the decks with the logic, which cut it to 1 (ngspice's default 7 stepped over
-        # a flying-capacitor edge).
-        vdd = where["vdd"]
-        start = {"vout": VOUT_CHARGED, "xdut.vea": OPEN_LED_VEA, "xdut.xerror.nz": OPEN_LED_VEA, "cfp": vdd, "cfn": 0.0,
-                 "xdut.xpump.la": 0.0, "xdut.xpump.lb": vdd, "xdut.xpump.fl": 0.0, "xdut.xpump.lai": vdd,
-                 "xdut.vwell": 2 * vdd - 0.1, "xdut.mtg": 2 * vdd - 0.1}
-        initial = [".ic " + " ".join(f"v({node})={value:.6g}" for node, value in start.items()), ".options trtol=5"]
-        t_off = OPEN_LED_START + OPEN_LED_PULSE
-        held = {"t_end": t_off + OPEN_LED_AFTER, "vled": VLED, "led_start": 0, "t_led_on": OPEN_LED_START,
-                "t_led_off": t_off, "led_open": 1}
-        case = Case("open_led", held, initial, minutes=30, body="model_run.spice", logic=False)
+        edges = sequencer_times(folder, T_EN, pre_ok_at=0.0, pg_at=0.0)
+        t_on = edge(edges, "ready") + CLOCK_PERIOD / 2
+        t_off = t_on + OPEN_LED_PULSE
+        case = Case("open_led", timeline(t_off + OPEN_LED_AFTER, VOUT_CHARGED, t_led_on=t_on, t_led_off=t_off, led_open=1),
+                    minutes=40)
         return [("", case, open_led_figures)]
     raise CaseError(f"there is no case {name}")
 
@@ -297,11 +283,14 @@ def en_abort_figures(vectors, devices):
 
 
 def open_led_figures(vectors, devices):
-    """VOUT's extremes and the stress figures from the LED enable rising to the end of the run, which
-    ends OPEN_LED_AFTER after it falls."""
+    """VOUT's extremes and the stress figures from LED_ON rising to the end of the run, which
+    ends OPEN_LED_AFTER after LED_ON falls."""
     time = vectors["time"]
-    t_on = rising(time, vectors["v(xdut.led_en)"], 0.0)
-    t_off = falling(time, vectors["v(xdut.led_en)"], t_on)
+    t_ready = rising(time, vectors["v(ready)"], 0.0)
+    t_on = rising(time, vectors["v(led_on)"], 0.0)
+    t_off = falling(time, vectors["v(led_on)"], t_on)
+    if t_on < t_ready:
+        raise CaseError(f"LED_ON rose {(t_ready - t_on) * 1e6:.2f} us before READY")
     if time[-1] < t_off + OPEN_LED_AFTER - 0.1e-6:
         raise CaseError(f"the run ends {(time[-1] - t_off) * 1e6:.2f} us after LED_ON falls")
     vout, ov = vectors["v(vout)"], vectors["v(xdut.xgate.ov)"]
@@ -385,9 +374,9 @@ def covered(devices):
 
 def simulate(where, codes, devices, case, minutes=5):
     nets = sorted({net for device in devices for net in device[2:]} - {"0"})
-    saves = " ".join(dict.fromkeys([*VOLTAGES, "v(xdut.led_en)", *CURRENTS.values(), *(f"v({net})" for net in nets)]))
+    saves = " ".join(dict.fromkeys([*VOLTAGES, *CURRENTS.values(), *(f"v({net})" for net in nets)]))
     text = macro.deck(where, codes, f"opal-pump whole-macro case {case.name}", case.timeline, saves,
-                      where["dir"] / f"{case.name}.raw", body=case.body, extra=case.initial, logic=case.logic)
+                      where["dir"] / f"{case.name}.raw", body="case_sequence.spice", extra=case.initial)
     # most cases take one or two CPU minutes, so a run that stalls in tiny time steps is cut short
     vectors, log = macro.run(where, case.name, text, minutes)
     # the transient fallback drops every .ic and can leave a latch metastable

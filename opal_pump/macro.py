@@ -24,10 +24,8 @@ def deck(where, codes, title, timeline, saves, raw, body="top.spice", extra=(), 
     """timeline holds t_end and the parameters that the bench body reads (benches/top.spice: t_en,
     t_led_on, t_led_off, vled and the optional load steps); saves is the text of the save line; extra lines (.ic, say) follow
     the body. Without logic the body brings its own opal_ctrl."""
-    # the load steps of benches/top.spice stay off, and the held body's LED stays on, unless the timeline says otherwise
-    defaults = {"top.spice": {"i_step": 0, "t_step_on": 1, "t_step_off": 2, "i_step2": 0, "t_step2_on": 3, "t_step2_off": 4},
-                "model_run.spice": {"led_start": 1, "t_led_on": 1, "t_led_off": 2, "led_open": 0}}
-    params = dict(defaults.get(body, {}))
+    # the load steps of benches/top.spice stay off unless the timeline sets them
+    params = {"i_step": 0, "t_step_on": 1, "t_step_off": 2, "i_step2": 0, "t_step2_on": 3, "t_step2_off": 4} if body == "top.spice" else {}
     params |= {name: value for name, value in timeline.items() if name != "t_end"}
     params |= {f"ref{index}": bit for index, bit in enumerate(bits(codes["ref_code"]))}
     params |= {f"led{index}": bit for index, bit in enumerate(bits(codes["led_code"]))}

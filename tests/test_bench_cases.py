@@ -256,9 +256,9 @@ def test_clock_offset_from_the_nearest_rising_edge(when, offset):
 
 
 def open_led_run(bump_at=50e-6, dip_at=135e-6, end=140.25e-6):
-    """The LED enable from 30.25 to 130.25 us, VOUT at 4.75 V with one 4.80 V bump and one 4.70 V dip,
-    a 5 V spike at 10 us ahead of the pulse, OV high from 60 to 62 us, 20 mA of LED current at 20 us
-    only, and a PMOS whose source passes its well by 0.25 V at 70 us."""
+    """READY at 30 us, LED_ON from 30.25 to 130.25 us, VOUT at 4.75 V with one 4.80 V bump and one
+    4.70 V dip, a 5 V spike at 10 us ahead of LED_ON, OV high from 60 to 62 us, 20 mA of LED current
+    at 20 us only, and a PMOS whose source passes its well by 0.25 V at 70 us."""
     time = np.arange(0, end + 5e-9, 10e-9)
     near = lambda at: np.abs(time - at) < 5e-9
     vout = np.full_like(time, 4.75)
@@ -266,7 +266,8 @@ def open_led_run(bump_at=50e-6, dip_at=135e-6, end=140.25e-6):
     vout[near(dip_at)] = 4.70
     vout[near(10e-6)] = 5.0
     vectors = {"time": time, "v(vout)": vout, "v(vdd)": np.full_like(time, 3.6),
-               "v(xdut.led_en)": np.where((time >= 30.25e-6) & (time < 130.25e-6), 1.98, 0.0),
+               "v(ready)": np.where(time >= 30e-6, 1.98, 0.0),
+               "v(led_on)": np.where((time >= 30.25e-6) & (time < 130.25e-6), 1.98, 0.0),
                "v(xdut.xgate.ov)": np.where((time >= 60e-6) & (time < 62e-6), 3.6, 0.0),
                "i(vled_drop)": np.where(near(20e-6), 0.02, 0.0),
                "v(a)": np.where(near(70e-6), 4.0, 3.75), "v(w)": np.full_like(time, 3.75)}
@@ -286,17 +287,21 @@ def test_open_led_figures_read_the_pulse_and_the_time_after_it(bump_at, dip_at):
     assert worst["body"][2] == pytest.approx(70e-6, abs=10e-9)
 
 
-def test_open_led_figures_refuse_a_short_run():
+def test_open_led_figures_refuse_a_short_run_or_a_pulse_before_ready():
     with pytest.raises(bench_cases.CaseError):
         bench_cases.open_led_figures(*open_led_run(end=135e-6))
+    vectors, devices = open_led_run()
+    vectors["v(ready)"] = np.where(vectors["time"] >= 31e-6, 1.98, 0.0)
+    with pytest.raises(bench_cases.CaseError):
+        bench_cases.open_led_figures(vectors, devices)
 
 
-def test_open_led_figures_need_the_comparator_and_the_led_enable():
+def test_open_led_figures_need_the_comparator_and_led_on():
     vectors, devices = open_led_run()
     del vectors["v(xdut.xgate.ov)"]
     with pytest.raises(KeyError):
         bench_cases.open_led_figures(vectors, devices)
     vectors, devices = open_led_run()
-    vectors["v(xdut.led_en)"] = np.zeros_like(vectors["time"])
+    vectors["v(led_on)"] = np.zeros_like(vectors["time"])
     with pytest.raises(MeasureError):
         bench_cases.open_led_figures(vectors, devices)

@@ -323,6 +323,15 @@ Figures are from the schematic at the typical corner unless a corner is named.
   steps there. Not fixed yet: an open LED made by shifting the bench model's source 10 V down, so that the diode is
   reverse-biased and no node floats, is the next attempt.
 
+- **Open LED held in reverse, first with the wrong sign.** The open bench LED was first made by lowering the LED
+  model's source by 20 V, which forward-biases it: VOUT fell to -4.3 V and 550 mA flowed. Fix: the source is raised
+  by 20 V, so the bench diode sits in reverse and none of its nodes floats.
+- **Open-LED case on the macro held in RUN.** To drop the 32 us that READY takes after enable, the case was moved onto
+  the held-RUN body of the model bench with the LED enable pulsed. At fast_hot its start (VOUT at 4.75 V, VEA at
+  0.6 V on the zero capacitor) did not converge as an operating point, with the LED open or not and with VEA at
+  0.8 V, and ngspice fell back to a transient operating point, which the case refuses. The case stays on the
+  sequencer, about 16 CPU minutes a corner.
+
 ## DC trim bench
 
 - **A seed reached only by the transient fallback.** ngspice starts every .op from its own device guesses and
