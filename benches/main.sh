@@ -6,7 +6,7 @@ run=build/signoff/opal_pump.sim.top/spec/top/tt
 plot=doc/plots/top_tt.png
 
 echo "main: production trim at 27 C, then the whole-macro transient and its loop margins at tt"
-echo "main: this takes about MAIN_MINUTES minutes on one core; a line every minute says where it is"
+echo "main: this takes about 17 minutes on one core (73 yardsticks); a line every minute says where it is"
 signoff sim signoff/opal_pump.toml top --corner tt > build/main.log 2>&1 &
 pid=$!
 start=$(date +%s)

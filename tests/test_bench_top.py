@@ -127,13 +127,18 @@ def test_missing_vector_fails():
         bench_top.figures(vectors, devices)
 
 
-def test_failed_loop_deck_keeps_the_transient_figures(monkeypatch, tmp_path, capsys):
+@pytest.fixture
+def bench_run(monkeypatch, tmp_path):
+    """main() on the synthetic run, with trim, netlist and simulator left out."""
     vectors, devices = synthetic()
     monkeypatch.setattr(bench_top, "corner", lambda: {"dir": tmp_path})
     monkeypatch.setattr(bench_top.macro, "trimmed", lambda where: {"ref_code": 8, "led_code": 8})
     monkeypatch.setattr(bench_top, "analog_devices", lambda where: devices)
     monkeypatch.setattr(bench_top, "top_deck", lambda *args: "")
     monkeypatch.setattr(bench_top.macro, "run", lambda *args, **kwargs: (vectors, ""))
+
+
+def test_failed_loop_deck_keeps_the_transient_figures(bench_run, monkeypatch, capsys):
 
     def no_margin(where, seeds):
         raise SimulationError("the loop deck printed no margin")
@@ -146,13 +151,7 @@ def test_failed_loop_deck_keeps_the_transient_figures(monkeypatch, tmp_path, cap
     assert "held loop deck failed" in printed
 
 
-def test_loop_margins_and_gap(monkeypatch, tmp_path, capsys):
-    vectors, devices = synthetic()
-    monkeypatch.setattr(bench_top, "corner", lambda: {"dir": tmp_path})
-    monkeypatch.setattr(bench_top.macro, "trimmed", lambda where: {"ref_code": 8, "led_code": 8})
-    monkeypatch.setattr(bench_top, "analog_devices", lambda where: devices)
-    monkeypatch.setattr(bench_top, "top_deck", lambda *args: "")
-    monkeypatch.setattr(bench_top.macro, "run", lambda *args, **kwargs: (vectors, ""))
+def test_loop_margins_and_gap(bench_run, monkeypatch, capsys):
     seen = {}
 
     def margins(where, seeds):

@@ -33,107 +33,118 @@ output capacitor as the plant.
 
 ## Results
 
-The figures below come from `signoff run` as CI runs it on the final commit, at the corners tt (3.3 V, 27 C),
-slow_cold (ss, 3.0 V, -20 C), slow_hot (ss, 3.0 V, 85 C) and fast_hot (ff, 3.6 V, 85 C). Every figure is from the
-schematics with junction areas and estimated wire loads, with the bandgap core simulated from its extracted layout;
-the rows marked extracted judge the drawn core alone. Each row gives its worst value and the corner or sample that
-set it.
+The figures below come from `signoff run` as CI runs it, on a clean clone of commit 0badcc7, at the corners tt
+(3.3 V, 27 C), slow_cold (ss, 3.0 V, -20 C), slow_hot (ss, 3.0 V, 85 C) and fast_hot (ff, 3.6 V, 85 C). Every figure
+is from the schematics with junction areas and estimated wire loads, with the bandgap core simulated from its
+extracted layout; the rows marked extracted judge the drawn core alone. Each row gives its worst value and the
+corner or sample that set it. The stretch rows are met at tt: efficiency at 20 mA 69.7 %, and the LED current
+within 3 % over the 20 seeds (2.57 % at worst).
 
 | row | bench | limit | worst | where | status |
 |---|---|---|---|---|---|
 | LED current error during the pulse, tt (main_tt) | top | 5 % | 0.48 % | tt | met |
 | LED current error during the pulse, every corner | top | 5 % | 2.30 % | slow_cold | met |
-| lowest VOUT, settled 0 and 20 mA | top | 4.6075 V min | 4.697 V | slow_hot | met |
-| highest VOUT, settled 0 and 20 mA | top | 4.8925 V max | 4.828 V | fast_hot | met |
+| lowest VOUT, settled 0 and 20 mA | top | 4.6075 V min | 4.708 V | slow_hot | met |
+| highest VOUT, settled 0 and 20 mA | top | 4.8925 V max | 4.832 V | fast_hot | met |
 | LED current error after trim, DC bench | trim | 5 % | 2.30 % | slow_cold | met |
-| the same over 20 mismatch seeds | trim | 5 % | 2.81 % | fast_hot, seed 18 | met |
-| stretch: the same within 3 % | trim | 3 % | 2.81 % | fast_hot, seed 18 | met |
-| untrimmed LED current, mid codes | trim | printed | 16.0 to 25.0 mA | over the corners and seeds | printed |
+| the same over 20 mismatch seeds | trim | 5 % | 2.57 % | fast_hot, seed 15 | met |
 | LED current rise, 10 to 90 % | top | 1 us | 0.18 us | slow_cold | met |
-| LED current error 2 us after LED_ON | top | 2 % | 0.05 % | slow_cold | met |
-| VOUT droop, 0 to 20 mA | top | 150 mV | 116 mV | fast_hot | met |
-| VOUT back inside +/-3 % | top | 10 us | 0 us (never left) | every corner | met |
-| loop phase margin, 0 mA | loop | 45 deg min | 76.3 deg | slow_cold | met |
-| loop phase margin, 20 mA | loop | 45 deg min | 65.3 deg | slow_cold | met |
-| .ac margin against the load-step ringing | top | 15 deg | 11.2 deg | tt | met |
+| LED current error 2 us after LED_ON | top | 2 % | 0.06 % | slow_cold | met |
+| VOUT droop, 0 to 20 mA | top | 150 mV | 97 mV | fast_hot | met |
+| VOUT back inside +/-3 % | top | 10 us | 0.0 us | tt | met |
+| loop phase margin, 0 mA, held .ac at the transient's point | top | 45 deg min | 72.0 deg | fast_hot | met |
+| loop phase margin, 20 mA, held .ac at the transient's point | top | 45 deg min | 64.2 deg | tt | met |
+| .ac margin against the loop-only steps' ringing | top | 15 deg | 2.1 deg | slow_cold | met |
 | bandgap loop phase margin, macro configuration | bg_loop | 45 deg min | 63.6 deg | fast_hot | met |
-| bandgap loop phase margin, drawn core (opal_bandgap) | bg_loop | 45 deg min | 63.6 deg | fast_hot | met, extracted |
-| bandgap core DRC, LVS and extraction (opal_bandgap) | drc, lvs, pex | clean | clean, 25,873 um2 | | met, extracted |
 | sink loop phase margin | sink_loop | 45 deg min | 55.4 deg | slow_cold | met |
 | VREF buffer phase margin, pin open (own row) | vref_loop | 45 deg min | 55.2 deg | fast_hot | met |
 | VREF buffer phase margin, production meter (own row) | vref_loop | 45 deg min | 87.0 deg | fast_hot | met |
-| bandgap start-up to 1 % | bg_start | 30 us | 8.9 us | slow_hot | met |
-| enable to VOUT in band | top | 100 us | 69.9 us | slow_cold | met |
-| VDD current, pump running, LED off | top | 1.8 mA | 0.72 mA | tt | met |
-| stretch: efficiency at 20 mA | top | 60 % min | 69.5 % | tt | met |
-| largest gate voltage | top | 5.5 V | 4.89 V | fast_hot | met |
+| bandgap start-up to 1 % | bg_start | 30 us | 9.0 us | slow_hot | met |
+| enable to VOUT in band | top | 100 us | 70.0 us | slow_cold | met |
+| VDD current, pump running, LED off | top | 1.8 mA | 0.76 mA | tt | met |
+| largest gate voltage | top | 5.5 V | 4.78 V | fast_hot | met |
 | largest drain-source voltage | top | 10.5 V | 5.87 V | fast_hot | met |
-| largest PMOS junction forward bias | top | 0.3 V | 0.273 V | fast_hot | met |
-| model against transistors, mean VOUT at 20 mA | model | 25 mV | 2.61 mV | slow_cold | met (model and schematic) |
-| model: LED current error left by TRIM_LED (own row) | ladder | 2.5 % | 1.74 % | slow_cold | met (model) |
-| short PRECHARGE (VOUT at 2.3 V), forward bias (own row) | case_short_pre | 0.3 V | 0.267 V | slow_cold | met |
-| EN falling 3.5 us into PRECHARGE, forward bias and gate (own rows) | case_en_abort | 0.3 V, 5.5 V | 0.144 V, 4.25 V | fast_hot | met |
-| re-enable with VOUT charged, forward bias and gate (own rows) | case_reenable | 0.3 V, 5.5 V | 0.271 V, 4.87 V | fast_hot | met |
-| EN-low decay of VOUT, forward bias (own row) | case_reenable | 0.3 V | 0.269 V | slow_cold | met |
-| EN falling exactly on a CLK edge, forward bias and gate (own rows) | case_en_edge | 0.3 V, 5.5 V | 0.271 V, 4.40 V | fast_hot | met |
-| flying latch set either way at first enable (own row) | case_latch | 0.3 V | 0.191 V | slow_cold | met |
+| largest PMOS junction forward bias | top | 0.3 V | 0.254 V | slow_cold | met |
+| largest NMOS junction forward bias (own row) | top | 0.3 V | 0.241 V | fast_hot | met |
+| model against transistors, mean VOUT at 20 mA | model | 25 mV | 2.75 mV | slow_cold | met |
+| model: LED current error that TRIM_LED leaves (own row) | ladder | 2.5 % | 1.74 % | slow_cold | met |
+| bandgap loop phase margin, drawn core (opal_bandgap) | bg_loop | 45 deg min | 63.6 deg | fast_hot | met, extracted |
+| short PRECHARGE (VOUT at 2.3 V): PMOS, NMOS junction, gate, drain-source (own rows) | case_short_pre | 0.3, 0.3, 5.5, 10.5 V | 0.245, 0.249, 4.49, 5.41 V | slow_cold; tt | met |
+| EN falling 3.5 us into PRECHARGE: PMOS, NMOS junction, gate, drain-source (own rows) | case_en_abort | 0.3, 0.3, 5.5, 10.5 V | 0.167, 0.240, 3.81, 3.84 V | fast_hot | met |
+| re-enable with VOUT charged: PMOS, NMOS junction, gate, drain-source (own rows) | case_reenable | 0.3, 0.3, 5.5, 10.5 V | 0.246, 0.225, 4.76, 5.87 V | fast_hot | met |
+| EN-low decay of VOUT: PMOS, NMOS junction, gate, drain-source (own rows) | case_reenable | 0.3, 0.3, 5.5, 10.5 V | 0.267, 0.146, 3.89, 5.20 V | fast_hot; slow_cold | met |
+| EN falling exactly on a CLK edge: PMOS, NMOS junction, gate, drain-source (own rows) | case_en_edge | 0.3, 0.3, 5.5, 10.5 V | 0.273, 0.171, 4.20, 5.87 V | fast_hot; slow_cold | met |
+| flying latch set either way at first enable: PMOS, NMOS junction, gate, drain-source (own rows) | case_latch | 0.3, 0.3, 5.5, 10.5 V | 0.134, 0.249, 3.13, 3.25 V | slow_cold | met |
+| LED open through a 100 us LED_ON: VOUT lowest, highest, PMOS, NMOS junction, gate, drain-source (own rows) | case_open_led | 4.6075 V min, 4.8925 V max, 0.3, 0.3, 5.5, 10.5 V | 4.701, 4.779, 0.211, 0.269, 4.206, 5.875 V | fast_hot; slow_cold | met |
+logic_bench ('0 (at most 0) at tt', '', 'pass')
 | logic testbench failures | logic_bench | 0 | 0 | RTL | met |
 | unknown outputs after reset | logic_reset | 0 | 0 | gate level | met |
 | routing violations | flow | 0 | 0 | | met |
 | setup / hold slack, slow corner, 5 % derate | flow | 0 ns min | 298.4 / 0.83 ns | ss, 100 C, 1.60 V | met |
 | setup / hold slack, fast corner, 5 % derate | flow | 0 ns min | 299.2 / 0.10 ns | ff, -40 C, 1.95 V | met |
 
-Every figure of the table comes from the CI run of commit 3a8928c, and the clean-clone run of e985e20 (which
-shares one copy of the loop deck between the top bench and the curves) gave the same figures.
-The drain-source and gate rows of the short-PRECHARGE case are met (5.41 V and 4.55 V at tt). All four planted
-faults are caught: a bandgap compensation capacitor drawn at a ninth of its area (bg_pm), READY released 6 instead
-of 64 cycles after enable (logic_bench), one segment of the TRIM_LED string drawn at twice its length, which moves
-the model's LED trim residue from 1.74 to 3.09 % (led_trim_residue), and one of the eight pnp units of the drawn
-core left off its net (lvs). The last line is `SIGNOFF PASS` for both the macro and the drawn core. The items with
-no colon in `signoff/pending` (the four LED channels, and finding R2 of the review of revision 4) are open parts that
-no row judges.
+The last line of `signoff run` is `SIGNOFF PASS` for both the macro and the drawn core, and all four planted faults
+are caught: a bandgap compensation capacitor drawn at a ninth of its area (bg_pm), READY released 6 instead of 64
+cycles after enable (logic_bench), one segment of the TRIM_LED string drawn at twice its length (led_trim_residue),
+and one of the eight pnp units of the drawn core left off its net (lvs). The one item in `signoff/pending` is the
+four LED channels, which are not built yet.
+
+The loop's margin is read twice in the top bench. The held .ac gives pm_0ma and pm_20ma at the operating points and
+pump gains that the transient measured. The transient adds loop-only bench load steps, 2 mA on top of the 20 mA
+load and 0.5 mA at 0 mA, and reads their ringing against a fit that carries the type II zero's slow tail (RZ x CZ,
+79 us). At 20 mA the steps ring at 77 to 102 kHz and read 65.5 to 67.1 degrees, against 64.2 to 67.9 degrees of
+.ac. At 0 mA nothing rings above the 0.1 mV floor, so the reading is a bound, at least 71.7 to 72.3 degrees,
+against 72.0 to 75.8 degrees of .ac. The gap is 0.6 to 2.1 degrees.
+
+PMOS junction forward bias is 0.221 to 0.254 V over the corners, the worst the replica XMR at the first phase-2
+edge at slow_cold: 0.046 V under the limit, short of the 0.05 V margin that the design review of revision 5 asked
+for (U9). Two design changes took it from 0.273 V to 0.249 V and later fixes moved it back to 0.254 V; they are in
+doc/failures.md.
 
 The model is compared with the macro held in RUN: the sequencer's outputs sit at their RUN levels, and the run
 starts at the model's VEA on the error amplifier's zero capacitor, so that it settles in 40 us where a whole start-up
-leaves the type II zero's tail in the window for hundreds of microseconds. The settled windows of the top bench still
-carry that tail: the one-period average of VOUT moves by -6.4 to -8.7 mV across the 0 mA window and by +1.1 to
-+4.4 mV across the 20 mA one. The held-level record (`make hold`, doc/hold.md, run on commit 1fca5e7, before the
-last change to the well pre-bias) ends the 1 ms pulse at 4.747 V and the 1 ms hold at 4.750 V at fast_hot and
-slow_cold, with under 0.3 mV of drift over the last 100 us. The crossings of the specification's ranges (`make
-crossings`, doc/crossings.md) met all 44 figures, and the re-enable record is in doc/reenable.md. The model's own
-records (trim yield, droop and ripple over the supply, pulse trains) are in doc/model_records.md, and the
-datasheet's curves in doc/curves.md.
+leaves the type II zero's tail in the window for hundreds of microseconds. The held-level record (`make hold`,
+doc/hold.md), the crossings (`make crossings`, doc/crossings.md), the re-enable record (doc/reenable.md), the
+model's own records (doc/model_records.md) and the datasheet's curves (doc/curves.md) were made on earlier circuits
+and were not run again on this one.
 
 ## Sign-off in CI
 
 `.ci/run` runs `make test`: the Python packages of `requirements.txt`, the pytest tests, the stock OpenROAD flow of
-the control logic, the GDS of the bandgap core, and then `signoff run` on both configurations in signoff/.
-signoff/opal_bandgap.toml (kind analog) checks the drawn core alone: DRC, LVS, extraction, `bg_pm` on the
-extraction at every corner, and the planted layout fault. signoff/opal_pump.toml (kind models) holds every locked
-row, the project's own rows for the start-up and re-enable cases, the VREF buffer and the model's LED trim residue, and the other three planted
-faults.
+the control logic, the GDS of the bandgap core, and then `signoff run` on both configurations in signoff/, at most
+four benches at once. signoff/opal_bandgap.toml (kind analog) checks the drawn core alone: DRC, LVS, extraction,
+`bg_pm` on the extraction at every corner, and the planted layout fault. signoff/opal_pump.toml (kind models) holds
+every locked row, the project's own rows (NMOS junctions, the start-up, re-enable and open-LED cases, the VREF
+buffer and the model's LED trim residue), and the other three planted faults.
 
-A clean-clone `.ci/run` of commit e985e20, under `time` with an empty HOME on this 8-core machine, took 17.6
-minutes of wall time and 102.7 CPU minutes (101.5 user, 1.2 sys), with every figure equal to the run of 3a8928c
-(17.5 minutes, 103.6 CPU minutes). Its longest simulations are the whole-macro
-transients of the top bench, about 17 to 20 CPU minutes a corner, and nothing else comes near them. What runs:
+CPU time is counted in yardsticks: `../shared/tools/cpu-yardstick`, run once on the idle machine, took
+13.42 s here. A clean-clone `.ci/run` of commit 0badcc7, under `time` with an empty HOME on this 8-core
+machine, took 40.2 minutes of wall time and 7,511 (123.5 user and 1.7 sys minutes) CPU seconds (user plus sys), which is 560 yardsticks.
+The shares below are each run's wall time in that CI run, which on one thread is its CPU time; the four top
+benches and the two open-LED runs ran side by side with others, which costs each some CPU.
 
-| bench | what | runs |
-|---|---|---|
-| top | trim, then 230 us of the whole macro (VDD ramp, enable, 0 mA, a 60 us LED pulse, 0 mA), then the loop deck's held .ac seeded with the transient's VEA | 4 corners |
-| model | trim, block runs, the model's figures, then 40 us of the macro held in RUN at 20 mA, started at the model's operating point | 4 corners |
-| loop | switched-pump search for the load's VEA, held .ac at 0 and 20 mA | 4 corners |
-| case_short_pre, case_en_abort, case_reenable, case_en_edge, case_latch | whole-macro transients of 5 to 30 us from an operating point next to each event | the corners each row names |
-| case_open_led | whole macro charged and enabled with the LED open, through a 100 us LED_ON from READY and 10 us after it (about 144 us) | fast_hot, slow_cold |
-| ladder | every TRIM_LED code at 27 C and the model's LED trim residue | 4 corners |
-| trim | production trim and the DC bench | 4 corners, and 20 seeds at each |
-| bg_loop, bg_start, sink_loop, vref_loop | block decks | 4 corners, bg_loop also on the drawn core |
-| logic_bench, logic_reset, flow | RTL bench, gate-level reset test, stock OpenROAD flow | once |
-| faults | each fault reruns its row | its row's corners |
+| bench | what | runs | CPU, yardsticks |
+|---|---|---|---|
+| top | trim, then 191 us of the whole macro (VDD ramp, enable, 0 mA, a 43 us LED pulse with a 2 mA loop-only step on it, 0 mA with a 0.5 mA loop-only step), then the held .ac at the transient's operating points | 4 corners | 282 (the transient 64 a corner) |
+| case_open_led | whole macro charged and enabled with the LED open, through a 100 us LED_ON from READY and 10 us after it (about 144 us) | fast_hot, slow_cold | 127 (66 a corner) |
+| model | trim, block runs, the model's figures, then 40 us of the macro held in RUN at 20 mA, started at the model's operating point | 4 corners | 75 |
+| trim | production trim and the DC bench | 4 corners, and 20 seeds at each | 25 |
+| case_short_pre, case_en_abort, case_reenable, case_en_edge, case_latch | whole-macro transients of 5 to 30 us from an operating point next to each event | the corners each row names | 29 |
+| ladder | every TRIM_LED code at 27 C and the model's LED trim residue | 4 corners | 1 |
+| bg_loop, bg_start, sink_loop, vref_loop | block decks | 4 corners, bg_loop also on the drawn core | 1 |
+| logic_bench, logic_reset, flow | RTL bench, gate-level reset test, stock OpenROAD flow | once | 6 |
+| faults, pytest, builds | each fault reruns its row; the tests, the logic flow's build and the bandgap GDS | | the rest, about 13 |
 
-On a 2-core machine the same work would take about an hour of wall time (103 CPU minutes over two cores, an estimate: no 2-core run was made). No simulation is repeated across benches
-except the held .ac at the end of the top bench, which starts its search from the operating point that its own
-transient measured.
+The run stays inside the budget of 600 yardsticks, and no simulation exceeds 70: the longest are the top bench's
+whole-macro transients (853 s, 64 yardsticks, at fast_hot) and the open-LED case (66 yardsticks with its trim). On
+2 cores of a machine as slow as the slowest seen here (19.3 s a yardstick) the same work is about 90 minutes, an
+estimate: no 2-core run was made.
+
+No simulation is repeated across benches. The held .ac at the end of the top bench takes its operating points (VEA
+over the settled 0 and 20 mA windows) and the pump's gain (the loop-only step's current, corrected for what the
+output capacitor takes, over the move of VEA) from its own transient, so it runs no switched search. It falls back
+to the search only for a load whose step gave no gain, and then says so. xtrtol 5 and the 20 ns largest step of
+the whole-macro runs are as before, so the edges that set the junction figures are resolved as before.
 
 ## Set-up and use
 
@@ -154,7 +165,8 @@ make layout-plot    # the picture of the drawn bandgap core, doc/plots/bandgap_c
 ```
 
 `make main` runs the production trim at 27 C, the whole-macro transient and the loop margins at the typical corner,
-prints a line a minute while it runs, and writes the plot whatever the rows do. A missed row is reported at the end
+prints a line a minute while it runs, and writes the plot whatever the rows do. Tried as a new user would (a fresh clone, an
+empty HOME, while CI ran beside it) it took 17.1 minutes of wall time and 984 CPU seconds, 73 yardsticks. A missed row is reported at the end
 and sets the exit status after the plot is written. The crossings, re-enable, hold, curves and model-records targets
 are records too long for CI. They run through their own configurations in benches/ and write their results into
 doc/, failures too.

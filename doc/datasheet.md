@@ -92,7 +92,7 @@ the LED current by 3.5 % a code (1.67:1 over the range). A best code of 0 or 15 
 
 ## Results
 
-The table comes from the CI run of commit 3a8928c (`signoff run`, both configurations). The typical column is the
+The table comes from the clean-clone CI run of commit 0badcc7 (`signoff run`, both configurations). The model rows that the top-level CI run does not print (impedance, ripple, TRIM_REF residue, noise) come from the run of commit 3a8928c, before the changes of revision 5, and were not run again. The typical column is the
 tt corner of that run, and the worst column the worst of tt, slow_cold, slow_hot and fast_hot, with the corner that
 set it. Schematic means the schematics with junction areas and estimated wire loads and the bandgap core from its
 extracted layout. Extracted means the drawn core alone. Model figures come from the Python model with its
@@ -101,26 +101,28 @@ parameters from block runs at the same corner. The README gives the limit of eve
 | quantity | typical (tt) | unit | worst | from |
 |---|---|---|---|---|
 | LED current, trimmed, during the pulse | 19.90 | mA | 2.30 % off 20 mA (slow_cold) | schematic |
-| LED current after trim, DC bench, over 20 mismatch seeds | 0.48 % off | | 2.81 % (fast_hot, seed 18) | schematic |
-| VOUT at 0 mA / 20 mA (mean) | 4.813 / 4.742 | V | 4.697 to 4.828 over the settled windows | schematic |
-| VOUT droop on the 20 mA pulse | 89 | mV | 116 (fast_hot) | schematic |
+| LED current after trim, DC bench, over 20 mismatch seeds | 0.48 % off | | 2.57 % (fast_hot, seed 15) | schematic |
+| VOUT at 0 mA / 20 mA (mean) | 4.821 / 4.753 | V | 4.708 to 4.832 over the settled windows | schematic |
+| VOUT droop on the 20 mA pulse | 81 | mV | 97 (fast_hot) | schematic |
 | VOUT back inside 4.75 V +/-3 % after the pulse command | 0 | us | 0, never left | schematic |
 | LED current rise, 10 to 90 % | 0.11 | us | 0.18 (slow_cold) | schematic |
-| LED current error 2 us after LED_ON | 0.03 | % | 0.05 (slow_cold) | schematic |
+| LED current error 2 us after LED_ON | 0.03 | % | 0.06 (slow_cold) | schematic |
 | enable to VOUT in band, 10 us VDD ramp | 54 | us | 70 (slow_cold) | schematic |
-| VDD current, pump running, LED off | 0.72 | mA | tt only | schematic |
-| efficiency at 20 mA | 69.5 | % | tt only | schematic |
-| loop phase margin, 0 / 20 mA (.ac) | 76.8 / 65.7 | deg | 76.3 / 65.3 (slow_cold) | schematic |
-| .ac margin against the load-step ringing | 11.2 | deg | 11.2 (tt) | schematic |
+| VDD current, pump running, LED off | 0.76 | mA | tt only | schematic |
+| efficiency at 20 mA | 69.7 | % | tt only | schematic |
+| loop phase margin, 0 / 20 mA (held .ac at the transient's point) | 74.7 / 64.2 | deg | 72.0 (fast_hot) / 64.2 (tt) | schematic |
+| .ac margin against the loop-only steps' ringing | 1.6 | deg | 2.1 (slow_cold) | schematic |
 | bandgap loop phase margin | 64.9 | deg | 63.6 (fast_hot) | extracted |
 | VREF buffer phase margin, pin open / meter | 57.6 / 87.3 | deg | 55.2 / 87.0 (fast_hot) | schematic |
 | LED sink loop phase margin | 62.0 | deg | 55.4 (slow_cold) | schematic |
-| bandgap start-up to 1 % | 8.3 | us | 8.9 (slow_hot) | schematic |
-| largest gate voltage of any device | 4.55 | V | 4.88 (fast_hot) | schematic |
-| largest drain-source voltage | 5.48 | V | 5.87 (fast_hot) | schematic |
-| largest PMOS junction forward bias | 0.259 | V | 0.273 (fast_hot) | schematic |
+| bandgap start-up to 1 % | 8.4 | us | 9.0 (slow_hot) | schematic |
+| largest gate voltage of any device | 4.49 | V | 4.78 (fast_hot) | schematic |
+| largest drain-source voltage | 5.47 | V | 5.87 (fast_hot) | schematic |
+| largest PMOS junction forward bias | 0.232 | V | 0.254 (slow_cold) | schematic |
+| largest NMOS junction forward bias | 0.228 | V | 0.241 (fast_hot) | schematic |
+| VOUT with the LED open through a 100 us LED_ON | | V | 4.701 to 4.779 (fast_hot, slow_cold) | schematic |
 | VREF, trimmed (code 8) | 1.2228 | V | | schematic |
-| model mean VOUT at 20 mA / transistors | 4.7517 / 4.7534 | V | 2.6 mV apart (slow_cold) | model / schematic |
+| model mean VOUT at 20 mA against the transistors | | mV | 2.75 apart (slow_cold) | model / schematic |
 | model pump output impedance | 15.6 | ohm | 19.7 (slow_hot) | model |
 | model VOUT ripple at 20 mA | 25.5 | mV pp | 26.2 (slow_hot) | model |
 | model VOUT trim residue (TRIM_REF) | 14.2 | mV | 14.3 (fast_hot) | model |
