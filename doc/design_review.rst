@@ -295,10 +295,10 @@ bench on the schematic (extracted bandgap core) unless a row says otherwise.
        load, and 0.5 mA at 0 mA after the LED turns off, read over 20 and 40 us. The margin comes from a fit that
        carries the slow tail (a slow exponential plus a damped cosine, variable projection) and is a number only
        where the damped cosine stands above a 0.1 mV floor; otherwise it is printed as a lower bound. Known-answer
-       tests: zeta 0.7 and 0.5 with a 79 us tail read 65.0 to 65.4 and 51.8 to 51.9 degrees, zeta 1 a bound. At
-       20 mA the transient reads 66.4 to 67.7 degrees (zeta 0.72 to 0.75, ring 79 to 102 kHz) against 64.4 to
-       68.4 degrees of .ac; at 0 mA nothing rings above the floor, a bound of 71.9 to 72.3 degrees against 72.2 to
-       75.6 degrees of .ac. pm_gap is 1.0 to 2.8 degrees.
+       tests: zeta 0.7 and 0.5 with a 79 us tail read 65.0 to 65.4 and 51.8 to 51.9 degrees, zeta 1 a bound. In
+       the CI run of commit 0badcc7 the 20 mA step reads 65.5 to 67.1 degrees (ring 77 to 102 kHz) against 64.2
+       to 67.9 degrees of .ac; at 0 mA nothing rings above the floor, a bound of 71.7 to 72.3 degrees against 72.0
+       to 75.8 degrees of .ac. pm_gap is 0.6 to 2.1 degrees.
      - top bench ``pm_agreement``; tests of ``measure.ring_margin``
    * - U2
      - fast_hot, 3.6 V, LED open or missing while LED_ON is high. The feed-forward followed the command, so it put
@@ -319,7 +319,8 @@ bench on the schematic (extracted bandgap core) unless a row says otherwise.
        bench, now gone (pm_0ma and pm_20ma read the top bench's held .ac), from the held deck's switched search,
        which the transient's own loop-only steps replace (VEA from the settled windows, the pump's gain from the
        move of VEA across each step), and from a whole-macro run of 191 instead of 230 us. The held deck fell from
-       about 2.5 CPU minutes a corner to under one.
+       about 2.5 CPU minutes a corner to under one. The CI run of commit 0badcc7 took 560 yardsticks, the longest
+       simulation 64.
      - CI cost in the README, each bench's share
    * - U4
      - slow_hot, 4.0 V LED, full 150 mV droop. The channel compliance budget took 0.1 V for RS_i where the trimmed
@@ -364,8 +365,10 @@ bench on the schematic (extracted bandgap core) unless a row says otherwise.
      - major
      - The PMOS of the flying latch and of M3's driver have their wells on VWELL, which is never below CFP (M3's gate
        lags CFP at the phase-1 edge and rides up with VWELL in the VDD ramp), and the first phase-2 edge is about
-       20 % slower. body_bias is 0.216 to 0.249 V at slow_hot, fast_hot and slow_cold, the worst now M3 itself at
-       the first phase-2 edge at slow_cold.
+       20 % slower: 0.249 V at worst in a run at slow_hot, fast_hot and slow_cold. The junction fixes that
+       followed moved it back, and the CI run of commit 0badcc7 reads 0.221 to 0.254 V, the worst the replica XMR
+       at the first phase-2 edge at slow_cold: 0.046 V of margin, short of the 0.05 V asked, after two design
+       changes (see the design failures). Open.
      - top bench ``body_bias`` at every corner
    * - R2
      - Review of revision 4. After PRECHARGE MT's gate was left low, MT drew from CFP through RAMP's first phase 1, and
