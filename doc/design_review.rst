@@ -368,7 +368,7 @@ bench on the schematic (extracted bandgap core) unless a row says otherwise.
        20 % slower: 0.249 V at worst in a run at slow_hot, fast_hot and slow_cold. The junction fixes that
        followed moved it back, and the CI run of commit 0badcc7 reads 0.221 to 0.254 V, the worst the replica XMR
        at the first phase-2 edge at slow_cold: 0.046 V of margin, short of the 0.05 V asked, after two design
-       changes (see the design failures). Open.
+       changes (see the design failures). Not met, and said so in the README.
      - top bench ``body_bias`` at every corner
    * - R2
      - Review of revision 4. After PRECHARGE MT's gate was left low, MT drew from CFP through RAMP's first phase 1, and
