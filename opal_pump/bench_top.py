@@ -32,7 +32,7 @@ C_OUT = 470e-9
 I_STEP = {"20ma": 2e-3, "0ma": 0.5e-3}
 # the type II zero's time constant, RZ x CZ of the error amplifier, where the tail fit starts
 TAIL_TAU = 79e-6
-# ten times the ripple left after the one-period average (under 0.1 mV)
+# the smallest damped cosine that counts as ringing, above the ripple left after the one-period average
 RING_FLOOR = 1e-4
 # VEA settles with the fast part of the response, so its last 5 us give the new operating point
 VEA_AFTER = 5e-6
