@@ -43,7 +43,6 @@ ON_EDGE_TOLERANCE = 1e-9
 # LED open: LED_ON rises half a CLK period after READY, so the whole pulse reaches the sink
 OPEN_LED_PULSE = 100e-6
 OPEN_LED_AFTER = 10e-6
-VOUT_BAND = (4.6075, 4.8925)
 
 LIMITS = {"body_fwd_max_v": 0.3, "nmos_fwd_max_v": 0.3, "vgs_max_v": 5.5, "vds_max_v": 10.5}
 

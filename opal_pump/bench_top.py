@@ -1,6 +1,6 @@
 """Whole-macro bench: production trim at 27 C, then the transient from the VDD ramp through enable,
-0 mA, a loop-only load step, a 20 mA LED pulse and a second loop-only step, then the loop's held .ac
-at the operating points and pump gains that the transient measured."""
+0 mA, a 20 mA LED pulse with a loop-only load step on it and a second loop-only step at 0 mA, then
+the loop's held .ac at the operating points and pump gains that the transient measured."""
 
 import re
 import sys
@@ -139,8 +139,7 @@ def pump_gain(time, vea, smooth_time, smooth, window, stop, step):
     after = (stop - VEA_AFTER, stop - 0.5e-6)
 
     def slope(span):
-        start, end = span[0] + PUMP_PERIOD / 2, span[1] - PUMP_PERIOD / 2
-        return (measure.value_at(smooth_time, smooth, end) - measure.value_at(smooth_time, smooth, start)) / (end - start)
+        return window_drift(smooth_time, smooth, span) / (span[1] - span[0] - PUMP_PERIOD)
 
     current = step + C_OUT * (slope(after) - slope(window))
     move = measure.average(time, vea, *after) - measure.average(time, vea, *window)
