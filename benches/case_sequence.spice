@@ -57,7 +57,7 @@ rload_gate load_s load_g 1k
 * drops the .ic, so the charge comes through a diode that turns off once its source falls.
 vcharge charge_s 0 pwl(0 {v_charge} 100n {v_charge} 105n 0)
 dcharge charge_s vout charge_diode
-* drop about 0.14 V at 0.2 mA, held from -20 to 85 C by eg and xti
+* drop about 0.14 V at 0.2 mA and 27 C; eg and xti hold is, so the drop scales with absolute temperature
 .model charge_diode d is=1e-6 n=1 eg=0.01 xti=0
 
 * production meter left on the VREF pin

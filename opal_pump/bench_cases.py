@@ -10,7 +10,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import macro, measure
+from . import bench_top, macro, measure
 from .bench_top import analog_devices
 from .dc_bench import ROOT, DcBench, corner
 from .flatten import read_subcircuits
@@ -26,7 +26,7 @@ NEVER = 1.0
 VLED = 4.0
 C_OUT = 470e-9
 LOAD_OHMS = 220.0
-# drop of the bench charger's diode at the 0.1 to 0.2 mA that VOUT draws with EN low
+# drop of the bench charger's diode at the 0.1 to 0.2 mA that VOUT draws with EN low, at 27 C
 CHARGER_DROP = 0.14
 
 VOUT_CHARGED = 4.75
@@ -43,6 +43,11 @@ ON_EDGE_TOLERANCE = 1e-9
 # LED open: LED_ON rises half a CLK period after READY, so the whole pulse reaches the sink
 OPEN_LED_PULSE = 100e-6
 OPEN_LED_AFTER = 10e-6
+# LED pulse after a re-enable: VOUT starts where a start-up at fast_hot leaves it at 0 mA (4.82 V
+# after 20 us of EN low), and LED_ON rises 15 us after READY
+VOUT_RUN_0MA = 4.82
+PULSE_AFTER_READY = 15e-6
+PULSE_TOLERANCE = 0.3e-6
 
 LIMITS = {"body_fwd_max_v": 0.3, "nmos_fwd_max_v": 0.3, "vgs_max_v": 5.5, "vds_max_v": 10.5}
 
@@ -54,7 +59,7 @@ ILED_LIMIT_PCT = 5.0
 SETTLE = 2e-6
 
 VOLTAGES = ["v(vout)", "v(vdd)", "v(cfp)", "v(cfn)", "v(en)", "v(led_on)", "v(ready)", "v(xdut.vwell)",
-            "v(xdut.mtg)", "v(xdut.pre)", "v(xdut.xgate.ov)"]
+            "v(xdut.mtg)", "v(xdut.pre)", "v(xdut.xgate.ov)", "v(xdut.vea)", "v(xdut.xgate.fo)"]
 # MT's drain current, through its metal into VOUT
 MT_CURRENT = "i(@r.xdut.xpump.rmout[i])"
 CURRENTS = {MT_CURRENT: "@r.xdut.xpump.rmout[i]", "i(vled_drop)": "i(vled_drop)"}
@@ -209,6 +214,12 @@ def timeline(t_end, vout_start=0.0, **times):
     return values | times
 
 
+def charge_voltage(vout, temp):
+    """Charger source for VOUT at its release at this temperature: the diode's drop is in proportion
+    to absolute temperature."""
+    return vout + CHARGER_DROP * (temp + 273.15) / 300.15
+
+
 def decay_time(start, stop):
     """Time the bench load takes to pull VOUT from start to stop, with a quarter spare for the
     switch and the macro's own draw, and 2 us more."""
@@ -255,6 +266,13 @@ def plan(name, where):
         case = Case("open_led", timeline(t_off + OPEN_LED_AFTER, VOUT_CHARGED, t_led_on=t_on, t_led_off=t_off, led_open=1),
                     minutes=40)
         return [("", case, open_led_figures)]
+    if name == "reenable_pulse":
+        edges = sequencer_times(folder, T_EN, pre_ok_at=0.0, pg_at=0.0)
+        t_on = edge(edges, "ready") + PULSE_AFTER_READY
+        t_off = t_on + bench_top.DROOP_SPAN
+        case = Case("reenable_pulse", timeline(t_off + 0.5e-6, VOUT_RUN_0MA, t_led_on=t_on, t_led_off=t_off,
+                                               v_charge=charge_voltage(VOUT_RUN_0MA, where["temp"])), minutes=30)
+        return [("", case, reenable_pulse_figures)]
     raise CaseError(f"there is no case {name}")
 
 
@@ -304,6 +322,29 @@ def open_led_figures(vectors, devices):
     high = ov > 0.5 * vectors["v(vdd)"]
     mask = (time >= t_on) & (time <= time[-1])
     out["over_voltage_us"] = float(np.sum(np.diff(time[mask]) * high[mask][:-1])) * 1e6
+    return out, worst
+
+
+def reenable_pulse_figures(vectors, devices):
+    """The droop of an LED pulse PULSE_AFTER_READY after READY, by the top bench's definition, with
+    the state of the loop as the pulse starts, and the stress figures from EN rising to the end."""
+    time = vectors["time"]
+    t_en = rising(time, vectors["v(en)"], 0.0)
+    t_ready = rising(time, vectors["v(ready)"], t_en)
+    t_on = rising(time, vectors["v(led_on)"], 0.0)
+    if abs(t_on - t_ready - PULSE_AFTER_READY) > PULSE_TOLERANCE:
+        raise CaseError(f"LED_ON rose {(t_on - t_ready) * 1e6:.2f} us after READY, not {PULSE_AFTER_READY * 1e6:g} us")
+    vout, iled = vectors["v(vout)"], vectors["i(vled_drop)"]
+    level = measure.average(time, vout, t_on - 1e-6 - bench_top.WINDOW, t_on - 1e-6)
+    out, worst = stress(vectors, devices, t_en, time[-1])
+    out["vout_at_enable_v"] = measure.value_at(time, vout, t_en)
+    out["vout_0ma_v"] = level
+    out["droop_mv"] = bench_top.droop_mv(time, vout, level, t_on)
+    out["vea_at_led_on_v"] = measure.value_at(time, vectors["v(xdut.vea)"], t_on)
+    out["over_voltage_at_led_on"] = float(measure.value_at(time, vectors["v(xdut.xgate.ov)"], t_on)
+                                          > 0.5 * measure.value_at(time, vectors["v(vdd)"], t_on))
+    end = t_on + bench_top.DROOP_SPAN
+    out["iled_end_err_pct"] = abs(measure.average(time, iled, end - 5e-6, end) - ILED_TARGET) / ILED_TARGET * 100
     return out, worst
 
 

@@ -23,6 +23,8 @@ T_STEP0 = 151e-6
 # the 0 mA loop crosses over near 25 kHz, so its step needs a 40 us window
 T_END = 191e-6
 WINDOW = 9e-6
+# the droop is the lowest VOUT over this span from the LED pulse command
+DROOP_SPAN = 20e-6
 VOUT_LOW, VOUT_HIGH = 4.6075, 4.8925
 VLED = 4.0
 PUMP_PERIOD = 1e-6
@@ -89,7 +91,7 @@ def figures(vectors, devices):
     out["vea_20ma_v"] = measure.average(time, vea, *loaded)
     out["iled_rise_us"] = measure.rise_time(time, iled, t_cmd, *loaded) * 1e6
     out["iled_settle_err_pct"] = measure.settle_error_pct(time, iled, t_cmd + 2e-6, *loaded)
-    out["droop_mv"] = (out["vout_0ma_v"] - measure.window_extreme(time, vout, t_cmd, t_cmd + 20e-6, False)) * 1e3
+    out["droop_mv"] = droop_mv(time, vout, out["vout_0ma_v"], t_cmd)
     out["t_recover_us"] = time_in_band(time, vout, t_cmd, T_STEP20) * 1e6
     out["t_inband_us"] = time_in_band(time, vout, t_en, T_LED_ON) * 1e6
     out["iq_ma"] = measure.average(time, idd, *zero) * 1e3
@@ -146,6 +148,12 @@ def pump_gain(time, vea, smooth_time, smooth, window, stop, step):
     if move <= 0:
         raise measure.MeasureError("VEA did not rise with the load step")
     return current / move
+
+
+def droop_mv(time, vout, level, command):
+    """Droop in mV on an LED pulse: the settled 0 mA level less the lowest VOUT over DROOP_SPAN from
+    the command."""
+    return (level - measure.window_extreme(time, vout, command, command + DROOP_SPAN, False)) * 1e3
 
 
 def time_in_band(time, vout, start, stop):

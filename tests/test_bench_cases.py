@@ -305,3 +305,59 @@ def test_open_led_figures_need_the_comparator_and_led_on():
     vectors["v(led_on)"] = np.zeros_like(vectors["time"])
     with pytest.raises(MeasureError):
         bench_cases.open_led_figures(vectors, devices)
+
+
+def reenable_pulse_run(led_after_ready=15e-6, dips=((60e-6, 4.70), (52e-6, 4.72)), end=70e-6, ov_at_led_on=False):
+    """EN at 1 us, READY at 34 us, LED_ON from 34 + led_after_ready for 20 us. VOUT sits at 4.83 V
+    before the pulse (a 4.90 V spike at 20 us comes before the settled window), 4.78 V during it,
+    with the dips given; VEA is 0.3 V until 1 us after LED_ON and the LED carries 19 mA."""
+    time = np.arange(0, end + 5e-9, 10e-9)
+    near = lambda at: np.abs(time - at) < 5e-9
+    t_on = 34e-6 + led_after_ready
+    on = (time >= t_on) & (time < t_on + 20e-6)
+    vout = np.where(time >= t_on, 4.78, 4.83)
+    vout[near(20e-6)] = 4.90
+    for at, low in dips:
+        vout[near(at)] = low
+    vectors = {"time": time, "v(vout)": vout, "v(vdd)": np.full_like(time, 3.6),
+               "v(en)": np.where(time >= 1e-6, 1.98, 0.0), "v(ready)": np.where(time >= 34e-6, 1.98, 0.0),
+               "v(led_on)": np.where(on, 1.98, 0.0), "v(xdut.vea)": np.where(time >= t_on + 1e-6, 0.8, 0.3),
+               "v(xdut.xgate.ov)": np.full_like(time, 3.6 if ov_at_led_on else 0.0),
+               "i(vled_drop)": np.where(on, 0.019, 0.0),
+               "v(a)": np.where(near(40e-6), 4.0, 3.75), "v(w)": np.full_like(time, 3.75)}
+    return vectors, [("xdut.xm1", "p", "a", "0", "a", "w"), ("xdut.xm2", "n", "w", "0", "0", "0")]
+
+
+@pytest.mark.parametrize("dips", [((60e-6, 4.70), (52e-6, 4.72)), ((60e-6, 4.72), (52e-6, 4.70))])
+def test_reenable_pulse_figures_read_the_droop_from_the_window_before_the_pulse(dips):
+    out, worst = bench_cases.reenable_pulse_figures(*reenable_pulse_run(dips=dips))
+    assert out["vout_0ma_v"] == pytest.approx(4.83, abs=1e-6)
+    assert out["droop_mv"] == pytest.approx(130.0, abs=1e-3)
+    assert out["vea_at_led_on_v"] == pytest.approx(0.3, abs=1e-6)
+    assert out["over_voltage_at_led_on"] == 0.0
+    assert out["iled_end_err_pct"] == pytest.approx(5.0, rel=1e-3)
+    assert out["body_fwd_max_v"] == pytest.approx(0.25)
+    assert worst["body"][2] == pytest.approx(40e-6, abs=10e-9)
+
+
+def test_reenable_pulse_figures_see_the_comparator_and_a_dip_after_the_span():
+    out, _ = bench_cases.reenable_pulse_figures(*reenable_pulse_run(dips=((69.5e-6, 4.60),), ov_at_led_on=True))
+    # the dip comes 20.5 us after LED_ON, past the droop's span
+    assert out["droop_mv"] == pytest.approx(50.0, abs=1e-3)
+    assert out["over_voltage_at_led_on"] == 1.0
+
+
+def test_reenable_pulse_figures_refuse_a_pulse_at_the_wrong_time_or_a_short_run():
+    with pytest.raises(bench_cases.CaseError):
+        bench_cases.reenable_pulse_figures(*reenable_pulse_run(led_after_ready=10e-6))
+    with pytest.raises(MeasureError):
+        bench_cases.reenable_pulse_figures(*reenable_pulse_run(end=65e-6))
+    vectors, devices = reenable_pulse_run()
+    del vectors["v(xdut.vea)"]
+    with pytest.raises(KeyError):
+        bench_cases.reenable_pulse_figures(vectors, devices)
+
+
+def test_charge_voltage_scales_the_drop_with_absolute_temperature():
+    assert bench_cases.charge_voltage(4.82, 27.0) == pytest.approx(4.82 + bench_cases.CHARGER_DROP)
+    assert bench_cases.charge_voltage(4.82, 85.0) - 4.82 == pytest.approx(bench_cases.CHARGER_DROP * 358.15 / 300.15)

@@ -166,3 +166,15 @@ def test_loop_margins_and_gap(bench_run, monkeypatch, capsys):
     assert "pm_gap_deg = 7" in printed
     assert seen["20ma"] == (pytest.approx(0.9), pytest.approx(0.04, rel=1e-4))
     assert seen["0ma"] == (pytest.approx(0.7), pytest.approx(0.025, rel=1e-4))
+
+
+def test_droop_reads_the_lowest_vout_over_its_span_alone():
+    time = np.arange(0, 40e-6, 10e-9)
+    vout = np.full_like(time, 4.75)
+    vout[np.abs(time - 15e-6) < 5e-9] = 4.70
+    vout[np.abs(time - 31e-6) < 5e-9] = 4.60
+    # the 4.60 V dip lies 21 us after the command, outside the span
+    assert bench_top.droop_mv(time, vout, 4.80, 10e-6) == pytest.approx(100.0)
+    assert bench_top.droop_mv(time, vout, 4.80, 12e-6) == pytest.approx(200.0)
+    with pytest.raises(bench_top.measure.MeasureError):
+        bench_top.droop_mv(time, vout, 4.80, 25e-6)
