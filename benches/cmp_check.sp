@@ -26,7 +26,8 @@ CVREF vref 0 6p
 * VOUT ramps 2.2 V to 4.8 V and back at 1 V/ms
 VOUT vout_src 0 pwl(0 2.2 100u 2.2 2.7m 4.8 5.3m 2.2)
 ROUT vout_src vout 20m
-XEA vdd 0 en enb ib_ea vref vout vea vpre vpg vov opal_error_amp
+* floor off: it comes from the gate drive, which this bench leaves out
+XEA vdd 0 en enb ib_ea vref vout vea vpre vpg vov 0 opal_error_amp
 XVI vdd vea vis 0 sky130_fd_pr__nfet_g5v0d10v5 w=100 l=4 ad=29 as=29 pd=200.6 ps=200.6
 RVI vis 0 2k
 CVEA vea 0 2p

@@ -31,7 +31,8 @@ rout vout_s vout 20m
 * VEA held at the middle of its working range; the source's current is the amplifier's output
 vhold vea 0 dc 1.0 ac 0
 
-xea vdd 0 en enb ib_ea vref vout vea vpre vpg vov opal_error_amp
+* floor off: it comes from the gate drive, and VEA is held here
+xea vdd 0 en enb ib_ea vref vout vea vpre vpg vov 0 opal_error_amp
 
 * next stages: the gate drive's V-I input and the two comparator inputs
 xvi vdd vea vis 0 sky130_fd_pr__nfet_g5v0d10v5 w=160 l=1 nf=8 ad=23 as=23 pd=162 ps=162

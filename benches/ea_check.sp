@@ -29,7 +29,8 @@ VOUT vout_src 0 dc 4.75 ac 1
 ROUT vout_src vout 20m
 
 VDDEA vdd_ea 0 {vdd}
-XEA vdd_ea 0 en enb ib_ea vref vout vea vpre vpg vov opal_error_amp
+* the zero capacitor's floor comes from the gate drive, which this bench leaves out, so it is off
+XEA vdd_ea 0 en enb ib_ea vref vout vea vpre vpg vov 0 opal_error_amp
 
 * next stages: V-I converter input and the two comparator inputs
 XVI vdd vea vis 0 sky130_fd_pr__nfet_g5v0d10v5 w=100 l=4 ad=29 as=29 pd=200.6 ps=200.6

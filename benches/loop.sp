@@ -74,9 +74,9 @@ RSENSE ledsense ledsense_b sky130_fd_pr__res_generic_m1 w=12 l=484
 RSENSE_RETURN ledsense_b 0 sky130_fd_pr__res_generic_m4 w=20 l=120
 
 * Loop
-XEA vdd 0 en enb ib_ea vref vsense vea vpre vpg vov opal_error_amp
+XEA vdd 0 en enb ib_ea vref vsense vea vpre vpg vov vfl opal_error_amp
 XGD vdd 0 en enb ib_gd vref vea soft softb ledff ledffb pre preb cfp vout mtg vwell ph2 ph2b
-+ ledsense vov opal_gate_drive
++ ledsense vov vfl opal_gate_drive
 XPS vdd 0 en enb clkp clkpb pre preb cfp cfn vout_mt mtg vwell ph2 ph2b opal_pump_stage
 VMT vout_mt vout 0
 

@@ -52,7 +52,7 @@ rsense_return sense_b 0 sky130_fd_pr__res_generic_m4 w=20 l=120
 * over-voltage tap of the divider at VOUT = 4.75 V, 2 % under VREF
 vov_source vov_s 0 1.198
 rov vov_s vov 1k
-xgate vdd 0 en enb ib vref vea soft softb ledff ledffb pre preb cfp vout mtg vwell ph2 ph2b sense vov opal_gate_drive
+xgate vdd 0 en enb ib vref vea soft softb ledff ledffb pre preb cfp vout mtg vwell ph2 ph2b sense vov vfl opal_gate_drive
 
 * start in phase 1 with the flying capacitor charged and the well at its phase-2 level
 .ic v(vout)=4.75 v(cfp)={vdd} v(cfn)=0 v(xpump.la)=0 v(xpump.lb)={vdd} v(xpump.fl)=0 v(xpump.lai)={vdd} v(vwell)={2*vdd - 0.1} v(mtg)={2*vdd - 0.1}

@@ -44,7 +44,7 @@ rsense sense 0 sky130_fd_pr__res_generic_m1 w=12 l=484
 * over-voltage tap of the divider at VOUT = 4.75 V, 2 % under VREF
 vov_source vov_s 0 1.198
 rov vov_s vov 1k
-xgate vdd 0 en enb ib vref vea soft softb ledff ledffb pre preb cfp vout mtg vwell ph2 ph2b sense vov opal_gate_drive
+xgate vdd 0 en enb ib vref vea soft softb ledff ledffb pre preb cfp vout mtg vwell ph2 ph2b sense vov vfl opal_gate_drive
 
 * phase-1 state of the flying latch; an operating point alone finds its metastable state,
 * so the latch starts from this state and a short transient lets it settle

@@ -53,7 +53,7 @@ rsense_return sense_b 0 sky130_fd_pr__res_generic_m4 w=20 l=120
 * over-voltage tap of the divider at VOUT = 4.75 V, 2 % under VREF
 vov_source vov_s 0 1.198
 rov vov_s vov 1k
-xgate vdd 0 en enb ib vref vea soft softb ledff ledffb pre preb cfp vout mtg vwell ph2 ph2b sense vov opal_gate_drive
+xgate vdd 0 en enb ib vref vea soft softb ledff ledffb pre preb cfp vout mtg vwell ph2 ph2b sense vov vfl opal_gate_drive
 
 * phase-2 state of the flying latch
 .nodeset v(xpump.la)={2*vdd - 0.05} v(xpump.lb)={vdd} v(xpump.fl)={2*vdd - 0.05} v(xpump.lai)={vdd}

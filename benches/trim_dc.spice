@@ -43,7 +43,8 @@ rl2b l2bs tl2b 1k
 rl3b l3bs tl3b 1k
 
 xbandgap vdd 0 en enb tr0 tr1 tr2 tr3 tr0b tr1b tr2b tr3b vref iptat ib_ea ib_cmp1 ib_cmp2 ib_gd ib_sink opal_bandgap
-xerror vdd 0 en enb ib_ea vref vout vea vpre vpg vov opal_error_amp
+* the zero capacitor's floor comes from the gate drive, which the DC bench leaves out
+xerror vdd 0 en enb ib_ea vref vout vea vpre vpg vov 0 opal_error_amp
 xsink vdd 0 en enb ib_sink iptat led tl0 tl1 tl2 tl3 tl0b tl1b tl2b tl3b led_sense opal_led_sink
 
 * LED bench model: 3.5 V at 20 mA and 27 C, about 6 ohm dynamic

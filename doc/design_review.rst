@@ -380,3 +380,9 @@ bench on the schematic (extracted bandgap core) unless a row says otherwise.
        0.70 V), the level shifters' latch nodes, NMOS stack nodes, and CFN at every phase-2 edge of RUN, drawn down by
        M3's gate charge in the dead time (0.31 V). Each has its fix in the design failures.
      - top bench ``nmos_junction``; ``case_*_nmos`` rows
+   * - D1
+     - fast_hot, LED pulse 15 us after READY, after a re-enable with VOUT at 4.82 V: 184 mV droop.
+     - major
+     - Over-voltage trip raised to 2 % and settled before its enable; the zero capacitor held at the converter's
+       threshold in RUN.
+     - ``case_reenable_pulse_droop``

@@ -78,7 +78,11 @@ class Averaged:
         dvea = (self.amplifier_current(vea, vout) - i_zero) / loop.cp
         if vea <= 0.0 and dvea < 0 or vea >= p.vea_max and dvea > 0:
             dvea = 0.0
-        return (i_pump - i_load - p.i_divider) / p.c_out, dvea, i_zero / loop.cz
+        # the zero capacitor's floor holds it at the converter's threshold
+        dvcz = i_zero / loop.cz
+        if vcz <= self.vi_zero and dvcz < 0:
+            dvcz = 0.0
+        return (i_pump - i_load - p.i_divider) / p.c_out, dvea, dvcz
 
     def at_rest(self, i_load, led):
         """Settled state (VCAP, VEA, VCZ): the pump carries the load and the amplifier's current is zero."""
@@ -143,5 +147,5 @@ def simulate(p, loop, pulses, stop, step=STEP, every=5, i_led=ILED):
         d2 = derivatives(vcap + step * d1[0], vea + step * d1[1], vcz + step * d1[2], i_load, led)
         vcap += step * (d1[0] + d2[0]) / 2
         vea = min(max(vea + step * (d1[1] + d2[1]) / 2, 0.0), p.vea_max)
-        vcz += step * (d1[2] + d2[2]) / 2
+        vcz = max(vcz + step * (d1[2] + d2[2]) / 2, plant.vi_zero)
     return trace

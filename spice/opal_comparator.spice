@@ -29,7 +29,9 @@ XMP7 OUT O2 VCCD VCCD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=
 XMN11 OUT O2 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * enable, with O2 held high so OUT is low
-XMP8 PB EN VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* The pair and its mirror stay biased while IB flows, so an enable finds them settled. Starting the
+* tail with the enable let O1 rise before the mirror caught up, and the hysteresis then held a
+* false trip whenever the input sat inside its window.
 XMN12 O1 ENB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMP9 O2 EN VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends opal_comparator

@@ -1,6 +1,6 @@
 * opal_gate_drive: phase-2 current control of the transfer switch MT
 .subckt opal_gate_drive VDD VSS EN ENB IB VREF VEA SOFT SOFTB LEDFF LEDFFB PRE PREB CFP VOUT MTG VWELL PH2 PH2B
-+ LEDSNS VOV
++ LEDSNS VOV VFL
 
 * Bias
 XB0 IB IB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -16,6 +16,15 @@ XVI vid VEA vis VSS sky130_fd_pr__nfet_g5v0d10v5 w=160 l=1 nf=8 ad=23 as=23 pd=1
 XRVI vis VSS VSS sky130_fd_pr__res_high_po w=4 l=8
 XVS1 isum vien vid VSS sky130_fd_pr__nfet_g5v0d10v5 w=20 l=0.5 ad=5.8 as=5.8 pd=40.6 ps=40.6
 XVS2 VDD vienb vid VSS sky130_fd_pr__nfet_g5v0d10v5 w=20 l=0.5 ad=5.8 as=5.8 pd=40.6 ps=40.6
+
+* Floor of the error amplifier's zero capacitor, while the converter is enabled
+* XVFR is one 20 um finger of XVI at 0.6 uA, so VFR is the VEA at which XVI carries about 5 uA;
+* its share of RVI would drop under 4 mV, so it has none. The error amplifier's follower is a fifth
+* of XVFS. Only in RUN: a floor held through RAMP raised NZ and the start-up overshoot.
+XVFP VFL pb VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XVFS VFL VFL vfr VSS sky130_fd_pr__nfet_g5v0d10v5 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XVFR vfr vfr VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XVFD VFL vienb VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * LED feed-forward, the sink's sense voltage across RFF
 * LEDSNS is the top of the sink's RS, about 0.1 to 0.15 V at 20 mA and zero with the LED open, so
@@ -257,7 +266,7 @@ XL10P ssen ssenb VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 ad=2.32 as=2.32 
 XL10N ssen ssenb VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * Over-voltage comparator
-* OV rises once the divider's VOV tap passes VREF (VOUT about 4.845 V) and removes the feed-forward.
+* OV rises once the divider's VOV tap passes VREF (VOUT about 4.87 V) and removes the feed-forward.
 XOB ibov pb VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=8 l=1 ad=2.32 as=2.32 pd=16.6 ps=16.6
 XOV VDD VSS VDD EN ENB ibov VOV VREF ov opal_comparator
 

@@ -23,13 +23,13 @@ xls_led3 VCCD VDD VSS TRIM_LED3 tl3 tl3b opal_level_shift
 
 * reference and its users
 xbandgap VDD VSS bias bias_b tr0 tr1 tr2 tr3 tr0b tr1b tr2b tr3b VREF iptat ib_ea ib_cmp1 ib_cmp2 ib_gd ib_sink opal_bandgap
-xerror VDD VSS bias bias_b ib_ea VREF VOUT vea vpre vpg vov opal_error_amp
+xerror VDD VSS bias bias_b ib_ea VREF VOUT vea vpre vpg vov vfl opal_error_amp
 xcmp_pre VDD VSS VCCD bias bias_b ib_cmp1 vpre VREF pre_ok opal_comparator
 xcmp_pg VDD VSS VCCD bias bias_b ib_cmp2 vpg VREF pg opal_comparator
 
 * power stage
 xgate VDD VSS pump pump_b ib_gd VREF vea soft soft_b led_enable led_enable_b precharge precharge_b CFP VOUT mtg vwell ph2 ph2b
-+ led_sense vov opal_gate_drive
++ led_sense vov vfl opal_gate_drive
 xpump VDD VSS pump pump_b clock clock_b precharge precharge_b CFP CFN VOUT mtg vwell ph2 ph2b opal_pump_stage
 
 * LED sink
@@ -42,6 +42,7 @@ cw_iptat iptat VSS 150f
 cw_vpre vpre VSS 50f
 cw_vpg vpg VSS 50f
 cw_vov vov VSS 50f
+cw_vfl vfl VSS 50f
 cw_led_sense led_sense VSS 100f
 cw_clock clock VSS 100f
 cw_clock_b clock_b VSS 100f

@@ -71,6 +71,16 @@ def test_rest_at_20ma_is_the_model_mean_vout():
     assert max(abs(value) for value in derivatives) < 1e-6
 
 
+def test_zero_capacitor_stops_at_the_converter_threshold():
+    plant = dynamics.Averaged(params(), loop())
+    high = 4.0 * 1.2 + 0.1
+    # VOUT 100 mV high pulls the zero capacitor down above the floor, and no further at it
+    assert plant.derivatives(high, 0.9, 1.1, 0.0, False)[2] < 0
+    assert plant.derivatives(high, 0.9, plant.vi_zero, 0.0, False)[2] == 0.0
+    # and up from the floor once VEA rises past it
+    assert plant.derivatives(high, 1.2, plant.vi_zero, 0.0, False)[2] > 0
+
+
 def test_rest_fails_where_the_pump_cannot_carry_the_load():
     with pytest.raises(model.ModelError):
         dynamics.Averaged(params(vdd=2.3), loop()).at_rest(20e-3, True)

@@ -10,7 +10,10 @@ CFP, and the error amplifier sets the replica's current through a V-I converter,
 commanded charge. During phase 1 and the first part of phase 2, MT's gate is held at its well (VWELL), which is kept
 at or above both CFP and VOUT. While the LED conducts, a current that follows the sink's own sense voltage is added to the command, so the pump
 carries most of the new load before the loop has moved. An open or missing LED adds nothing, and a comparator on the
-VOUT divider removes the whole of this feed-forward above about 4.85 V and gives it back below about 4.79 V.
+VOUT divider removes the whole of this feed-forward above about 4.87 V and gives it back about 50 mV lower. The
+V-I converter can only add current, so at 0 mA with VOUT above target the error amplifier would wind its zero
+capacitor down to VSS. While the loop runs, that capacitor is held at about the converter's threshold, so the next
+LED pulse does not wait for the amplifier to climb back to it.
 
 The LED current is VSET / RS. VSET is a PTAT current from the bandgap on a res_high_po string, and RS is about
 5 ohm of met1, whose temperature coefficient tracks the PTAT slope, so the current stays flat from -20 to 85 C before

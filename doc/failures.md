@@ -238,6 +238,34 @@ Figures are from the schematic at the typical corner unless a corner is named.
   in all) left the ring fit too little after the first drop at both loads, so neither step gave a margin or a pump
   gain and the held deck fell back to its switched search. Fix: back to 20 and 40 us (191 us in all).
 
+- **Droop after a re-enable with VOUT charged.** An LED pulse 15 us after READY, after EN rose again with VOUT at
+  4.82 V, drooped far more than the top bench's pulse. Two things added up. The over-voltage comparator read high
+  after the enable and, inside its hysteresis, held the feed-forward off until VOUT fell under about 4.79 V, which at
+  0 mA takes the divider about 100 us. And with VOUT above target and no load the type II amplifier integrated its
+  zero capacitor down to VSS, so the pulse waited for VEA to climb about 0.65 V back through the V-I converter's
+  threshold. The case bench `case_reenable_pulse` (VOUT charged to 4.82 V at the corner's temperature) read 212 mV
+  at fast_hot and 249 mV at tt on that circuit, against 150 mV.
+- **Zero capacitor's floor held from enable.** A follower in the error amplifier held NZ at the converter's
+  threshold (a replica of one XVI finger) whenever the amplifier was biased. The re-enable case fell to 106 mV
+  at fast_hot, but the floor also held NZ up through BIAS and RAMP, when the amplifier winds VEA up. In the top
+  bench at fast_hot the start-up overshoot reached 4.881 V, VOUT in the 0 mA window 4.865 V (4.832 V in the CI run
+  of commit 0badcc7), and the droop 118 mV (97 mV). Fix: the gate drive makes the floor's gate voltage (VFL) next
+  to XVI and grounds it unless the converter is enabled, so the floor acts only in RUN. The top bench then read a
+  4.846 V overshoot, 4.832 V in the window and 96 mV of droop at fast_hot, and 81 mV at tt.
+- **Over-voltage comparator enabled with the LED.** Running the comparator only while the LED was enabled cleared
+  its state before each pulse, but its start-up took the output high for about 1 us at every LED_ON (the tail came
+  on before the mirror), and the feed-forward went with it. The same start-up, at the pump's enable, was the false
+  trip of the re-enable: at slow_hot it latched with VOUT at 4.824 V, under the trip level. Fix: opal_comparator
+  keeps its pair biased while IB flows and its enable only holds the output low, so an enable finds it settled.
+  PRE_OK and PG get their IB with their enable, so they are unchanged.
+- **Over-voltage trip under the 0 mA overshoot.** With the tap 1.5 % under VFB the comparator trips at 4.845 to
+  4.855 V, which VOUT reaches at 0 mA after a start-up at fast_hot (4.846 V in the top bench) or a re-enable from
+  4.82 V (4.847 V in the case bench).
+  Fix: the tap sits 2 % under VFB, so it trips near 4.87 V and releases about 50 mV lower, 15 mV inside the band's
+  top. The re-enable case then read 121 mV at fast_hot and 136 mV at tt. It still reads 157 mV at slow_hot and
+  159 mV at slow_cold, where the feed-forward is a smaller share of the load and the converter must climb further
+  from the floor; those corners are not in the row and stand in signoff/pending.
+
 ## Behavioural model
 
 - **Latch states in the block runs.** A DC sweep of VEA and an operating point of phase 1 found the flying latch in

@@ -100,8 +100,9 @@ the feed-forward on. The V-I converter cannot subtract, so with LED_ON low ICTRL
 alone, gm_vi x (VEA - vea_zero) less the feed-forward current, and never below zero. The pump's output
 impedance caps the current at (2 VDD - VOUT) / R_out. The error amplifier is a transconductance with the
 model bench's DC gain and offset, clipped at its slew currents, driving RZ and CZ in series and CP at VEA.
-The LED current and the feed-forward step with LED_ON. Heun's method runs at a fixed 20 ns step from the
-settled 0 mA state.
+CZ is held no lower than the converter's zero, as the amplifier's floor holds it in RUN. The LED current
+and the feed-forward step with LED_ON. Heun's method runs at a fixed 20 ns step from the settled 0 mA
+state.
 
 The amplifier's figures come from `benches/dyn_ea.sp` (bench dyn_ea of benches/model_records.toml), which
 holds VEA with a source and reads its current: the slew currents with VOUT at 4.0 and 5.5 V, the
