@@ -47,9 +47,10 @@ logic:
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-# every configuration in signoff/, whole. At most four runs at once: eight whole-macro transients side
-# by side on eight cores took about a third more CPU each than three or four side by side.
-SIGNOFF_JOBS ?= $(shell n=$$(nproc); [ $$n -gt 4 ] && n=4; echo $$n)
+# every configuration in signoff/, whole. At most two runs at once: whole-macro transients side by side
+# share the machine's memory bandwidth, and on eight cores four at once took about a third more CPU
+# each than two (the case bench: 409 to 435 s against 312 to 325 s), where CI's budget counts CPU.
+SIGNOFF_JOBS ?= $(shell n=$$(nproc); [ $$n -gt 2 ] && n=2; echo $$n)
 signoff: ctrl build/gds/opal_bandgap_core.gds
 	@status=0; for config in $(CONFIGS); do signoff run -j $(SIGNOFF_JOBS) $$config || status=1; done; exit $$status
 

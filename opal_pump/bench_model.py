@@ -62,8 +62,11 @@ def macro_deck(where, codes, seed):
              "xdut.xpump.la": 0.0, "xdut.xpump.lb": vdd, "xdut.xpump.fl": 0.0, "xdut.xpump.lai": vdd,
              "xdut.vwell": 2 * vdd - 0.1, "xdut.mtg": 2 * vdd - 0.1}
     ic = ".ic " + " ".join(f"v({node})={value:.6g}" for node, value in start.items())
+    # The floor's bias stack of the gate drive starts from nothing in the operating point, where at
+    # fast_hot it left Newton, gmin and source stepping to ngspice's transient fallback.
+    floor = ".nodeset v(xdut.vfl)=1.7 v(xdut.xgate.vfr)=0.6"
     return macro.deck(where, codes, "opal-pump macro held in RUN at 20 mA for the model", timeline, saves,
-                      where["dir"] / "model_top.raw", body="model_run.spice", extra=[ic], logic=False)
+                      where["dir"] / "model_top.raw", body="model_run.spice", extra=[ic, floor], logic=False)
 
 
 def macro_figures(vectors):

@@ -70,4 +70,7 @@ def run(where, name, text, minutes):
     raw = where["dir"] / f"{name}.raw"
     vectors = read_raw(raw)
     raw.unlink()
+    # the transient fallback drops every .ic and can leave a latch metastable
+    if "transient op started" in log.lower():
+        raise SimulationError(f"{name}: the operating point converged only by ngspice's transient fallback")
     return vectors, log

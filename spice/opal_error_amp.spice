@@ -29,8 +29,8 @@ XCP VEA VSS sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 * integrate NZ down to VSS, and the next load would wait for VEA to climb back through the
 * converter's threshold. While the converter is enabled, the gate drive sets VFL so that this
 * follower holds NZ near the VEA at which the converter carries about 5 uA, inside the pump's dead
-* zone (no output below about 15 uA). It gives 0.1 uA with NZ at the floor and a few nA at the
-* 0 mA operating point about 0.1 V above it, under 1 mV of the amplifier's offset.
+* zone (no output below about 15 uA). It gives about 0.1 uA with NZ at the floor and about 10 nA
+* at the 0 mA operating point, 60 to 90 mV above it, so the amplifier's offset moves by about 0.5 mV.
 XMN8 VDD VFL NZ VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * enable

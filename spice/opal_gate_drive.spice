@@ -19,7 +19,7 @@ XVS2 VDD vienb vid VSS sky130_fd_pr__nfet_g5v0d10v5 w=20 l=0.5 ad=5.8 as=5.8 pd=
 
 * Floor of the error amplifier's zero capacitor, while the converter is enabled
 * XVFR is one 20 um finger of XVI at 0.6 uA, so VFR is the VEA at which XVI carries about 5 uA;
-* its share of RVI would drop under 4 mV, so it has none. The error amplifier's follower is a fifth
+* its share of RVI would drop about 4 mV, so it has none. The error amplifier's follower is a fifth
 * of XVFS. Only in RUN: a floor held through RAMP raised NZ and the start-up overshoot.
 XVFP VFL pb VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XVFS VFL VFL vfr VSS sky130_fd_pr__nfet_g5v0d10v5 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
