@@ -296,9 +296,9 @@ bench on the schematic (extracted bandgap core) unless a row says otherwise.
        carries the slow tail (a slow exponential plus a damped cosine, variable projection) and is a number only
        where the damped cosine stands above a 0.1 mV floor; otherwise it is printed as a lower bound. Known-answer
        tests: zeta 0.7 and 0.5 with a 79 us tail read 65.0 to 65.4 and 51.8 to 51.9 degrees, zeta 1 a bound. In
-       the CI run of commit 0badcc7 the 20 mA step reads 65.5 to 67.1 degrees (ring 77 to 102 kHz) against 64.2
-       to 67.9 degrees of .ac; at 0 mA nothing rings above the floor, a bound of 71.7 to 72.3 degrees against 72.0
-       to 75.8 degrees of .ac. pm_gap is 0.6 to 2.1 degrees.
+       the CI run of commit 2567aac the 20 mA step reads 66.1 to 70.2 degrees (ring 63 to 97 kHz) against 64.2
+       to 67.9 degrees of .ac; at 0 mA nothing rings above the floor, a bound of 71.6 to 72.4 degrees against 72.3
+       to 75.8 degrees of .ac. pm_gap is 0.3 to 5.9 degrees.
      - top bench ``pm_agreement``; tests of ``measure.ring_margin``
    * - U2
      - fast_hot, 3.6 V, LED open or missing while LED_ON is high. The feed-forward followed the command, so it put
@@ -307,8 +307,8 @@ bench on the schematic (extracted bandgap core) unless a row says otherwise.
      - The feed-forward amplifier forces the sink's sense voltage (the top of RS, brought out as a port) across RFF,
        so it follows the LED current that flows, and 10 uA into RFF keeps it at zero with no LED current over the
        pair's offset (1.4 mV sigma). At 20 mA it gives the same ICTRL as before at fast_hot (138.5 against
-       139.1 uA), and 105 to 143 uA elsewhere (38 to 57 % of the need). A comparator on a new divider tap 1.5 %
-       under VFB removes all of it above 4.845 to 4.855 V and gives it back under 4.787 to 4.802 V, about 0.2 us
+       139.1 uA), and 105 to 143 uA elsewhere (38 to 57 % of the need). A comparator on a new divider tap, 2 %
+       under VFB since D1, removes all of it above about 4.87 V and gives it back about 50 mV lower, about 0.2 us
        after the crossing.
      - ``case_open_led`` (LED open through a 100 us LED_ON) at fast_hot and slow_cold; top bench at fast_hot
    * - U3
@@ -320,7 +320,8 @@ bench on the schematic (extracted bandgap core) unless a row says otherwise.
        which the transient's own loop-only steps replace (VEA from the settled windows, the pump's gain from the
        move of VEA across each step), and from a whole-macro run of 191 instead of 230 us. The held deck fell from
        about 2.5 CPU minutes a corner to under one. The CI run of commit 0badcc7 took 560 yardsticks, the longest
-       simulation 64.
+       simulation 64; that of commit 2567aac took 656, the top bench's transients 73 to 105 each, over both
+       limits, as the README says.
      - CI cost in the README, each bench's share
    * - U4
      - slow_hot, 4.0 V LED, full 150 mV droop. The channel compliance budget took 0.1 V for RS_i where the trimmed
@@ -366,8 +367,8 @@ bench on the schematic (extracted bandgap core) unless a row says otherwise.
      - The PMOS of the flying latch and of M3's driver have their wells on VWELL, which is never below CFP (M3's gate
        lags CFP at the phase-1 edge and rides up with VWELL in the VDD ramp), and the first phase-2 edge is about
        20 % slower: 0.249 V at worst in a run at slow_hot, fast_hot and slow_cold. The junction fixes that
-       followed moved it back, and the CI run of commit 0badcc7 reads 0.221 to 0.254 V, the worst the replica XMR
-       at the first phase-2 edge at slow_cold: 0.046 V of margin, short of the 0.05 V asked, after two design
+       followed moved it back, and the CI run of commit 2567aac reads 0.220 to 0.253 V, the worst M3 (XM3_1) at
+       slow_cold: 0.047 V of margin, short of the 0.05 V asked, after two design
        changes (see the design failures). Not met, and said so in the README.
      - top bench ``body_bias`` at every corner
    * - R2
@@ -381,8 +382,7 @@ bench on the schematic (extracted bandgap core) unless a row says otherwise.
        M3's gate charge in the dead time (0.31 V). Each has its fix in the design failures.
      - top bench ``nmos_junction``; ``case_*_nmos`` rows
    * - D1
-     - fast_hot, LED pulse 15 us after READY, after a re-enable with VOUT at 4.82 V: 184 mV droop.
+     - fast_hot, LED pulse 15 us after READY after re-enabling at VOUT 4.82 V: 212 mV droop.
      - major
-     - Over-voltage trip raised to 2 % and settled before its enable; the zero capacitor held at the converter's
-       threshold in RUN.
+     - Over-voltage trip at 2 %, settled before enable; zero capacitor floored at the converter's threshold in RUN.
      - ``case_reenable_pulse_droop``

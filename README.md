@@ -33,28 +33,29 @@ output capacitor as the plant.
 
 ## Results
 
-The figures below come from `signoff run` as CI runs it, on a clean clone of commit 0badcc7, at the corners tt
+The figures below come from `signoff run` as CI runs it, on a clean clone of commit 2567aac, at the corners tt
 (3.3 V, 27 C), slow_cold (ss, 3.0 V, -20 C), slow_hot (ss, 3.0 V, 85 C) and fast_hot (ff, 3.6 V, 85 C). Every figure
 is from the schematics with junction areas and estimated wire loads, with the bandgap core simulated from its
 extracted layout; the rows marked extracted judge the drawn core alone. Each row gives its worst value and the
 corner or sample that set it. The stretch rows are met at tt: efficiency at 20 mA 69.7 %, and the LED current
-within 3 % over the 20 seeds (2.57 % at worst).
+within 3 % over the 20 seeds (2.51 % at worst).
 
 | row | bench | limit | worst | where | status |
 |---|---|---|---|---|---|
 | LED current error during the pulse, tt (main_tt) | top | 5 % | 0.48 % | tt | met |
 | LED current error during the pulse, every corner | top | 5 % | 2.30 % | slow_cold | met |
-| lowest VOUT, settled 0 and 20 mA | top | 4.6075 V min | 4.708 V | slow_hot | met |
-| highest VOUT, settled 0 and 20 mA | top | 4.8925 V max | 4.832 V | fast_hot | met |
+| lowest VOUT, settled 0 and 20 mA | top | 4.6075 V min | 4.709 V | slow_hot | met |
+| highest VOUT, settled 0 and 20 mA | top | 4.8925 V max | 4.831 V | fast_hot | met |
 | LED current error after trim, DC bench | trim | 5 % | 2.30 % | slow_cold | met |
-| the same over 20 mismatch seeds | trim | 5 % | 2.57 % | fast_hot, seed 15 | met |
+| the same over 20 mismatch seeds | trim | 5 % | 2.51 % | fast_hot, sample 14 | met |
 | LED current rise, 10 to 90 % | top | 1 us | 0.18 us | slow_cold | met |
 | LED current error 2 us after LED_ON | top | 2 % | 0.06 % | slow_cold | met |
-| VOUT droop, 0 to 20 mA | top | 150 mV | 97 mV | fast_hot | met |
+| VOUT droop, 0 to 20 mA | top | 150 mV | 96 mV | fast_hot | met |
+| VOUT droop, 0 to 20 mA, pulse 15 us after READY after a re-enable with VOUT at 4.82 V (own row) | case_reenable_pulse | 150 mV | 136 mV (121 mV at fast_hot) | tt | met |
 | VOUT back inside +/-3 % | top | 10 us | 0.0 us | tt | met |
-| loop phase margin, 0 mA, held .ac at the transient's point | top | 45 deg min | 72.0 deg | fast_hot | met |
+| loop phase margin, 0 mA, held .ac at the transient's point | top | 45 deg min | 72.3 deg | fast_hot | met |
 | loop phase margin, 20 mA, held .ac at the transient's point | top | 45 deg min | 64.2 deg | tt | met |
-| .ac margin against the loop-only steps' ringing | top | 15 deg | 2.1 deg | slow_cold | met |
+| .ac margin against the loop-only steps' ringing | top | 15 deg | 5.9 deg | slow_cold | met |
 | bandgap loop phase margin, macro configuration | bg_loop | 45 deg min | 63.6 deg | fast_hot | met |
 | sink loop phase margin | sink_loop | 45 deg min | 55.4 deg | slow_cold | met |
 | VREF buffer phase margin, pin open (own row) | vref_loop | 45 deg min | 55.2 deg | fast_hot | met |
@@ -62,21 +63,20 @@ within 3 % over the 20 seeds (2.57 % at worst).
 | bandgap start-up to 1 % | bg_start | 30 us | 9.0 us | slow_hot | met |
 | enable to VOUT in band | top | 100 us | 70.0 us | slow_cold | met |
 | VDD current, pump running, LED off | top | 1.8 mA | 0.76 mA | tt | met |
-| largest gate voltage | top | 5.5 V | 4.78 V | fast_hot | met |
+| largest gate voltage | top | 5.5 V | 4.75 V | fast_hot | met |
 | largest drain-source voltage | top | 10.5 V | 5.87 V | fast_hot | met |
-| largest PMOS junction forward bias | top | 0.3 V | 0.254 V | slow_cold | met |
-| largest NMOS junction forward bias (own row) | top | 0.3 V | 0.241 V | fast_hot | met |
-| model against transistors, mean VOUT at 20 mA | model | 25 mV | 2.75 mV | slow_cold | met |
+| largest PMOS junction forward bias | top | 0.3 V | 0.253 V | slow_cold | met |
+| largest NMOS junction forward bias (own row) | top | 0.3 V | 0.242 V | fast_hot | met |
+| model against transistors, mean VOUT at 20 mA | model | 25 mV | 2.76 mV | slow_cold | met |
 | model: LED current error that TRIM_LED leaves (own row) | ladder | 2.5 % | 1.74 % | slow_cold | met |
 | bandgap loop phase margin, drawn core (opal_bandgap) | bg_loop | 45 deg min | 63.6 deg | fast_hot | met, extracted |
-| short PRECHARGE (VOUT at 2.3 V): PMOS, NMOS junction, gate, drain-source (own rows) | case_short_pre | 0.3, 0.3, 5.5, 10.5 V | 0.245, 0.249, 4.49, 5.41 V | slow_cold; tt | met |
-| EN falling 3.5 us into PRECHARGE: PMOS, NMOS junction, gate, drain-source (own rows) | case_en_abort | 0.3, 0.3, 5.5, 10.5 V | 0.167, 0.240, 3.81, 3.84 V | fast_hot | met |
-| re-enable with VOUT charged: PMOS, NMOS junction, gate, drain-source (own rows) | case_reenable | 0.3, 0.3, 5.5, 10.5 V | 0.246, 0.225, 4.76, 5.87 V | fast_hot | met |
-| EN-low decay of VOUT: PMOS, NMOS junction, gate, drain-source (own rows) | case_reenable | 0.3, 0.3, 5.5, 10.5 V | 0.267, 0.146, 3.89, 5.20 V | fast_hot; slow_cold | met |
-| EN falling exactly on a CLK edge: PMOS, NMOS junction, gate, drain-source (own rows) | case_en_edge | 0.3, 0.3, 5.5, 10.5 V | 0.273, 0.171, 4.20, 5.87 V | fast_hot; slow_cold | met |
-| flying latch set either way at first enable: PMOS, NMOS junction, gate, drain-source (own rows) | case_latch | 0.3, 0.3, 5.5, 10.5 V | 0.134, 0.249, 3.13, 3.25 V | slow_cold | met |
-| LED open through a 100 us LED_ON: VOUT lowest, highest, PMOS, NMOS junction, gate, drain-source (own rows) | case_open_led | 4.6075 V min, 4.8925 V max, 0.3, 0.3, 5.5, 10.5 V | 4.701, 4.779, 0.211, 0.269, 4.206, 5.875 V | fast_hot; slow_cold | met |
-logic_bench ('0 (at most 0) at tt', '', 'pass')
+| short PRECHARGE (VOUT at 2.3 V): PMOS, NMOS junction, gate, drain-source (own rows) | case_short_pre | 0.3, 0.3, 5.5, 10.5 V | 0.244, 0.250, 4.49, 5.41 V | tt; slow_cold | met |
+| EN falling 3.5 us into PRECHARGE: PMOS, NMOS junction, gate, drain-source (own rows) | case_en_abort | 0.3, 0.3, 5.5, 10.5 V | 0.165, 0.241, 3.79, 3.84 V | fast_hot | met |
+| re-enable with VOUT charged: PMOS, NMOS junction, gate, drain-source (own rows) | case_reenable | 0.3, 0.3, 5.5, 10.5 V | 0.248, 0.223, 4.76, 5.87 V | fast_hot | met |
+| EN-low decay of VOUT: PMOS, NMOS junction, gate, drain-source (own rows) | case_reenable | 0.3, 0.3, 5.5, 10.5 V | 0.267, 0.146, 3.89, 5.21 V | slow_cold; fast_hot | met |
+| EN falling exactly on a CLK edge: PMOS, NMOS junction, gate, drain-source (own rows) | case_en_edge | 0.3, 0.3, 5.5, 10.5 V | 0.265, 0.172, 4.20, 5.87 V | slow_cold; fast_hot | met |
+| flying latch set either way at first enable: PMOS, NMOS junction, gate, drain-source (own rows) | case_latch | 0.3, 0.3, 5.5, 10.5 V | 0.134, 0.250, 3.13, 3.25 V | slow_cold | met |
+| LED open through a 100 us LED_ON: VOUT lowest, highest, PMOS, NMOS junction, gate, drain-source (own rows) | case_open_led | 4.6075 V min, 4.8925 V max, 0.3, 0.3, 5.5, 10.5 V | 4.747, 4.779, 0.211, 0.269, 4.205, 5.858 V | slow_cold; fast_hot | met |
 | logic testbench failures | logic_bench | 0 | 0 | RTL | met |
 | unknown outputs after reset | logic_reset | 0 | 0 | gate level | met |
 | routing violations | flow | 0 | 0 | | met |
@@ -86,59 +86,71 @@ logic_bench ('0 (at most 0) at tt', '', 'pass')
 The last line of `signoff run` is `SIGNOFF PASS` for both the macro and the drawn core, and all four planted faults
 are caught: a bandgap compensation capacitor drawn at a ninth of its area (bg_pm), READY released 6 instead of 64
 cycles after enable (logic_bench), one segment of the TRIM_LED string drawn at twice its length (led_trim_residue),
-and one of the eight pnp units of the drawn core left off its net (lvs). The one item in `signoff/pending` is the
-four LED channels, which are not built yet.
+and one of the eight pnp units of the drawn core left off its net (lvs). `signoff/pending` holds two items: the
+four LED channels, which are not built yet, and the droop of the re-enable pulse at the slow corners, which CI
+does not run for that row. Run alone on the schematic, case_reenable_pulse reads 157 mV at slow_hot and 159 mV at
+slow_cold against the 150 mV limit: at 3.0 V the feed-forward is a smaller share of the 20 mA load, and the V-I
+converter climbs further from its floor. The row itself runs at tt and fast_hot, where it is met.
+
+With the LED open, VOUT stays at or above its level at LED_ON through the pulse (4.747 V at slow_cold, 4.750 V at
+fast_hot), where the run of commit 0badcc7 fell to 4.701 V at fast_hot. That run's waveforms were not kept, so the
+change was not traced to one of the circuit changes since.
 
 The loop's margin is read twice in the top bench. The held .ac gives pm_0ma and pm_20ma at the operating points and
 pump gains that the transient measured. The transient adds loop-only bench load steps, 2 mA on top of the 20 mA
 load and 0.5 mA at 0 mA, and reads their ringing against a fit that carries the type II zero's slow tail (RZ x CZ,
-79 us). At 20 mA the steps ring at 77 to 102 kHz and read 65.5 to 67.1 degrees, against 64.2 to 67.9 degrees of
-.ac. At 0 mA nothing rings above the 0.1 mV floor, so the reading is a bound, at least 71.7 to 72.3 degrees,
-against 72.0 to 75.8 degrees of .ac. The gap is 0.6 to 2.1 degrees.
+79 us). At 20 mA the steps ring at 63 to 97 kHz and read 66.1 to 70.2 degrees, against 64.2 to 67.9 degrees of
+.ac. At 0 mA nothing rings above the 0.1 mV floor, so the reading is a bound, at least 71.6 to 72.4 degrees,
+against 72.3 to 75.8 degrees of .ac. The gap is 0.3 to 5.9 degrees, the largest at slow_cold, where the step rings
+at 65 kHz and reads 70.2 degrees against 64.3 degrees of .ac. In the run of commit 0badcc7 the slow corners rang at
+77 kHz or more and the gap was at most 2.1 degrees; the cause of that change was not traced.
 
-PMOS junction forward bias is 0.221 to 0.254 V over the corners, the worst the replica XMR at the first phase-2
-edge at slow_cold: 0.046 V under the limit, short of the 0.05 V margin that the design review of revision 5 asked
-for (U9). Two design changes took it from 0.273 V to 0.249 V and later fixes moved it back to 0.254 V; they are in
+PMOS junction forward bias is 0.220 to 0.253 V over the corners, the worst M3 (XM3_1 in the pump stage) at
+slow_cold: 0.047 V under the limit, short of the 0.05 V margin that the design review of revision 5 asked for (U9).
+Two design changes took it from 0.273 V to 0.249 V and later fixes moved it back to 0.253 V; they are in
 doc/failures.md.
 
 The model is compared with the macro held in RUN: the sequencer's outputs sit at their RUN levels, and the run
 starts at the model's VEA on the error amplifier's zero capacitor, so that it settles in 40 us where a whole start-up
-leaves the type II zero's tail in the window for hundreds of microseconds. The held-level record (`make hold`,
-doc/hold.md), the crossings (`make crossings`, doc/crossings.md), the re-enable record (doc/reenable.md), the
-model's own records (doc/model_records.md) and the datasheet's curves (doc/curves.md) were made on earlier circuits
-and were not run again on this one.
+leaves the type II zero's tail in the window for hundreds of microseconds. The crossings (`make crossings`,
+doc/crossings.md) were run again on this circuit: 44 of 44 met. The held-level record (`make hold`, doc/hold.md),
+the re-enable record (doc/reenable.md), the model's own records (doc/model_records.md) and the datasheet's curves
+(doc/curves.md) were made on earlier circuits and were not run again on this one.
 
 ## Sign-off in CI
 
 `.ci/run` runs `make test`: the Python packages of `requirements.txt`, the pytest tests, the stock OpenROAD flow of
 the control logic, the GDS of the bandgap core, and then `signoff run` on both configurations in signoff/, at most
-four benches at once. signoff/opal_bandgap.toml (kind analog) checks the drawn core alone: DRC, LVS, extraction,
+two benches at once. signoff/opal_bandgap.toml (kind analog) checks the drawn core alone: DRC, LVS, extraction,
 `bg_pm` on the extraction at every corner, and the planted layout fault. signoff/opal_pump.toml (kind models) holds
 every locked row, the project's own rows (NMOS junctions, the start-up, re-enable and open-LED cases, the VREF
 buffer and the model's LED trim residue), and the other three planted faults.
 
-CPU time is counted in yardsticks: `../shared/tools/cpu-yardstick`, run once on the idle machine, took
-13.42 s here. A clean-clone `.ci/run` of commit 0badcc7, under `time` with an empty HOME on this 8-core
-machine, took 40.2 minutes of wall time and 7,511 (123.5 user and 1.7 sys minutes) CPU seconds (user plus sys), which is 560 yardsticks.
-The shares below are each run's wall time in that CI run, which on one thread is its CPU time; the four top
-benches and the two open-LED runs ran side by side with others, which costs each some CPU.
+CPU time is counted in yardsticks: `../shared/tools/cpu-yardstick`, run once on the idle machine before the run,
+took 23.35 s here. A clean-clone `.ci/run` of commit 2567aac, under `time` with an empty HOME on this 8-core
+machine, took 130.2 minutes of wall time and 15,321 CPU seconds (253.3 user and 2.1 sys minutes), which is 656
+yardsticks. This machine's speed moved during the day: three other idle yardstick runs took 19.7 to 27.8 s, which
+would make the same run 550 to 778 yardsticks, and the top bench took 2,543 to 2,560 s a corner in the first hour of
+the run (tt, slow_cold) against 1,763 to 1,771 s later (fast_hot, slow_hot). The shares below are each run's wall
+time in that CI run, which on one thread is its CPU time, with two benches running side by side throughout.
 
 | bench | what | runs | CPU, yardsticks |
 |---|---|---|---|
-| top | trim, then 191 us of the whole macro (VDD ramp, enable, 0 mA, a 43 us LED pulse with a 2 mA loop-only step on it, 0 mA with a 0.5 mA loop-only step), then the held .ac at the transient's operating points | 4 corners | 282 (the transient 64 a corner) |
-| case_open_led | whole macro charged and enabled with the LED open, through a 100 us LED_ON from READY and 10 us after it (about 144 us) | fast_hot, slow_cold | 127 (66 a corner) |
-| model | trim, block runs, the model's figures, then 40 us of the macro held in RUN at 20 mA, started at the model's operating point | 4 corners | 75 |
-| trim | production trim and the DC bench | 4 corners, and 20 seeds at each | 25 |
-| case_short_pre, case_en_abort, case_reenable, case_en_edge, case_latch | whole-macro transients of 5 to 30 us from an operating point next to each event | the corners each row names | 29 |
+| top | trim, then 191 us of the whole macro (VDD ramp, enable, 0 mA, a 43 us LED pulse with a 2 mA loop-only step on it, 0 mA with a 0.5 mA loop-only step), then the held .ac at the transient's operating points | 4 corners | 370 (the transient 73 to 105 a corner) |
+| case_open_led | whole macro charged and enabled with the LED open, through a 100 us LED_ON from READY and 10 us after it (about 144 us) | fast_hot, slow_cold | 108 (51 and 57) |
+| model | trim, block runs, the model's figures, then 40 us of the macro held in RUN at 20 mA, started at the model's operating point | 4 corners | 68 |
+| case_reenable_pulse | whole macro from VOUT charged to 4.82 V: enable, READY, and a 20 us LED pulse 15 us after READY (about 70 us) | tt, fast_hot | 48 (24 a corner) |
+| trim | production trim and the DC bench | 4 corners, and 20 seeds at each | 21 |
+| case_short_pre, case_en_abort, case_reenable, case_en_edge, case_latch | whole-macro transients of 5 to 30 us from an operating point next to each event | the corners each row names | 24 |
 | ladder | every TRIM_LED code at 27 C and the model's LED trim residue | 4 corners | 1 |
 | bg_loop, bg_start, sink_loop, vref_loop | block decks | 4 corners, bg_loop also on the drawn core | 1 |
-| logic_bench, logic_reset, flow | RTL bench, gate-level reset test, stock OpenROAD flow | once | 6 |
-| faults, pytest, builds | each fault reruns its row; the tests, the logic flow's build and the bandgap GDS | | the rest, about 13 |
+| logic_bench, logic_reset, flow | RTL bench, gate-level reset test, stock OpenROAD flow | once | 4 |
+| faults, pytest, builds | each fault reruns its row; the tests, the logic flow's build and the bandgap GDS | | the rest, about 12 |
 
-The run stays inside the budget of 600 yardsticks, and no simulation exceeds 70: the longest are the top bench's
-whole-macro transients (853 s, 64 yardsticks, at fast_hot) and the open-LED case (66 yardsticks with its trim). On
-2 cores of a machine as slow as the slowest seen here (19.3 s a yardstick) the same work is about 90 minutes, an
-estimate: no 2-core run was made.
+By this count the run is over the budget of 600 yardsticks, and the top bench's whole-macro transient exceeds the 70
+that one simulation may take at every corner (1,714 s or 73 yardsticks at fast_hot, 2,454 s or 105 at tt). Neither
+is met. The case_reenable_pulse row added 48 of them. Two benches at once is what 2 cores give, so CI on 2 cores of
+a machine this fast would take about the same 130 minutes, over its 2 hours.
 
 No simulation is repeated across benches. The held .ac at the end of the top bench takes its operating points (VEA
 over the settled 0 and 20 mA windows) and the pump's gain (the loop-only step's current, corrected for what the

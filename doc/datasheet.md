@@ -70,11 +70,12 @@ from the bandgap.
 
 ## Absolute maximum voltages
 
-No run went outside the operating conditions, so the absolute maximum ratings are those conditions themselves:
-VDD 3.6 V, VCCD 1.98 V, and -20 to 85 C. Inside them, the largest voltages that any device of the macro saw over the
-whole top bench, start-up, LED pulse and the start-up and re-enable cases are 4.88 V gate to source or drain (against
-the 5.5 V of the g5v0d10v5 devices) and 5.87 V drain to source (against 10.5 V), both at fast_hot. CFP reaches
-2 VDD, about 7.2 V, and VOUT stays under 5 V. The pins take no voltage from outside beyond their own rail.
+No run went outside the operating conditions, so the absolute maximum ratings are those conditions themselves: VDD
+3.6 V, VCCD 1.98 V, and -20 to 85 C. Inside them, the largest voltages that any device of the macro saw over the
+whole top bench, start-up, LED pulse and the start-up and re-enable cases of the CI run of commit 2567aac are 4.76 V
+gate to source or drain (against the 5.5 V of the g5v0d10v5 devices) and 5.87 V drain to source (against 10.5 V),
+both at fast_hot. CFP reaches 2 VDD, about 7.2 V, and VOUT stays under 5 V. The pins take no voltage from outside
+beyond their own rail.
 
 ## Start-up
 
@@ -95,7 +96,7 @@ the LED current by 3.5 % a code (1.67:1 over the range). A best code of 0 or 15 
 
 ## Results
 
-The table comes from the clean-clone CI run of commit 0badcc7 (`signoff run`, both configurations). The model rows that the top-level CI run does not print (impedance, ripple, TRIM_REF residue, noise) come from the run of commit 3a8928c, before the changes of revision 5, and were not run again. The typical column is the
+The table comes from the clean-clone CI run of commit 2567aac (`signoff run`, both configurations). The model rows that the top-level CI run does not print (impedance, ripple, TRIM_REF residue, noise) come from the run of commit 3a8928c, before the changes of revision 5, and were not run again. The typical column is the
 tt corner of that run, and the worst column the worst of tt, slow_cold, slow_hot and fast_hot, with the corner that
 set it. Schematic means the schematics with junction areas and estimated wire loads and the bandgap core from its
 extracted layout. Extracted means the drawn core alone. Model figures come from the Python model with its
@@ -104,34 +105,42 @@ parameters from block runs at the same corner. The README gives the limit of eve
 | quantity | typical (tt) | unit | worst | from |
 |---|---|---|---|---|
 | LED current, trimmed, during the pulse | 19.90 | mA | 2.30 % off 20 mA (slow_cold) | schematic |
-| LED current after trim, DC bench, over 20 mismatch seeds | 0.48 % off | | 2.57 % (fast_hot, seed 15) | schematic |
-| VOUT at 0 mA / 20 mA (mean) | 4.821 / 4.753 | V | 4.708 to 4.832 over the settled windows | schematic |
-| VOUT droop on the 20 mA pulse | 81 | mV | 97 (fast_hot) | schematic |
+| LED current after trim, DC bench, over 20 mismatch seeds | 0.48 % off | | 2.51 % (fast_hot, sample 14) | schematic |
+| VOUT at 0 mA / 20 mA (mean) | 4.821 / 4.753 | V | 4.709 to 4.831 over the settled windows | schematic |
+| VOUT droop on the 20 mA pulse | 81 | mV | 96 (fast_hot) | schematic |
+| VOUT droop on a 20 mA pulse 15 us after READY, after a re-enable with VOUT at 4.82 V | 136 | mV | 136 (tt), 121 at fast_hot; over 150 at slow_hot and slow_cold, see below | schematic |
 | VOUT back inside 4.75 V +/-3 % after the pulse command | 0 | us | 0, never left | schematic |
 | LED current rise, 10 to 90 % | 0.11 | us | 0.18 (slow_cold) | schematic |
 | LED current error 2 us after LED_ON | 0.03 | % | 0.06 (slow_cold) | schematic |
 | enable to VOUT in band, 10 us VDD ramp | 54 | us | 70 (slow_cold) | schematic |
 | VDD current, pump running, LED off | 0.76 | mA | tt only | schematic |
 | efficiency at 20 mA | 69.7 | % | tt only | schematic |
-| loop phase margin, 0 / 20 mA (held .ac at the transient's point) | 74.7 / 64.2 | deg | 72.0 (fast_hot) / 64.2 (tt) | schematic |
-| .ac margin against the loop-only steps' ringing | 1.6 | deg | 2.1 (slow_cold) | schematic |
+| loop phase margin, 0 / 20 mA (held .ac at the transient's point) | 74.7 / 64.2 | deg | 72.3 (fast_hot) / 64.2 (tt) | schematic |
+| .ac margin against the loop-only steps' ringing | 1.9 | deg | 5.9 (slow_cold) | schematic |
 | bandgap loop phase margin | 64.9 | deg | 63.6 (fast_hot) | extracted |
 | VREF buffer phase margin, pin open / meter | 57.6 / 87.3 | deg | 55.2 / 87.0 (fast_hot) | schematic |
 | LED sink loop phase margin | 62.0 | deg | 55.4 (slow_cold) | schematic |
 | bandgap start-up to 1 % | 8.4 | us | 9.0 (slow_hot) | schematic |
-| largest gate voltage of any device | 4.49 | V | 4.78 (fast_hot) | schematic |
+| largest gate voltage of any device | 4.49 | V | 4.75 (fast_hot) | schematic |
 | largest drain-source voltage | 5.47 | V | 5.87 (fast_hot) | schematic |
-| largest PMOS junction forward bias | 0.232 | V | 0.254 (slow_cold) | schematic |
-| largest NMOS junction forward bias | 0.228 | V | 0.241 (fast_hot) | schematic |
-| VOUT with the LED open through a 100 us LED_ON | | V | 4.701 to 4.779 (fast_hot, slow_cold) | schematic |
+| largest PMOS junction forward bias | 0.230 | V | 0.253 (slow_cold) | schematic |
+| largest NMOS junction forward bias | 0.230 | V | 0.242 (fast_hot) | schematic |
+| VOUT with the LED open through a 100 us LED_ON | | V | 4.747 to 4.779 (slow_cold) | schematic |
 | VREF, trimmed (code 8) | 1.2228 | V | | schematic |
-| model mean VOUT at 20 mA against the transistors | | mV | 2.75 apart (slow_cold) | model / schematic |
+| model mean VOUT at 20 mA against the transistors | | mV | 2.76 apart (slow_cold) | model / schematic |
 | model pump output impedance | 15.6 | ohm | 19.7 (slow_hot) | model |
 | model VOUT ripple at 20 mA | 25.5 | mV pp | 26.2 (slow_hot) | model |
 | model VOUT trim residue (TRIM_REF) | 14.2 | mV | 14.3 (fast_hot) | model |
 | model LED trim residue (TRIM_LED) | 1.73 | % | 1.74 (slow_cold) | model |
 | model reference noise at VOUT, 10 Hz to 100 kHz | 917 | uV rms | 981 (slow_hot) | model, an estimate from .noise |
 | bandgap core area | 25,873 | um2 | | extracted |
+
+An LED pulse that comes 15 us after READY, after EN has fallen and risen again with VOUT still at 4.82 V, droops
+more than the top bench's pulse: the error amplifier meets it with its zero capacitor on the floor and VOUT above
+target, further from the 20 mA point than after a start. The specification's 150 mV holds at tt and fast_hot, where
+CI runs it. At 3.0 V it does not: run alone on the schematic, the same case droops 157 mV at slow_hot and 159 mV at
+slow_cold, and that figure stands open in signoff/pending. A pulse that follows a normal start, as in the top bench,
+droops 77 to 96 mV at every corner.
 
 The noise figure is an estimate from .noise: ngspice has no periodic noise analysis, and its devices are silent in
 transient. The control logic meets its self-checking bench, its reset test and the stock flow's timing (0.10 ns of
