@@ -309,7 +309,7 @@ bench on the schematic (extracted bandgap core) unless a row says otherwise.
        pair's offset (1.4 mV sigma). At 20 mA it gives the same ICTRL as before at fast_hot (138.5 against
        139.1 uA), and 105 to 143 uA elsewhere (38 to 57 % of the need). A comparator on a new divider tap, 2 %
        under VFB since D1, removes all of it above about 4.87 V and gives it back about 50 mV lower, about 0.2 us
-       after the crossing.
+       after the crossing (the delay as measured with the 1.5 % tap).
      - ``case_open_led`` (LED open through a 100 us LED_ON) at fast_hot and slow_cold; top bench at fast_hot
    * - U3
      - The CI budget cannot come from fewer time points at the edges, where body_bias and the NMOS junction events
