@@ -1,6 +1,6 @@
 * Macro bench held in RUN: the top cell with the sequencer's outputs at their RUN levels
 * The deck starts from a settled operating point (supplies up, the pump in phase 1, the error
-* amplifier's zero capacitor at the VEA that the load needs), so 40 us reach the state that a
+* amplifier's zero capacitor at the VEA that the load needs), so 20 us reach the state that a
 * whole start-up would take milliseconds to settle into.
 vdd_source vdd_s 0 dc {vdd}
 rdd_source vdd_s vdd 0.05

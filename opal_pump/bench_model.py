@@ -11,15 +11,16 @@ from .ngspice import SimulationError, run_batch
 from .raw import read_raw
 from .trim import ILED_TARGET
 
-# the macro held in RUN at 20 mA from a settled start: 20 us for the pump's own states, then the window
-T_END = 40e-6
+# the macro held in RUN at 20 mA from a settled start: 10 us for the pump's own states (VOUT is within
+# 0.3 mV of its window mean from about 8 us at tt), then a 10 us window
+T_END = 20e-6
 # the run's last point can fall a rounding error short of T_END
-WINDOW = (T_END - 20.1e-6, T_END - 0.1e-6)
+WINDOW = (T_END - 10.1e-6, T_END - 0.1e-6)
 VLED = 4.0
 ILED_TOLERANCE = 0.05
-# A start that was off settles with RZ x CZ of the error amplifier (79 us), so a drift of 0.6 mV
-# between the window's halves still leaves about 5 mV to come.
-VOUT_SETTLED = 0.6e-3
+# A start that was off settles with RZ x CZ of the error amplifier (79 us), so a drift of 0.3 mV
+# between the window's halves, whose middles are 5 us apart, still leaves about 5 mV to come.
+VOUT_SETTLED = 0.3e-3
 
 VI_RAMP = (6e-6, 104e-6)
 FIT_SPAN = 0.05

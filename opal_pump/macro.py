@@ -39,7 +39,10 @@ def deck(where, codes, title, timeline, saves, raw, body="top.spice", extra=(), 
         ".param " + " ".join(f"{key}={value}" for key, value in params.items()),
         f".include {ROOT / 'benches' / body}",
         *extra,
-        ".options method=gear reltol=1e-3 abstol=1e-10 vntol=1e-5 itl4=50",
+        # KLU solves the same matrix as ngspice's default sparse solver in about half the factor and solve
+        # time, which takes a fifth off a whole-macro run: case_reenable_pulse at tt, run beside a copy on
+        # the default solver, gave the same figures within 0.1 mV in 605 CPU s against 762 s
+        ".options method=gear reltol=1e-3 abstol=1e-10 vntol=1e-5 itl4=50 klu",
         ".control",
         "set num_threads=1",
         # ngspice cuts trtol to 1 for any XSPICE device (the d_cosim logic). 5 takes 40 % off the run

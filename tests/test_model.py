@@ -247,7 +247,7 @@ def test_macro_figures_known_answer():
 
 
 def test_macro_drift_in_either_direction_fails():
-    # 0.1 V/ms moves the halves' means 1 mV apart, 0.04 V/ms only 0.4 mV
+    # 0.1 V/ms moves the halves' means 0.5 mV apart, 0.04 V/ms only 0.2 mV
     vectors = macro_vectors()
     vectors["v(vout)"] = vectors["v(vout)"] + 40.0 * vectors["time"]
     bench_model.check_macro(bench_model.macro_figures(vectors))
