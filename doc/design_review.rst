@@ -296,9 +296,11 @@ bench on the schematic (extracted bandgap core) unless a row says otherwise.
        carries the slow tail (a slow exponential plus a damped cosine, variable projection) and is a number only
        where the damped cosine stands above a 0.1 mV floor; otherwise it is printed as a lower bound. Known-answer
        tests: zeta 0.7 and 0.5 with a 79 us tail read 65.0 to 65.4 and 51.8 to 51.9 degrees, zeta 1 a bound. In
-       the CI run of commit 2567aac the 20 mA step reads 66.1 to 70.2 degrees (ring 63 to 97 kHz) against 64.2
+       the CI run of commit f8e2cda the 20 mA step reads 64.8 to 67.3 degrees (ring 76 to 98 kHz) against 64.2
        to 67.9 degrees of .ac; at 0 mA nothing rings above the floor, a bound of 71.6 to 72.4 degrees against 72.3
-       to 75.8 degrees of .ac. pm_gap is 0.3 to 5.9 degrees.
+       to 75.8 degrees of .ac. pm_gap is 0.1 to 1.4 degrees. The run of commit 2567aac, the same circuit on
+       ngspice's default solver, read 63 to 65 kHz at the slow corners and a gap of 5.9 degrees: the reading moves
+       by several degrees with round-off alone.
      - top bench ``pm_agreement``; tests of ``measure.ring_margin``
    * - U2
      - fast_hot, 3.6 V, LED open or missing while LED_ON is high. The feed-forward followed the command, so it put
@@ -321,7 +323,10 @@ bench on the schematic (extracted bandgap core) unless a row says otherwise.
        move of VEA across each step), and from a whole-macro run of 191 instead of 230 us. The held deck fell from
        about 2.5 CPU minutes a corner to under one. The CI run of commit 0badcc7 took 560 yardsticks, the longest
        simulation 64; that of commit 2567aac took 656, the top bench's transients 73 to 105 each, over both
-       limits, as the README says.
+       limits, and CI on 2 cores stopped that of 5a2b46e at its 2 hours. The KLU solver (the same time points, a
+       fifth less CPU) and a 20 us held run in the model bench followed: the run of commit f8e2cda took 535 by the
+       yardstick before it (682 by the one after, the machine's speed moved), its longest transient 70.03, just
+       over the limit, as the README says.
      - CI cost in the README, each bench's share
    * - U4
      - slow_hot, 4.0 V LED, full 150 mV droop. The channel compliance budget took 0.1 V for RS_i where the trimmed
@@ -367,7 +372,7 @@ bench on the schematic (extracted bandgap core) unless a row says otherwise.
      - The PMOS of the flying latch and of M3's driver have their wells on VWELL, which is never below CFP (M3's gate
        lags CFP at the phase-1 edge and rides up with VWELL in the VDD ramp), and the first phase-2 edge is about
        20 % slower: 0.249 V at worst in a run at slow_hot, fast_hot and slow_cold. The junction fixes that
-       followed moved it back, and the CI run of commit 2567aac reads 0.220 to 0.253 V, the worst M3 (XM3_1) at
+       followed moved it back, and the CI run of commit f8e2cda reads 0.220 to 0.253 V, the worst M3 (XM3_1) at
        slow_cold: 0.047 V of margin, short of the 0.05 V asked, after two design
        changes (see the design failures). Not met, and said so in the README.
      - top bench ``body_bias`` at every corner

@@ -11,8 +11,8 @@ from .ngspice import SimulationError, run_batch
 from .raw import read_raw
 from .trim import ILED_TARGET
 
-# the macro held in RUN at 20 mA from a settled start: 10 us for the pump's own states (VOUT is within
-# 0.3 mV of its window mean from about 8 us at tt), then a 10 us window
+# the macro held in RUN at 20 mA from a settled start: 10 us for the pump's own states (at tt VOUT is
+# within 0.2 mV of its window mean from 10 us on), then a 10 us window
 T_END = 20e-6
 # the run's last point can fall a rounding error short of T_END
 WINDOW = (T_END - 10.1e-6, T_END - 0.1e-6)

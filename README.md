@@ -33,7 +33,7 @@ output capacitor as the plant.
 
 ## Results
 
-The figures below come from `signoff run` as CI runs it, on a clean clone of commit 2567aac, at the corners tt
+The figures below come from `signoff run` as CI runs it, on a clean clone of commit f8e2cda, at the corners tt
 (3.3 V, 27 C), slow_cold (ss, 3.0 V, -20 C), slow_hot (ss, 3.0 V, 85 C) and fast_hot (ff, 3.6 V, 85 C). Every figure
 is from the schematics with junction areas and estimated wire loads, with the bandgap core simulated from its
 extracted layout; the rows marked extracted judge the drawn core alone. Each row gives its worst value and the
@@ -55,7 +55,7 @@ within 3 % over the 20 seeds (2.51 % at worst).
 | VOUT back inside +/-3 % | top | 10 us | 0.0 us | tt | met |
 | loop phase margin, 0 mA, held .ac at the transient's point | top | 45 deg min | 72.3 deg | fast_hot | met |
 | loop phase margin, 20 mA, held .ac at the transient's point | top | 45 deg min | 64.2 deg | tt | met |
-| .ac margin against the loop-only steps' ringing | top | 15 deg | 5.9 deg | slow_cold | met |
+| .ac margin against the loop-only steps' ringing | top | 15 deg | 1.4 deg | tt | met |
 | bandgap loop phase margin, macro configuration | bg_loop | 45 deg min | 63.6 deg | fast_hot | met |
 | sink loop phase margin | sink_loop | 45 deg min | 55.4 deg | slow_cold | met |
 | VREF buffer phase margin, pin open (own row) | vref_loop | 45 deg min | 55.2 deg | fast_hot | met |
@@ -67,13 +67,13 @@ within 3 % over the 20 seeds (2.51 % at worst).
 | largest drain-source voltage | top | 10.5 V | 5.87 V | fast_hot | met |
 | largest PMOS junction forward bias | top | 0.3 V | 0.253 V | slow_cold | met |
 | largest NMOS junction forward bias (own row) | top | 0.3 V | 0.242 V | fast_hot | met |
-| model against transistors, mean VOUT at 20 mA | model | 25 mV | 2.76 mV | slow_cold | met |
+| model against transistors, mean VOUT at 20 mA | model | 25 mV | 3.25 mV | slow_cold | met |
 | model: LED current error that TRIM_LED leaves (own row) | ladder | 2.5 % | 1.74 % | slow_cold | met |
 | bandgap loop phase margin, drawn core (opal_bandgap) | bg_loop | 45 deg min | 63.6 deg | fast_hot | met, extracted |
 | short PRECHARGE (VOUT at 2.3 V): PMOS, NMOS junction, gate, drain-source (own rows) | case_short_pre | 0.3, 0.3, 5.5, 10.5 V | 0.244, 0.250, 4.49, 5.41 V | tt; slow_cold | met |
 | EN falling 3.5 us into PRECHARGE: PMOS, NMOS junction, gate, drain-source (own rows) | case_en_abort | 0.3, 0.3, 5.5, 10.5 V | 0.165, 0.241, 3.79, 3.84 V | fast_hot | met |
-| re-enable with VOUT charged: PMOS, NMOS junction, gate, drain-source (own rows) | case_reenable | 0.3, 0.3, 5.5, 10.5 V | 0.248, 0.223, 4.76, 5.87 V | fast_hot | met |
-| EN-low decay of VOUT: PMOS, NMOS junction, gate, drain-source (own rows) | case_reenable | 0.3, 0.3, 5.5, 10.5 V | 0.267, 0.146, 3.89, 5.21 V | slow_cold; fast_hot | met |
+| re-enable with VOUT charged: PMOS, NMOS junction, gate, drain-source (own rows) | case_reenable | 0.3, 0.3, 5.5, 10.5 V | 0.248, 0.223, 4.75, 5.87 V | fast_hot | met |
+| EN-low decay of VOUT: PMOS, NMOS junction, gate, drain-source (own rows) | case_reenable | 0.3, 0.3, 5.5, 10.5 V | 0.274, 0.146, 3.89, 5.21 V | slow_cold; fast_hot | met |
 | EN falling exactly on a CLK edge: PMOS, NMOS junction, gate, drain-source (own rows) | case_en_edge | 0.3, 0.3, 5.5, 10.5 V | 0.265, 0.172, 4.20, 5.87 V | slow_cold; fast_hot | met |
 | flying latch set either way at first enable: PMOS, NMOS junction, gate, drain-source (own rows) | case_latch | 0.3, 0.3, 5.5, 10.5 V | 0.134, 0.250, 3.13, 3.25 V | slow_cold | met |
 | LED open through a 100 us LED_ON: VOUT lowest, highest, PMOS, NMOS junction, gate, drain-source (own rows) | case_open_led | 4.6075 V min, 4.8925 V max, 0.3, 0.3, 5.5, 10.5 V | 4.747, 4.779, 0.211, 0.269, 4.205, 5.858 V | slow_cold; fast_hot | met |
@@ -99,11 +99,12 @@ change was not traced to one of the circuit changes since.
 The loop's margin is read twice in the top bench. The held .ac gives pm_0ma and pm_20ma at the operating points and
 pump gains that the transient measured. The transient adds loop-only bench load steps, 2 mA on top of the 20 mA
 load and 0.5 mA at 0 mA, and reads their ringing against a fit that carries the type II zero's slow tail (RZ x CZ,
-79 us). At 20 mA the steps ring at 63 to 97 kHz and read 66.1 to 70.2 degrees, against 64.2 to 67.9 degrees of
-.ac. At 0 mA nothing rings above the 0.1 mV floor, so the reading is a bound, at least 71.6 to 72.4 degrees,
-against 72.3 to 75.8 degrees of .ac. The gap is 0.3 to 5.9 degrees, the largest at slow_cold, where the step rings
-at 65 kHz and reads 70.2 degrees against 64.3 degrees of .ac. In the run of commit 0badcc7 the slow corners rang at
-77 kHz or more and the gap was at most 2.1 degrees; the cause of that change was not traced.
+79 us). At 20 mA the steps ring at 76 to 98 kHz and read 64.8 to 67.3 degrees, against 64.2 to 67.9 degrees of .ac.
+At 0 mA nothing rings above the 0.1 mV floor, so the reading is a bound, at least 71.6 to 72.4 degrees, against
+72.3 to 75.8 degrees of .ac. The gap is 0.1 to 1.4 degrees, the largest at tt. The CI run of commit 2567aac, on the
+same circuit with ngspice's default solver in place of KLU, read a ring of 63 to 65 kHz at the slow corners and a
+gap of 5.9 degrees at slow_cold (70.2 against 64.3 degrees): the ring reading moves by several degrees with the
+solver's round-off alone, so the gap carries that spread.
 
 PMOS junction forward bias is 0.220 to 0.253 V over the corners, the worst M3 (XM3_1 in the pump stage) at
 slow_cold: 0.047 V under the limit, short of the 0.05 V margin that the design review of revision 5 asked for (U9).
@@ -111,11 +112,11 @@ Two design changes took it from 0.273 V to 0.249 V and later fixes moved it back
 doc/failures.md.
 
 The model is compared with the macro held in RUN: the sequencer's outputs sit at their RUN levels, and the run
-starts at the model's VEA on the error amplifier's zero capacitor, so that it settles in 40 us where a whole start-up
-leaves the type II zero's tail in the window for hundreds of microseconds. The crossings (`make crossings`,
-doc/crossings.md) were run again on this circuit: 44 of 44 met. The held-level record (`make hold`, doc/hold.md),
-the re-enable record (doc/reenable.md), the model's own records (doc/model_records.md) and the datasheet's curves
-(doc/curves.md) were made on earlier circuits and were not run again on this one.
+starts at the model's VEA on the error amplifier's zero capacitor, so that it settles in 10 us where a whole
+start-up leaves the type II zero's tail in the window for hundreds of microseconds. The crossings (`make
+crossings`, doc/crossings.md) were run again on this circuit: 44 of 44 met. The held-level record (`make hold`,
+doc/hold.md), the re-enable record (doc/reenable.md), the model's own records (doc/model_records.md) and the
+datasheet's curves (doc/curves.md) were made on earlier circuits and were not run again on this one.
 
 ## Sign-off in CI
 
@@ -127,30 +128,35 @@ every locked row, the project's own rows (NMOS junctions, the start-up, re-enabl
 buffer and the model's LED trim residue), and the other three planted faults.
 
 CPU time is counted in yardsticks: `../shared/tools/cpu-yardstick`, run once on the idle machine before the run,
-took 23.35 s here. A clean-clone `.ci/run` of commit 2567aac, under `time` with an empty HOME on this 8-core
-machine, took 130.2 minutes of wall time and 15,321 CPU seconds (253.3 user and 2.1 sys minutes), which is 656
-yardsticks. This machine's speed moved during the day: three other idle yardstick runs took 19.7 to 27.8 s, which
-would make the same run 550 to 778 yardsticks, and the top bench took 2,543 to 2,560 s a corner in the first hour of
-the run (tt, slow_cold) against 1,763 to 1,771 s later (fast_hot, slow_hot). The shares below are each run's wall
-time in that CI run, which on one thread is its CPU time, with two benches running side by side throughout.
+took 24.16 s here. A clean-clone `.ci/run` of commit f8e2cda, under `time` with an empty HOME on this 8-core
+machine, took 109.7 minutes of wall time and 12,929 CPU seconds (213.3 user and 2.2 sys minutes), which is 535
+yardsticks. This machine's speed moved during the run: the yardstick took 18.96 s on the idle machine just after
+it, which would make the same run 682 yardsticks, and the top bench's transient took 1,658 and 1,692 s at tt and
+slow_cold in the first hour against 1,416 and 1,427 s at slow_hot and fast_hot later, for about the same number of
+time points (85,500 to 87,600). The shares below are each run's wall time in that CI run, which on one thread is
+its CPU time, with two benches running side by side throughout, counted at 24.16 s.
 
 | bench | what | runs | CPU, yardsticks |
 |---|---|---|---|
-| top | trim, then 191 us of the whole macro (VDD ramp, enable, 0 mA, a 43 us LED pulse with a 2 mA loop-only step on it, 0 mA with a 0.5 mA loop-only step), then the held .ac at the transient's operating points | 4 corners | 370 (the transient 73 to 105 a corner) |
-| case_open_led | whole macro charged and enabled with the LED open, through a 100 us LED_ON from READY and 10 us after it (about 144 us) | fast_hot, slow_cold | 108 (51 and 57) |
-| model | trim, block runs, the model's figures, then 40 us of the macro held in RUN at 20 mA, started at the model's operating point | 4 corners | 68 |
-| case_reenable_pulse | whole macro from VOUT charged to 4.82 V: enable, READY, and a 20 us LED pulse 15 us after READY (about 70 us) | tt, fast_hot | 48 (24 a corner) |
-| trim | production trim and the DC bench | 4 corners, and 20 seeds at each | 21 |
-| case_short_pre, case_en_abort, case_reenable, case_en_edge, case_latch | whole-macro transients of 5 to 30 us from an operating point next to each event | the corners each row names | 24 |
+| top | trim, then 191 us of the whole macro (VDD ramp, enable, 0 mA, a 43 us LED pulse with a 2 mA loop-only step on it, 0 mA with a 0.5 mA loop-only step), then the held .ac at the transient's operating points | 4 corners | 270 (the transient 59 to 70 a corner) |
+| case_open_led | whole macro charged and enabled with the LED open, through a 100 us LED_ON from READY and 10 us after it (about 144 us) | fast_hot, slow_cold | 109 (53 and 56) |
+| case_reenable_pulse | whole macro from VOUT charged to 4.82 V: enable, READY, and a 20 us LED pulse 15 us after READY (about 70 us) | tt, fast_hot | 44 (22 a corner) |
+| model | trim, block runs, the model's figures, then 20 us of the macro held in RUN at 20 mA (the last 10 us read), started at the model's operating point | 4 corners | 41 |
+| trim | production trim and the DC bench | 4 corners, and 20 seeds at each | 22 |
+| case_short_pre, case_en_abort, case_reenable, case_en_edge, case_latch | whole-macro transients of 5 to 30 us from an operating point next to each event | the corners each row names | 28 |
 | ladder | every TRIM_LED code at 27 C and the model's LED trim residue | 4 corners | 1 |
-| bg_loop, bg_start, sink_loop, vref_loop | block decks | 4 corners, bg_loop also on the drawn core | 1 |
-| logic_bench, logic_reset, flow | RTL bench, gate-level reset test, stock OpenROAD flow | once | 4 |
+| bg_loop, bg_start, sink_loop, vref_loop | block decks | 4 corners, bg_loop also on the drawn core | 2 |
+| logic_bench, logic_reset, flow | RTL bench, gate-level reset test, stock OpenROAD flow | once | 6 |
 | faults, pytest, builds | each fault reruns its row; the tests, the logic flow's build and the bandgap GDS | | the rest, about 12 |
 
-By this count the run is over the budget of 600 yardsticks, and the top bench's whole-macro transient exceeds the 70
-that one simulation may take at every corner (1,714 s or 73 yardsticks at fast_hot, 2,454 s or 105 at tt). Neither
-is met. The case_reenable_pulse row added 48 of them. Two benches at once is what 2 cores give, so CI on 2 cores of
-a machine this fast would take about the same 130 minutes, over its 2 hours.
+By this count the run is inside the budget of 600 yardsticks, but the top bench's longest transient, 1,692 s at
+slow_cold, is 70.03 yardsticks, just over the 70 allowed for one simulation (the other corners 59 to 69). By the
+yardstick taken after the run neither holds (682 in all, the transients 75 to 89), so the total is met only by the
+count taken before it, with the machine at its slowest, and the limit for one simulation is not met. The CI run of
+commit 5a2b46e, the same circuit with the default solver and a 40 us held run in the model bench, was stopped at
+its 2 hours; this run's whole-macro benches took about a fifth less CPU than on the default solver
+(case_reenable_pulse at tt, run side by side: 605 against 762 s) and the model bench's held run half the time
+points.
 
 No simulation is repeated across benches. The held .ac at the end of the top bench takes its operating points (VEA
 over the settled 0 and 20 mA windows) and the pump's gain (the loop-only step's current, corrected for what the
@@ -193,7 +199,13 @@ minutes, so the RTL is what the corners run. The gate-level netlist is checked b
 
 ngspice lowers trtol to 1 as soon as a deck holds an XSPICE device. The whole-macro decks set it back to 5 with
 `xtrtol`, which takes about 40 % off the run. At tt the figures stayed within a few millivolts of a trtol 1 run,
-while 7 stepped over a flying-capacitor edge and read a false 5.2 V gate stress.
+while 7 stepped over a flying-capacitor edge and read a false 5.2 V gate stress. The whole-macro decks also ask for
+ngspice's KLU solver, which halves the factor and solve time of the same time points: on case_reenable_pulse at tt
+it took 605 CPU s against 762 s on the default solver, run side by side, with every figure within 0.1 mV. In the CI
+run two figures moved more than that against the run of commit 2567aac on the default solver: the ring reading of
+the loop-only steps (several degrees, see above) and the PMOS junction of the EN-low decay at slow_cold, 0.267 V to
+0.274 V. The model bench's figure moved with its shorter held run (2.76 to 3.25 mV at slow_cold), and every other
+figure of the tables moved by at most one in the last digit given.
 
 ## Layout
 

@@ -72,7 +72,7 @@ from the bandgap.
 
 No run went outside the operating conditions, so the absolute maximum ratings are those conditions themselves: VDD
 3.6 V, VCCD 1.98 V, and -20 to 85 C. Inside them, the largest voltages that any device of the macro saw over the
-whole top bench, start-up, LED pulse and the start-up and re-enable cases of the CI run of commit 2567aac are 4.76 V
+whole top bench, start-up, LED pulse and the start-up and re-enable cases of the CI run of commit f8e2cda are 4.75 V
 gate to source or drain (against the 5.5 V of the g5v0d10v5 devices) and 5.87 V drain to source (against 10.5 V),
 both at fast_hot. CFP reaches 2 VDD, about 7.2 V, and VOUT stays under 5 V. The pins take no voltage from outside
 beyond their own rail.
@@ -96,7 +96,7 @@ the LED current by 3.5 % a code (1.67:1 over the range). A best code of 0 or 15 
 
 ## Results
 
-The table comes from the clean-clone CI run of commit 2567aac (`signoff run`, both configurations). The model rows that the top-level CI run does not print (impedance, ripple, TRIM_REF residue, noise) come from the run of commit 3a8928c, before the changes of revision 5, and were not run again. The typical column is the
+The table comes from the clean-clone CI run of commit f8e2cda (`signoff run`, both configurations). The model rows that the top-level CI run does not print (impedance, ripple, TRIM_REF residue, noise) come from the run of commit 3a8928c, before the changes of revision 5, and were not run again. The typical column is the
 tt corner of that run, and the worst column the worst of tt, slow_cold, slow_hot and fast_hot, with the corner that
 set it. Schematic means the schematics with junction areas and estimated wire loads and the bandgap core from its
 extracted layout. Extracted means the drawn core alone. Model figures come from the Python model with its
@@ -116,7 +116,7 @@ parameters from block runs at the same corner. The README gives the limit of eve
 | VDD current, pump running, LED off | 0.76 | mA | tt only | schematic |
 | efficiency at 20 mA | 69.7 | % | tt only | schematic |
 | loop phase margin, 0 / 20 mA (held .ac at the transient's point) | 74.7 / 64.2 | deg | 72.3 (fast_hot) / 64.2 (tt) | schematic |
-| .ac margin against the loop-only steps' ringing | 1.9 | deg | 5.9 (slow_cold) | schematic |
+| .ac margin against the loop-only steps' ringing | 1.4 | deg | 1.4 (tt) | schematic |
 | bandgap loop phase margin | 64.9 | deg | 63.6 (fast_hot) | extracted |
 | VREF buffer phase margin, pin open / meter | 57.6 / 87.3 | deg | 55.2 / 87.0 (fast_hot) | schematic |
 | LED sink loop phase margin | 62.0 | deg | 55.4 (slow_cold) | schematic |
@@ -127,7 +127,7 @@ parameters from block runs at the same corner. The README gives the limit of eve
 | largest NMOS junction forward bias | 0.230 | V | 0.242 (fast_hot) | schematic |
 | VOUT with the LED open through a 100 us LED_ON | | V | 4.747 to 4.779 (slow_cold) | schematic |
 | VREF, trimmed (code 8) | 1.2228 | V | | schematic |
-| model mean VOUT at 20 mA against the transistors | | mV | 2.76 apart (slow_cold) | model / schematic |
+| model mean VOUT at 20 mA against the transistors | | mV | 3.25 apart (slow_cold) | model / schematic |
 | model pump output impedance | 15.6 | ohm | 19.7 (slow_hot) | model |
 | model VOUT ripple at 20 mA | 25.5 | mV pp | 26.2 (slow_hot) | model |
 | model VOUT trim residue (TRIM_REF) | 14.2 | mV | 14.3 (fast_hot) | model |

@@ -360,6 +360,20 @@ Figures are from the schematic at the typical corner unless a corner is named.
   0.8 V, and ngspice fell back to a transient operating point, which the case refuses. The case stays on the
   sequencer, about 16 CPU minutes a corner.
 
+- **CI past its two hours.** With the re-enable pulse case added, the CI run on 2 cores was stopped at 7,200 s in
+  the specification check. The whole-macro runs spend their time at the pump's phase edges: about 450 of the 550
+  time points a microsecond fall in the 30 ns after the two rising CLK edges of each period, where the VDD-domain
+  delay chains of the gate drive and the pump stage switch at 10 to 30 V/ns, at about five Newton iterations a
+  point. Tried on a 6 us piece of the held-RUN deck at tt, against its node extremes and stress figures:
+  trapezoidal integration (39 % fewer points, but the floating stack node q4n of a gate-drive NAND moved its
+  extremes by 4.4 V and read 6.9 V of gate stress), chgtol 1e-13 (32 % fewer points, q4n's extreme moved 0.54 V), a
+  50 ns largest step (3 % fewer) and looser Newton tolerances (no change); none was kept, since each coarsens the
+  edges or saves nothing. Fix: the KLU solver, which halves the factor and solve time with the same points (a fifth
+  less CPU, and the same figures within 0.1 mV on the re-enable pulse case at tt), and the model bench's held run
+  cut from 40 to 20 us, since VOUT is settled by 10 us. In the CI run that followed, the ring reading of the top
+  bench's loop-only steps moved by several degrees and the EN-low decay's PMOS junction at slow_cold by 7 mV
+  against the run on the default solver, which shows how much those two readings hang on round-off.
+
 ## DC trim bench
 
 - **A seed reached only by the transient fallback.** ngspice starts every .op from its own device guesses and
