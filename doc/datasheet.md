@@ -32,7 +32,7 @@ disconnected, and a weak pre-bias keeps VWELL near VDD or VOUT, whichever is hig
 | VDD, VSS | supply | | 3.0 to 3.6 V and ground |
 | VCCD | supply | 1.8 V | control logic and digital pins (1.62 to 1.98 V) |
 | CLK | input | VCCD | 2 MHz clock; the pump runs at CLK/2 |
-| EN | input | VCCD | enable, asynchronous |
+| EN | input | VCCD | enable, asynchronous; raised once VDD is 3.0 V or more (see Start-up) |
 | LED_ON | input | VCCD | LED pulse command, passed while READY is high |
 | TRIM_REF0..3 | input | VCCD | reference trim code |
 | TRIM_LED0..3 | input | VCCD | LED current trim code |
@@ -86,6 +86,12 @@ beyond their own rail.
 | PRECHARGE | M3 and a current-limited MT (about 80 mA) charge VOUT from VDD; skipped if VOUT is already above 2.4 V | PRE_OK (VOUT above 2.4 V) |
 | RAMP | the pump runs with a forced soft-start current | PG (VOUT above 97 % of 4.75 V) |
 | RUN | loop closed; READY rises after 20 more cycles, and no earlier than 64 cycles after enable | EN low |
+
+EN is raised once VDD is inside its operating range, 3.0 V or more, because the sequencer does not watch VDD. PRE_OK
+and PG come from comparators on VDD whose output inverters sit on VCCD, and while VDD is low both read high. With EN
+already high while VDD ramps slowly, PRECHARGE can be skipped and READY can rise before VOUT is in regulation; the
+pump then charges VOUT without PRECHARGE's current limit or RAMP's soft start, and CFP rises above VWELL, so the
+PMOS wells on CFP are forward-biased. Every run of the project raises EN after VDD has reached its level.
 
 ## Trim
 
